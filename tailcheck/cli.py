@@ -1,0 +1,67 @@
+# ==============================================================================
+# cli.py : tailcheck command line
+# ==============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+from tailcheck import catalog as catalog_module
+from tailcheck import rules as rules_module
+from tailcheck.catalog import CatalogError
+from tailcheck.draw import DrawError
+from tailcheck.rules import RuleError
+
+
+def _draw(args):
+    from tailcheck.cells import GENERATORS, CellError, build
+    rules   = rules_module.load(args.rules)
+    catalog = catalog_module.load(args.catalog)
+    names   = args.cells or sorted(GENERATORS)
+    for name in names:
+        cv = build(name, rules, catalog)
+        path = cv.write(Path(args.out) / f"{name}.gds")
+        print(f"draw: {name} -> {path}")
+    return 0
+
+
+def _lef(args):
+    from tailcheck.views import lef
+    rules   = rules_module.load(args.rules)
+    catalog = catalog_module.load(args.catalog)
+    for gds in args.gds:
+        path = lef.write(Path(gds), Path(args.out), rules, catalog)
+        print(f"lef: {gds} -> {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tailcheck", description="CML cells and QA decks for SG13G2")
+    parser.add_argument("--rules", default=None, help="rule table (default rules/sg13g2.toml)")
+    parser.add_argument("--catalog", default=None, help="cell catalogue (default cells/catalog.toml)")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    draw = sub.add_parser("draw", help="draw cells into GDS")
+    draw.add_argument("cells", nargs="*")
+    draw.add_argument("--out", default="build/gds")
+    draw.set_defaults(run=_draw)
+
+    lef = sub.add_parser("lef", help="write LEF abstracts from drawn GDS")
+    lef.add_argument("gds", nargs="+")
+    lef.add_argument("--out", default="build/lef")
+    lef.set_defaults(run=_lef)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (RuleError, CatalogError, DrawError) as error:
+        print(f"tailcheck: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:                      # CellError and view errors
+        if type(error).__name__ in ("CellError", "LefError"):
+            print(f"tailcheck: {error}", file=sys.stderr)
+            return 2
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())
