@@ -89,6 +89,10 @@ def load(path=None):
         raise CatalogError(f"catalogue {path}: file not found") from None
     except tomllib.TOMLDecodeError as error:
         raise CatalogError(f"catalogue {path}: not valid TOML ({error})") from None
+    except UnicodeDecodeError:
+        raise CatalogError(f"catalogue {path}: not valid UTF-8 text") from None
+    except OSError as error:
+        raise CatalogError(f"catalogue {path}: cannot read ({error.strerror})") from None
     entries = {}
     for name, cell in data.items():
         if not isinstance(cell, dict):

@@ -8,6 +8,7 @@ from pathlib import Path
 from tailcheck import catalog as catalog_module
 from tailcheck import rules as rules_module
 from tailcheck.catalog import CatalogError
+from tailcheck.char.runner import RunError
 from tailcheck.draw import DrawError
 from tailcheck.rules import RuleError
 
@@ -34,6 +35,18 @@ def _lef(args):
     return 0
 
 
+def _bench(args):
+    from tailcheck.char import runner
+    corners = runner.corners()
+    if args.corner not in corners:
+        raise runner.RunError(f"no corner '{args.corner}' in {runner.LIMITS}")
+    figures = runner.run(args.deck, args.netlist, corners[args.corner],
+                         Path(args.run_dir) / Path(args.deck).stem / args.corner)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tailcheck", description="CML cells and QA decks for SG13G2")
     parser.add_argument("--rules", default=None, help="rule table (default rules/sg13g2.toml)")
@@ -50,10 +63,17 @@ def main(argv=None):
     lef.add_argument("--out", default="build/lef")
     lef.set_defaults(run=_lef)
 
+    bench = sub.add_parser("bench", help="run one of the library's own benches")
+    bench.add_argument("deck")
+    bench.add_argument("--corner", default="tt")
+    bench.add_argument("--netlist", nargs="+", default=["build/extracted/cml_buf_1.spice"])
+    bench.add_argument("--run_dir", default="build/bench")
+    bench.set_defaults(run=_bench)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (RuleError, CatalogError, DrawError) as error:
+    except (RuleError, CatalogError, DrawError, RunError) as error:
         print(f"tailcheck: {error}", file=sys.stderr)
         return 2
     except Exception as error:                      # CellError and view errors

@@ -147,6 +147,8 @@ def load(path=None, kit=KIT):
         raise RuleError(f"rule table {path}: file not found") from None
     except OSError as error:
         raise RuleError(f"rule table {path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise RuleError(f"rule table {path}: not valid UTF-8 text") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -198,7 +200,12 @@ def load(path=None, kit=KIT):
 
     # grid
     grid = table.rules["grid"]
-    for key, unit in RULES.items():
-        if unit == "nm" and key != "grid" and table.rules[key] % grid:
-            raise RuleError(f"rule table {path}: [rules] {key} = {table.rules[key]} nm is off the {grid} nm grid")
+    for section, schema, values in (("rules", RULES, table.rules), ("template", TEMPLATE, table.template),
+                                    ("qa", QA, table.qa)):
+        for key, unit in schema.items():
+            if unit != "nm" or key == "grid":
+                continue
+            for value in values[key] if isinstance(values[key], list) else [values[key]]:
+                if value % grid:
+                    raise RuleError(f"rule table {path}: [{section}] {key} = {value} nm is off the {grid} nm grid")
     return table

@@ -110,6 +110,12 @@ def gate_bar(cv, row, first, last):
     top       = row.activ[3]
     cy0       = top + to_activ
     bx0, bx1  = row.gates[first][0], row.gates[last][1]
+
+    # a short gate gets a pad wide enough for one contact
+    short = cont + 2 * pad - (bx1 - bx0)
+    if short > 0:
+        grow = -(-short // (2 * rules.grid)) * rules.grid
+        bx0, bx1 = bx0 - grow, bx1 + grow
     cv.rect("GatPoly", bx0, cy0 - pad, bx1, cy0 + cont + pad)
     for gx0, gx1 in row.gates[first:last + 1]:
         cv.rect("GatPoly", gx0, top, gx1, cy0 - pad)

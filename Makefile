@@ -1,0 +1,67 @@
+# ==============================================================================
+# Makefile : build, views and tests of the CML library
+# ==============================================================================
+PYTHON   ?= python3
+VENV     := .venv
+BIN      := $(VENV)/bin
+CONFIG   := signoff/tailcheck.toml
+CELLS    := cml_buf_1 cml_tap
+
+STEPS    := install all extract kitlvs pytest signoff
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all install gds lef extract views kitlvs pytest signoff test clean
+
+all: gds lef
+
+# ------------------------------------------------------------------------------
+# everything CI runs, each step timed
+# ------------------------------------------------------------------------------
+test:
+	@for step in $(STEPS); do \
+	    start=$$(date +%s.%N); \
+	    $(MAKE) --no-print-directory $$step || { echo "step $$step: FAILED"; exit 1; }; \
+	    echo "step $$step: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }") s"; \
+	done
+
+# ------------------------------------------------------------------------------
+# install
+# ------------------------------------------------------------------------------
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+# ------------------------------------------------------------------------------
+# layout and views
+# ------------------------------------------------------------------------------
+gds: install
+	$(BIN)/tailcheck draw --out build/gds $(CELLS)
+
+lef: gds
+	$(BIN)/tailcheck lef --out build/lef $(GDS)
+
+extract: gds
+	signoff extract $(CONFIG) $(CELLS)
+
+views: lef
+	cp $(LEF) lef/
+
+# ------------------------------------------------------------------------------
+# checks
+# ------------------------------------------------------------------------------
+kitlvs: gds
+	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)
+
+pytest: all extract
+	$(BIN)/pytest -q
+
+signoff: all extract
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,199 @@
+============================================
+Review findings and the runs that cover them
+============================================
+
+1 Review
+========
+
+This document is the project's record of each finding of Design review of the architecture and of each
+case of a second review of the plan. For every finding and case it gives the severity, the fix, and the
+test or run that covers it in the current build. The fixes of the design review are described in
+ignis-tailcheck architecture, in the sections named in the fix column.
+
+The current build is the first. It contains the rule table, the cell catalogue, the cells cml_buf_1 and
+cml_tap with their LEF abstracts, the swing testbench and CI. The QA decks R1 to R4, the faults and their
+twins, cml_dlat_1, cml_ibias_4 and the later cells, characterisation, Liberty and the block are not built
+yet. A finding or case that is not covered yet is listed in ``signoff/pending``.
+
+2 Findings of the design review
+===============================
+
+The table below gives the 17 findings of Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - PMOS triode loads with a fixed gate cannot hold the swing window at both tt and ss.
+     - critical
+     - rppd loads sized for a 0.30 V nominal swing, with a window of 0.25 V to 0.40 V (section 3.1).
+     - The swing testbench run by the sign-off on the extracted cml_buf_1 at tt and ss, in the rows
+       output_high, output_low, swing_min and swing_max.
+   * - 2
+     - Two-level stacks drive the tail out of saturation at ss and lose tail current.
+     - major
+     - Lower pairs of at least 8 um, a tail V_dsat of at most 0.12 V at ss, budgets of 10 % and 20 %, a
+       saturation row, and separate one-level and two-level generators (sections 3.3 and 4).
+     - Not covered yet, because cml_dlat_1 is not built.
+   * - 3
+     - The mirror of the local replica-bias cell exceeds the error budget at ss and leaves the sink that
+       feeds IREF no headroom.
+     - major
+     - PMOS devices of at least 4 um / 0.5 um, IREF at least 0.35 V above VSS at ss, and the mirror error
+       counted in the uncompensated budget (section 3.2).
+     - Not covered yet, because cml_ibias_4 is not built.
+   * - 4
+     - R3 charged the whole current of a net to each of its shapes, so legal rails failed.
+     - major
+     - Current is taken per shape, a cell above 0.40 mA widens its rails inward, and block rails are
+       judged per segment between straps (sections 2 and 5).
+     - Not covered yet, because rule R3 is not built.
+   * - 5
+     - The block power grid had no margin in strap current, via cuts or end segment.
+     - major
+     - A strap pitch of at most 15 um, the first strap within half a pitch of a row end, and three cuts on
+       every via level (section 7).
+     - Not covered yet, because the block is not built.
+   * - 6
+     - The bias_to_tail_gate fault as first described changed no net.
+     - major
+     - The patch cuts the replica's drain-to-gate strap and wires IREF to the tail gates only
+       (section 8).
+     - Not covered yet, because rule R2 and the fault bias_to_tail_gate are not built.
+   * - 7
+     - Liberty thresholds set as a share of vdd miss the swing midpoint of some cells, and a 20 % slew
+       threshold is never crossed by a CML edge.
+     - major
+     - One nominal swing for the library, thresholds for each corner from that corner's nominal levels,
+       and benches that measure at those voltages (section 6).
+     - Not covered yet, because characterisation is not built.
+   * - 8
+     - The block form of R2 failed every legal bias net, because each such net joins two cells.
+     - major
+     - A bias net fails when it joins more than one IREF input or more than one current output
+       (section 4).
+     - Not covered yet, because the block form of R2 is not built.
+   * - 9
+     - Twins at exactly a limit fail on floating-point rounding.
+     - minor
+     - Lengths in database units and currents in integer nA (section 5).
+     - Partly covered. Pytest checks that the rule table loader rejects a length that is not a whole
+       number of nm or is off the 5 nm grid, and that the catalogue holds currents in nA. The twins at
+       each limit are not covered yet, because they are not built.
+   * - 10
+     - The reference device of the predistortion generator cannot be diode-connected, so R1 and R2
+       misjudge the generator and its loop was not stated.
+     - major
+     - IREF lands on an input diode M0, the catalogue names the loop-set reference Mt for R1, and each
+       loop has 60 degrees of phase margin and a start-up path (section 4).
+     - Not covered yet, because the generators are not built.
+   * - 11
+     - The planned characterisation needed about 41 minutes on 2 cores against 15 minutes budgeted.
+     - critical
+     - 3 x 3 tables, single-value setup and hold, toggle rate by bisection, 20 minutes for
+       characterisation, and the wall time printed for each step (sections 6 and 10).
+     - Partly covered. CI prints the wall time of each step, and the datasheet keeps the first measured
+       split. Characterisation and the faults are not covered yet, because they are not built.
+   * - 12
+     - The shared_bias_net fault patched the block netlist while R2 read the routed block, so each fault
+       build would route the block again.
+     - major
+     - The block form of R2 reads the structural netlist, to which routed LVS holds the layout
+       (section 4).
+     - Not covered yet, because the shared_bias_net fault is not built.
+   * - 13
+     - The equation 3 tolerance rejected correct predictions and let small errors pass.
+     - major
+     - Lambda from a linear fit between V_dsat + 0.1 V and vdd, and a check only on saturated tails with
+       at least 2 % simulated error, to within 30 % of that error (section 6).
+     - Not covered yet, because the equation 3 study is not built.
+   * - 14
+     - The equation 3 figures of the plan came from a different probe bench and did not reproduce.
+     - minor
+     - The figures are restated for the stated bench, -3.4 % at tt and -6.0 % at ss (section 4).
+     - Not covered yet, because the equation 3 study is not built.
+   * - 15
+     - The energy comparison had no common data rate, and the static-current estimate means nothing for a
+       CMOS cell.
+     - major
+     - Comparison at the highest rate at which each kit cell reaches its rails, CML also at its own rate,
+       and kit figures checked against C V^2 x activity from Liberty (section 6).
+     - Not covered yet, because the energy bench is not built.
+   * - 16
+     - R4 ran before extraction, and the build wrote over the committed views, so the rebuilt check
+       compared each file with itself.
+     - major
+     - Extraction before the QA decks, views built under ``build/`` and copied by ``make views``, and a
+       rebuilt check that compares the two (sections 1.1 and 8).
+     - The rebuilt check of the sign-off, which compares ``lef/`` with ``build/lef``, and CI, which
+       builds from a clean clone. The order of R4 after extraction is not covered yet, because R4 is
+       not built.
+   * - 17
+     - With PMOS loads the fanout-of-one delay sat at the 25 ps limit.
+     - minor
+     - rppd loads, and a target that states 2 fF of wiring (section 3.1).
+     - The sign-off row delay_fo1 (testbench benches/delay_fo1.sp on the extracted cml_buf_1 at tt). It
+       measured 36.0 ps against 25 ps in the run of datasheet section 5, so the target is not met and
+       the row is listed. The delay tables wait for characterisation.
+
+3 Cases of the second review
+============================
+
+The table below gives the five cases of the second review of the plan. Their fixes are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The block check of R2 passes a bias net with two facing sources or with no source, because it
+       fails only on more than one.
+     - major
+     - Each bias pin has a source or sink direction in the catalogue. The block check fails a bias net
+       unless it joins one IREF input to one current output of the matching direction.
+     - Not covered yet, because the block form of R2 and cml_ibias_4 are not built.
+   * - 2
+     - R4 reads only the cell netlists, so unequal block routing on Y and Y_N passes every deck.
+     - major
+     - The wiring capacitance of the routed block is extracted, and R4 judges each differential output
+       pair with cell and route together at the 5 % limit.
+     - Not covered yet, because rule R4 and the block are not built.
+   * - 3
+     - The block form of R3 does not judge the width of the power straps, and a strap fed from one end
+       across five rails can carry 4.5 mA.
+     - major
+     - Rail currents are summed along each strap from its feed, and each strap segment is checked
+       against the limit of its layer.
+     - Not covered yet, because rule R3 and the block are not built.
+   * - 4
+     - cml_rload_1 in parallel with the loads of a cell halves the swing and lifts the low level above
+       its limit.
+     - major
+     - A buffer without internal loads for cml_rload_1 to terminate, a testbench of the pair against the
+       output levels, and a block check that rejects cml_rload_1 on any other output.
+     - Not covered yet, because cml_rload_1 and the unloaded buffer are not built. The case holds. A
+       probe (benches/probes/rload_parallel.sp) gives cml_buf_1 with a second 3 kohm rppd pair a swing
+       of 0.146 V at tt and 0.151 V at ss (datasheet section 6). The rule is written into the pending
+       row of cml_rload_1.
+   * - 5
+     - A one-level tail fed by cml_ibias_4 can miss the 10 % target once the error of the fully switched
+       pair at ss and the -4 % of the mirror add up.
+     - major
+     - The tail current row is measured with cml_ibias_4 feeding the cell and the pair fully switched, and
+       the mirror devices are lengthened until the total is within 10 %.
+     - Not covered yet, because cml_ibias_4 is not built. A probe (benches/probes/tail_switched.sp)
+       gives the tail of cml_buf_1 alone an error of -0.3 % at tt and -5.8 % at ss with the pair fully
+       switched (datasheet section 6). With the -4 % of the mirror the total would be about -9.6 %,
+       inside 10 % by a small margin. The case stays open in the pending row of the tail current until
+       the row is measured with cml_ibias_4 feeding the cell.

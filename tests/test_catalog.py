@@ -1,0 +1,88 @@
+# ==============================================================================
+# test_catalog.py : cell catalogue loader, good and bad files
+# ==============================================================================
+import shutil
+
+import pytest
+
+from tailcheck import catalog as catalog_module
+from tailcheck import cells
+from tailcheck.catalog import DEFAULT_CATALOG, CatalogError
+
+
+def edited(tmp_path, old, new):
+    """A copy of the real catalogue with one text replaced."""
+    path = tmp_path / "catalog.toml"
+    shutil.copy(DEFAULT_CATALOG, path)
+    text = path.read_text()
+    assert text.count(old) == 1, f"pattern not unique in the catalogue: {old}"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def fails(path, *words):
+    with pytest.raises(CatalogError) as caught:
+        catalog_module.load(path)
+    message = str(caught.value)
+    assert str(path) in message
+    for word in words:
+        assert word in message
+
+
+# ------------------------------------------------------------------------------
+# real catalogue
+# ------------------------------------------------------------------------------
+def test_real_entries(catalog):
+    assert set(catalog) == {"cml_buf_1", "cml_tap"}
+    buf = catalog.entry("cml_buf_1")
+    assert buf.ports == ("A", "A_N", "Y", "Y_N", "IREF", "VDD", "VSS")
+    assert buf.pairs == (("A", "A_N"), ("Y", "Y_N"))
+    assert buf.tail_na == buf.n * buf.i_ref_na == 100000
+    assert catalog.entry("cml_tap").ports == ("VDD", "VSS")
+
+
+def test_missing_cell(catalog):
+    with pytest.raises(CatalogError, match="nosuchcell"):
+        catalog.entry("nosuchcell")
+
+
+def test_build_unknown_cell():
+    with pytest.raises(CatalogError, match="nosuchcell"):
+        cells.build("nosuchcell")
+
+
+# ------------------------------------------------------------------------------
+# bad files
+# ------------------------------------------------------------------------------
+def test_missing_file(tmp_path):
+    fails(tmp_path / "absent.toml", "not found")
+
+
+def test_garbled_text(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[cml_buf_1\nports = \n")
+    fails(path, "TOML")
+
+
+def test_garbled_bytes(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_bytes(b"\xff\xfe\x00\x9c ports \x80\x81")
+    fails(path)
+
+
+# ------------------------------------------------------------------------------
+# bad entries
+# ------------------------------------------------------------------------------
+def test_unknown_key(tmp_path):
+    path = edited(tmp_path, "i_ref_na        = 50000", "i_ref_na        = 50000\ncolour = \"red\"")
+    fails(path, "[cml_buf_1]", "colour")
+
+
+def test_unknown_top_level_key(tmp_path):
+    path = edited(tmp_path, "[cml_buf_1]", "colour = \"red\"\n\n[cml_buf_1]")
+    fails(path, "colour")
+
+
+def test_tail_not_n_times_iref(tmp_path):
+    fails(edited(tmp_path, "tail_na         = 100000", "tail_na         = 90000"),
+          "[cml_buf_1]", "tail_na", "n x i_ref_na")

@@ -1,0 +1,27 @@
+# ignis-tailcheck
+
+MOS current-mode logic (CML) cells for IHP SG13G2 at 1.2 V, and KLayout QA decks that catch what the
+kit's DRC and LVS pass: a tail far from its replica, bias carried as a voltage, a strap too narrow for its
+current, and unequal output capacitance. Every cell is drawn with gdstk from one rule table
+(rules/sg13g2.toml) on the kit's CoreSite, 3.78 um high, with its tail set by a local replica mirror fed
+with 50 uA on the Metal3 bias track.
+
+Cells built so far: cml_buf_1 (buffer, 100 uA) and cml_tap (tap and end cell). The datasheet is
+doc/datasheet.rst and the review record doc/design_review.rst. Everything not built yet, and every unmet
+figure, is listed in signoff/pending.
+
+## Commands
+
+    make          # install into .venv, draw every built cell, write views under build/
+    make test     # everything CI runs, each step timed, ending with signoff run
+    make views    # copy build/lef into the committed lef/
+
+`make test` runs, in this order: install, drawing and LEF, extraction (`signoff extract`), the kit's own
+KLayout LVS deck on each cell (`make kitlvs`), pytest, and `signoff run signoff/tailcheck.toml`.
+
+## Tools
+
+The project needs, on PATH: KLayout, Magic, Netgen, ngspice 45, OpenROAD and `signoff`, with the
+IHP SG13G2 kit under $PDK_ROOT and $PYTHON_EXE pointing to a Python with the klayout module (for the
+kit's run_lvs.py). `signoff` is the project's sign-off. Only its last line SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failing item is a row of signoff/pending.
