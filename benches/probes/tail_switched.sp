@@ -18,6 +18,8 @@ set num_threads=1
 op
 let tail_ua    = (-i(vdd) - 50e-6) * 1e6
 let tail_error = tail_ua / 100 - 1
-print tail_ua tail_error
+let tail_vds   = v(x1.tail)
+let iref_v     = v(ir1)
+print tail_ua tail_error tail_vds iref_v
 .endc
 .end
