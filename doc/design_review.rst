@@ -139,7 +139,7 @@ The table below gives the 17 findings of Design review of the architecture.
      - minor
      - rppd loads, and a target that states 2 fF of wiring (section 3.1).
      - The sign-off row delay_fo1 (testbench benches/delay_fo1.sp on the extracted cml_buf_1 at tt). It
-       measured 36.0 ps against 25 ps in the run of datasheet section 5, so the target is not met and
+       measured 36.0 ps against 25 ps in the run of datasheet section 4, so the target is not met and
        the row is listed. The delay tables wait for characterisation.
 
 3 Cases of the second review
