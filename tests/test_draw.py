@@ -52,17 +52,25 @@ def test_finger_row_mixed_lengths(canvas, measure):
     assert (cell.region("Cont") - cell.region("Activ")).is_empty()
 
 
+@pytest.mark.parametrize("below", [False, True])
 @pytest.mark.parametrize("w, l, nf", [(3600, 500, 4), (3600, 130, 4), (900, 130, 1)])
-def test_gate_bar(canvas, measure, w, l, nf):
+def test_gate_bar(canvas, measure, w, l, nf, below):
     row = mosfet(canvas, 0, 0, w, l, nf)
-    gate_bar(canvas, row, 0, nf - 1)
+    gate_bar(canvas, row, 0, nf - 1, below=below)
     cell = measure(canvas)
     pad = canvas.rules.nm("cont_poly_enclose")
     (activ,) = cell.boxes("Activ")
-    conts = [cont for cont in cell.boxes("Cont") if cont[1] >= activ[3]]
-    bars = [box for box in cell.boxes("Metal1") if box[1] >= activ[3]]
+    if below:
+        conts = [cont for cont in cell.boxes("Cont") if cont[3] <= activ[1]]
+        bars = [box for box in cell.boxes("Metal1") if box[3] <= activ[1]]
+    else:
+        conts = [cont for cont in cell.boxes("Cont") if cont[1] >= activ[3]]
+        bars = [box for box in cell.boxes("Metal1") if box[1] >= activ[3]]
     assert conts and len(bars) == 1
     assert (region(*conts) & cell.region("Activ")).is_empty()
+    gates = cell.boxes("Activ", cell.region("Activ") & cell.region("GatPoly"))
+    assert len(gates) == nf, "the bar must not join the gates over the Activ"
+    assert cell.region("GatPoly").count() == 1
     for cont in conts:
         assert (region(cont).sized(pad) - cell.region("GatPoly")).is_empty(), f"contact {cont} off poly"
         assert inside(cont, bars[0])

@@ -101,15 +101,19 @@ def mosfet(cv, x0, y0, w, l, nf, kind="nmos"):
     return finger_row(cv, x0, y0, w // nf, [l] * nf, kind=kind)
 
 
-def gate_bar(cv, row, first, last):
+def gate_bar(cv, row, first, last, below=False):
     """Poly bar over gates first..last with contacts and a Metal1 bar; returns the bar."""
     rules = cv.rules
     cont, pad = rules.nm("cont_size"), rules.nm("cont_poly_enclose")
     to_activ  = max(rules.nm("cont_poly_space_activ"),
                     rules.nm("metal1_space") - rules.nm("cont_activ_enclose") + rules.nm("metal1_endcap_cont"))
-    top       = row.activ[3]
-    cy0       = top + to_activ
     bx0, bx1  = row.gates[first][0], row.gates[last][1]
+    if below:
+        edge = row.activ[1]
+        cy0  = edge - to_activ - cont
+    else:
+        edge = row.activ[3]
+        cy0  = edge + to_activ
 
     # a short gate gets a pad wide enough for one contact
     short = cont + 2 * pad - (bx1 - bx0)
@@ -118,7 +122,10 @@ def gate_bar(cv, row, first, last):
         bx0, bx1 = bx0 - grow, bx1 + grow
     cv.rect("GatPoly", bx0, cy0 - pad, bx1, cy0 + cont + pad)
     for gx0, gx1 in row.gates[first:last + 1]:
-        cv.rect("GatPoly", gx0, top, gx1, cy0 - pad)
+        if below:
+            cv.rect("GatPoly", gx0, cy0 + cont + pad, gx1, edge)
+        else:
+            cv.rect("GatPoly", gx0, edge, gx1, cy0 - pad)
 
     # contacts along the bar
     space = rules.nm("cont_space")
