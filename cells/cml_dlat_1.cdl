@@ -5,12 +5,12 @@
 *.PININFO D:I D_N:I CK:I CK_N:I Q:O Q_N:O IREF:I VDD:B VSS:B
 
 * track pair
-MD1 Q_N D NT VSS sg13_lv_nmos w=3.6u l=0.13u ng=6
-MD2 Q D_N NT VSS sg13_lv_nmos w=3.6u l=0.13u ng=6
+MD1 Q_N D NT VSS sg13_lv_nmos w=7.2u l=0.13u ng=12
+MD2 Q D_N NT VSS sg13_lv_nmos w=7.2u l=0.13u ng=12
 
 * hold pair
-MH1 Q_N Q NH VSS sg13_lv_nmos w=3.6u l=0.13u ng=6
-MH2 Q Q_N NH VSS sg13_lv_nmos w=3.6u l=0.13u ng=6
+MH1 Q_N Q NH VSS sg13_lv_nmos w=7.2u l=0.13u ng=12
+MH2 Q Q_N NH VSS sg13_lv_nmos w=7.2u l=0.13u ng=12
 
 * clock pair
 MC1 NT CK TAIL VSS sg13_lv_nmos w=9u l=0.13u ng=10
