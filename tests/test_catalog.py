@@ -11,12 +11,12 @@ from tailcheck.catalog import DEFAULT_CATALOG, CatalogError
 
 
 def edited(tmp_path, old, new):
-    """A copy of the real catalogue with one text replaced."""
+    """A copy of the real catalogue with the first such text replaced."""
     path = tmp_path / "catalog.toml"
     shutil.copy(DEFAULT_CATALOG, path)
     text = path.read_text()
-    assert text.count(old) == 1, f"pattern not unique in the catalogue: {old}"
-    path.write_text(text.replace(old, new))
+    assert old in text, f"pattern not in the catalogue: {old}"
+    path.write_text(text.replace(old, new, 1))
     return path
 
 
@@ -33,12 +33,18 @@ def fails(path, *words):
 # real catalogue
 # ------------------------------------------------------------------------------
 def test_real_entries(catalog):
-    assert set(catalog) == {"cml_buf_1", "cml_tap"}
+    assert set(catalog) == {"cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap"}
     buf = catalog.entry("cml_buf_1")
     assert buf.ports == ("A", "A_N", "Y", "Y_N", "IREF", "VDD", "VSS")
     assert buf.pairs == (("A", "A_N"), ("Y", "Y_N"))
     assert buf.tail_na == buf.n * buf.i_ref_na == 100000
     assert catalog.entry("cml_tap").ports == ("VDD", "VSS")
+    latch = catalog.entry("cml_dlat_1")
+    assert latch.pairs == (("D", "D_N"), ("CK", "CK_N"), ("Q", "Q_N"))
+    assert latch.tail_na == latch.n * latch.i_ref_na == 100000
+    ibias = catalog.entry("cml_ibias_4")
+    assert ibias.bias_inputs == ("IREF",)
+    assert ibias.current_outputs == ("IOUT0", "IOUT1", "IOUT2", "IOUT3")
 
 
 def test_missing_cell(catalog):
