@@ -33,7 +33,7 @@ def fails(path, *words):
 # real catalogue
 # ------------------------------------------------------------------------------
 def test_real_entries(catalog):
-    assert set(catalog) == {"cml_buf_1", "cml_tap"}
+    assert set(catalog) == {"cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap"}
     buf = catalog.entry("cml_buf_1")
     assert buf.ports == ("A", "A_N", "Y", "Y_N", "IREF", "VDD", "VSS")
     assert buf.pairs == (("A", "A_N"), ("Y", "Y_N"))
@@ -74,7 +74,7 @@ def test_garbled_bytes(tmp_path):
 # bad entries
 # ------------------------------------------------------------------------------
 def test_unknown_key(tmp_path):
-    path = edited(tmp_path, "i_ref_na        = 50000", "i_ref_na        = 50000\ncolour = \"red\"")
+    path = edited(tmp_path, "i_ref_na        = 50000\n\n[cml_tap]", "i_ref_na        = 50000\ncolour = \"red\"\n\n[cml_tap]")
     fails(path, "[cml_buf_1]", "colour")
 
 
@@ -84,5 +84,6 @@ def test_unknown_top_level_key(tmp_path):
 
 
 def test_tail_not_n_times_iref(tmp_path):
-    fails(edited(tmp_path, "tail_na         = 100000", "tail_na         = 90000"),
+    fails(edited(tmp_path, "tail_na         = 100000\nn               = 2\ni_ref_na        = 50000\n\n[cml_tap]",
+                 "tail_na         = 90000\nn               = 2\ni_ref_na        = 50000\n\n[cml_tap]"),
           "[cml_buf_1]", "tail_na", "n x i_ref_na")
