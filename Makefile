@@ -5,7 +5,7 @@ PYTHON   ?= python3
 VENV     := .venv
 BIN      := $(VENV)/bin
 CONFIG   := signoff/tailcheck.toml
-CELLS    := cml_buf_1 cml_tap
+CELLS    := cml_buf_1 cml_ibias_4 cml_tap
 
 STEPS    := install all extract kitlvs pytest signoff
 GDS      := $(CELLS:%=build/gds/%.gds)

@@ -3,11 +3,12 @@
 # ==============================================================================
 from tailcheck import catalog as catalog_module
 from tailcheck import rules as rules_module
-from tailcheck.cells import cml_buf, cml_tap
+from tailcheck.cells import cml_buf, cml_ibias, cml_tap
 
 GENERATORS = {
-    "cml_buf_1": cml_buf.build_1,
-    "cml_tap":   cml_tap.build,
+    "cml_buf_1":   cml_buf.build_1,
+    "cml_ibias_4": cml_ibias.build_4,
+    "cml_tap":     cml_tap.build,
 }
 
 

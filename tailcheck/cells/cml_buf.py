@@ -3,7 +3,7 @@
 # ==============================================================================
 from dataclasses import dataclass
 
-from tailcheck.draw import Canvas, finger_row, frame, gate_bar, rppd, via1, via2
+from tailcheck.draw import Canvas, finger_row, frame, gate_bar, rppd, via1, via_stack
 
 
 @dataclass(frozen=True)
@@ -45,22 +45,6 @@ def load_ohm(rules, w, l):
     sheet = rules.devices["rppd_sheet_ohm"]
     w_eff = (w + rules.devices["rppd_width_delta_nm"]) * 1e-3
     return sheet * (l * 1e-3) / w_eff + 2 * rules.devices["rppd_head_ohm_um"] / (w * 1e-3)
-
-
-# ------------------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------------------
-def _stack(cv, x, y):
-    """Via1 and Via2 at (x, y) with a Metal2 pad long enough for its area rule."""
-    rules  = cv.rules
-    size   = rules.nm("via2_size")
-    enc    = rules.nm("via2_metal2_enclose")
-    height = size + 2 * enc
-    length = -(-rules.nm("metal2_area") // height)
-    length = -(-length // (2 * rules.grid)) * 2 * rules.grid
-    via1(cv, x, y)
-    via2(cv, x, y)
-    cv.rect("Metal2", x - length // 2, y - size // 2 - enc, x + length // 2, y + size - size // 2 + enc)
 
 
 # ------------------------------------------------------------------------------
@@ -166,7 +150,7 @@ def build(rules, entry, sizes):
         x = ((bar[0] + bar[2]) // 2) // grid * grid
         cv.rect("Metal1", x - size1 // 2 - cap1, bar[1], x + size1 - size1 // 2 + cap1,
                 track + size1 - size1 // 2 + cap1)
-        _stack(cv, x, track)
+        via_stack(cv, x, track)
     side = rules.template["bias_pin_side"]
     iref = cv.rect("Metal3", side, track - m3_w // 2, width - side, track + m3_w - m3_w // 2)
     cv.pin("Metal3", "IREF", iref)

@@ -3,8 +3,8 @@
 # ==============================================================================
 from tailcheck.draw.canvas import Canvas, DrawError
 from tailcheck.draw.devices import (FingerRow, Resistor, finger_row, gate_bar, mosfet, ntap1, ptap1,
-                                    rppd, via1, via2)
+                                    rppd, via1, via2, via_stack)
 from tailcheck.draw.template import Frame, frame
 
 __all__ = ["Canvas", "DrawError", "FingerRow", "Frame", "Resistor", "finger_row", "frame", "gate_bar",
-           "mosfet", "ntap1", "ptap1", "rppd", "via1", "via2"]
+           "mosfet", "ntap1", "ptap1", "rppd", "via1", "via2", "via_stack"]

@@ -236,3 +236,16 @@ def via2(cv, xc, yc):
     """One Via2 cut centred at (xc, yc); the metals around it are the caller's."""
     size = cv.rules.nm("via2_size")
     return cv.rect("Via2", xc - size // 2, yc - size // 2, xc + size - size // 2, yc + size - size // 2)
+
+
+def via_stack(cv, xc, yc):
+    """Via1 and Via2 at (xc, yc) with a Metal2 pad long enough for its area rule."""
+    rules  = cv.rules
+    size   = rules.nm("via2_size")
+    enc    = rules.nm("via2_metal2_enclose")
+    height = size + 2 * enc
+    length = -(-rules.nm("metal2_area") // height)
+    length = -(-length // (2 * rules.grid)) * 2 * rules.grid
+    via1(cv, xc, yc)
+    via2(cv, xc, yc)
+    return cv.rect("Metal2", xc - length // 2, yc - size // 2 - enc, xc + length // 2, yc + size - size // 2 + enc)
