@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from tailcheck.cells.cml_buf import load_length
-from tailcheck.draw import Canvas, finger_row, frame, gate_bar, rppd, via1, via2
+from tailcheck.draw import Canvas, finger_row, frame, gate_bar, rppd, via1, via_stack
 
 
 @dataclass(frozen=True)
@@ -52,19 +52,6 @@ def _riser_room(rules):
     width   = size1 + 2 * rules.nm("via1_metal1_enclose")
     overlap = (rules.nm("cont_activ_enclose") + rules.nm("cont_size") // 2) - width // 2
     return rules.nm("metal1_space") - overlap, width
-
-
-def _stack(cv, x, y):
-    """Via1 and Via2 at (x, y) with a Metal2 pad long enough for its area rule."""
-    rules  = cv.rules
-    size   = rules.nm("via2_size")
-    enc    = rules.nm("via2_metal2_enclose")
-    height = size + 2 * enc
-    length = -(-rules.nm("metal2_area") // height)
-    length = -(-length // (2 * rules.grid)) * 2 * rules.grid
-    via1(cv, x, y)
-    via2(cv, x, y)
-    cv.rect("Metal2", x - length // 2, y - size // 2 - enc, x + length // 2, y + size - size // 2 + enc)
 
 
 # ------------------------------------------------------------------------------
@@ -208,7 +195,7 @@ def build(rules, entry, sizes):
         x = ((bar[0] + bar[2]) // 2) // grid * grid
         cv.rect("Metal1", x - size1 // 2 - cap1, bar[1], x + size1 - size1 // 2 + cap1,
                 track_y + size1 - size1 // 2 + cap1)
-        _stack(cv, x, track_y)
+        via_stack(cv, x, track_y)
     side = rules.template["bias_pin_side"]
     iref = cv.rect("Metal3", side, track_y - m3_w // 2, width - side, track_y + m3_w - m3_w // 2)
     cv.pin("Metal3", "IREF", iref)

@@ -6,9 +6,9 @@ current, and unequal output capacitance. Every cell is drawn with gdstk from one
 (rules/sg13g2.toml) on the kit's CoreSite, 3.78 um high, with its tail set by a local replica mirror fed
 with 50 uA on the Metal3 bias track.
 
-Cells built so far: cml_buf_1 (buffer, 100 uA), cml_ibias_4 (local replica bias, four 50 uA PMOS copies)
-and cml_tap (tap and end cell). The datasheet is doc/datasheet.rst and the review record
-doc/design_review.rst. Everything not built yet, and every unmet figure, is listed in signoff/pending.
+Cells built so far: cml_buf_1 (buffer, 100 uA), cml_dlat_1 (D-latch, 100 uA), cml_ibias_4 (local
+replica bias, four 50 uA PMOS copies) and cml_tap (tap and end cell). The datasheet is doc/datasheet.rst
+and the review record doc/design_review.rst. Everything not built yet, and every unmet figure, is listed in signoff/pending.
 
 ## Commands
 
