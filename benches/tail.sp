@@ -32,7 +32,7 @@ x2 lo hi y2 yn2 r2 vdd2 vss cml_buf_1
 * latches: x3 transparent with D high, x4 holding
 x3 hi lo hi lo q3 qn3 r3 vdd3 vss cml_dlat_1
 x4 hi lo lo hi q4 qn4 r4 vdd4 vss cml_dlat_1
-.nodeset v(q4)={vdd} v(qn4)={vdd - 0.3}
+.ic v(q4)={vdd} v(qn4)={vdd - 0.3}
 
 * tail sense devices
 eg1 g1 0 r1 0 1
@@ -50,17 +50,23 @@ xsense4 d4 g4 0 0 sg13_lv_nmos w=10.8u l=0.3u ng=12
 
 .control
 set num_threads=1
-op
+save all @n.xsense1.nsg13_lv_nmos[vdss] @n.xsense2.nsg13_lv_nmos[vdss]
+save @n.xsense3.nsg13_lv_nmos[vdss] @n.xsense4.nsg13_lv_nmos[vdss]
+save @n.xsense3.nsg13_lv_nmos[vgt] @n.xsense4.nsg13_lv_nmos[vgt]
+
+* settled state, the holding latch from its initial condition
+tran 10p 4n
+let k = length(time) - 1
 
 * reference and tail currents
-let buf1_iref_ua  = i(vm1) * 1e6
-let buf2_iref_ua  = i(vm2) * 1e6
-let dlat1_iref_ua = i(vm3) * 1e6
-let dlat2_iref_ua = i(vm4) * 1e6
-let buf1_tail_ua  = -i(vdd1) * 1e6
-let buf2_tail_ua  = -i(vdd2) * 1e6
-let dlat1_tail_ua = -i(vdd3) * 1e6
-let dlat2_tail_ua = -i(vdd4) * 1e6
+let buf1_iref_ua  = i(vm1)[k] * 1e6
+let buf2_iref_ua  = i(vm2)[k] * 1e6
+let dlat1_iref_ua = i(vm3)[k] * 1e6
+let dlat2_iref_ua = i(vm4)[k] * 1e6
+let buf1_tail_ua  = -i(vdd1)[k] * 1e6
+let buf2_tail_ua  = -i(vdd2)[k] * 1e6
+let dlat1_tail_ua = -i(vdd3)[k] * 1e6
+let dlat2_tail_ua = -i(vdd4)[k] * 1e6
 print buf1_iref_ua buf2_iref_ua dlat1_iref_ua dlat2_iref_ua
 print buf1_tail_ua buf2_tail_ua dlat1_tail_ua dlat2_tail_ua
 
@@ -76,34 +82,34 @@ let dlat_error_max = max(dlat1_error, dlat2_error)
 print buf_error_min buf_error_max dlat_error_min dlat_error_max
 
 * replica and tail V_DS
-let buf1_iref_v    = v(r1)
-let buf2_iref_v    = v(r2)
-let dlat1_iref_v   = v(r3)
-let dlat2_iref_v   = v(r4)
-let buf1_tail_vds  = v(x1.tail)
-let buf2_tail_vds  = v(x2.tail)
-let dlat1_tail_vds = v(x3.tail)
-let dlat2_tail_vds = v(x4.tail)
+let buf1_iref_v    = v(r1)[k]
+let buf2_iref_v    = v(r2)[k]
+let dlat1_iref_v   = v(r3)[k]
+let dlat2_iref_v   = v(r4)[k]
+let buf1_tail_vds  = v(x1.tail)[k]
+let buf2_tail_vds  = v(x2.tail)[k]
+let dlat1_tail_vds = v(x3.tail)[k]
+let dlat2_tail_vds = v(x4.tail)[k]
 print buf1_iref_v buf2_iref_v dlat1_iref_v dlat2_iref_v
 print buf1_tail_vds buf2_tail_vds dlat1_tail_vds dlat2_tail_vds
 
 * saturation margins
-let buf1_vdsat       = @n.xsense1.nsg13_lv_nmos[vdss]
-let buf2_vdsat       = @n.xsense2.nsg13_lv_nmos[vdss]
-let dlat1_vdsat      = @n.xsense3.nsg13_lv_nmos[vdss]
-let dlat2_vdsat      = @n.xsense4.nsg13_lv_nmos[vdss]
+let buf1_vdsat       = @n.xsense1.nsg13_lv_nmos[vdss][k]
+let buf2_vdsat       = @n.xsense2.nsg13_lv_nmos[vdss][k]
+let dlat1_vdsat      = @n.xsense3.nsg13_lv_nmos[vdss][k]
+let dlat2_vdsat      = @n.xsense4.nsg13_lv_nmos[vdss][k]
 let buf1_sat_margin  = buf1_tail_vds - buf1_vdsat
 let buf2_sat_margin  = buf2_tail_vds - buf2_vdsat
 let dlat1_sat_margin = dlat1_tail_vds - dlat1_vdsat
 let dlat2_sat_margin = dlat2_tail_vds - dlat2_vdsat
 let buf_sat_margin   = min(buf1_sat_margin, buf2_sat_margin)
 let dlat_sat_margin  = min(dlat1_sat_margin, dlat2_sat_margin)
-let dlat_tail_vov    = max(@n.xsense3.nsg13_lv_nmos[vgt], @n.xsense4.nsg13_lv_nmos[vgt])
+let dlat_tail_vov    = max(@n.xsense3.nsg13_lv_nmos[vgt][k], @n.xsense4.nsg13_lv_nmos[vgt][k])
 print buf1_sat_margin buf2_sat_margin dlat1_sat_margin dlat2_sat_margin
 print buf_sat_margin dlat_sat_margin dlat_tail_vov
 
 * held state of x4
-let dlat2_held_v = v(q4) - v(qn4)
+let dlat2_held_v = v(q4)[k] - v(qn4)[k]
 print dlat2_held_v
 .endc
 .end
