@@ -9,7 +9,8 @@ ignis-tailcheck is a MOS current-mode logic (CML) cell library for IHP SG13G2 at
 is a differential NMOS pair with rppd load resistors and an NMOS tail of n identical devices. One
 diode-connected replica of the same W, L, nf and gate direction sits beside the tail. A reference current
 of 50 uA is sourced into IREF, which lands on the replica's drain, so the tail carries n x 50 uA to first
-order. Only sg13_lv_nmos, sg13_lv_pmos and rppd are used.
+order. The reference of a cell can come from cml_ibias_4, which copies one 50 uA reference into four
+sourced outputs. Only sg13_lv_nmos, sg13_lv_pmos and rppd are used.
 
 Every cell is generated in gdstk from the rule table ``rules/sg13g2.toml``. The same table holds the kit
 rule values, the template numbers, the current limits and the QA limits, each with its source.
@@ -160,7 +161,7 @@ The load length follows from the rule table. With a sheet resistance of 260 ohm/
 --------
 
 The size of the cell is compared below with the kit's sg13g2_buf_1. The areas are the sign-off's lvs
-figures of the run in section 4.
+figures of the run in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -182,41 +183,303 @@ figures of the run in section 4.
 The static supply current of cml_buf_1 is its tail and its reference, 150 uA by design (180 uW at
 1.20 V). The kit's CMOS buffer draws no static current apart from leakage.
 
-2.4 Stack budget at ss
-----------------------
+2.4 Stack budget
+----------------
 
-The stack budget at the slow corner is given below with the pair fully switched (A at vdd, A_N at
-vdd - 0.30 V). The voltages come from the probe ``benches/probes/tail_switched.sp`` at ss, run as
-``tailcheck bench benches/probes/tail_switched.sp --corner ss`` on the extracted netlist of section 4.
+The stack budget is given below with the pair fully switched (A at vdd, A_N at vdd - 0.30 V) and the
+reference taken from cml_ibias_4. The figures come from the tail testbench (``benches/tail.sp``) in the
+run of section 6, and the output level from the swing testbench of the same run.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Node
+   * - Node or figure
      - tt
      - ss
    * - Supply
      - 1.200 V
      - 1.080 V
-   * - Low output, the conducting drain (vdd less the low drop of section 4)
+   * - Low output, the conducting drain
      - 0.908 V
      - 0.776 V
    * - Tail node (V_DS of MT1 and MT2)
-     - 0.488 V
-     - 0.370 V
+     - 0.487 V
+     - 0.371 V
+   * - V_dsat of the tail (model vdss)
+     - 0.208 V
+     - 0.264 V
+   * - Saturation margin, V_DS less V_dsat
+     - 0.280 V
+     - 0.107 V
    * - IREF (V_GS of MR and the tail)
      - 0.498 V
-     - 0.536 V
+     - 0.534 V
+   * - Reference from cml_ibias_4
+     - 50.33 uA
+     - 49.44 uA
    * - Tail current
-     - 99.65 uA
-     - 94.16 uA
+     - 100.25 uA
+     - 93.19 uA
 
-At ss the conducting pair device keeps 0.41 V from drain to source, and the tail keeps 0.37 V. V_dsat of
-the tail is not measured yet, so the saturation margin of section 3.1 of the specification waits for the
-tail saturation row.
+At ss the conducting pair device keeps 0.41 V from drain to source, and the tail keeps 0.107 V above its
+V_dsat. The tail is 6.8 % low at ss, of which 1.1 % comes from cml_ibias_4.
 
-3 cml_tap
+3 cml_dlat_1
+============
+
+3.1 Function
+------------
+
+cml_dlat_1 is a CML D-latch with a 100 uA tail (n = 2). It is transparent while CK is high, when Q
+follows D, and holds while CK is low. A clock pair on the tail steers the current either to the track
+pair, driven by D, or to the cross-coupled hold pair. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 55
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - D, D_N
+     - input
+     - Metal1
+     - differential data input, levels as the outputs
+   * - CK, CK_N
+     - input
+     - Metal1
+     - differential clock, levels as the outputs, not shifted
+   * - Q, Q_N
+     - output
+     - Metal1
+     - differential data output
+   * - IREF
+     - input
+     - Metal3, y = 1.68 um
+     - 50 uA reference, sourced into the pin
+   * - VDD, VSS
+     - supply
+     - Metal1
+     - rails
+
+3.2 Devices
+-----------
+
+The devices of the cell are given below. The track and hold pairs are contacted from below, which
+leaves room above them for the source, output and cross-coupling lines. The gate centres of MT1 and MT2
+are 8.71 um from that of MR, measured with klayout.db on the GDS of the run in section 6
+(``tests/test_dlat.py`` holds them within d_replica).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 20 10 30
+
+   * - Instance
+     - Device
+     - W / L
+     - nf
+     - Role
+   * - MD1, MD2
+     - sg13_lv_nmos
+     - 7.2 um / 0.13 um
+     - 12
+     - track pair
+   * - MH1, MH2
+     - sg13_lv_nmos
+     - 7.2 um / 0.13 um
+     - 12
+     - hold pair, cross-coupled
+   * - MC1, MC2
+     - sg13_lv_nmos
+     - 9.0 um / 0.13 um
+     - 10
+     - clock pair
+   * - MT1, MT2
+     - sg13_lv_nmos
+     - 10.8 um / 0.3 um
+     - 12
+     - tail
+   * - MR
+     - sg13_lv_nmos
+     - 10.8 um / 0.3 um
+     - 12
+     - diode-connected replica, drain on IREF
+   * - RR1, RR2
+     - rppd
+     - 0.5 um / 5.565 um
+     - 1
+     - loads, over the NWell
+
+The track and hold pairs are 7.2 um because a draft with 3.6 um pairs lost its stored value at ss when D
+turned against it (design review record, finding B1).
+
+3.3 Size
+--------
+
+The size of the cell is compared below with the kit's sg13g2_dlhq_1. The area is the sign-off's lvs
+figure of the run in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Sites
+     - Width x height
+     - Area
+   * - cml_dlat_1
+     - 131
+     - 62.88 um x 3.78 um
+     - 237.69 um2
+   * - sg13g2_dlhq_1 (kit)
+     - 17
+     - 8.16 um x 3.78 um
+     - 30.845 um2
+
+The static supply current of cml_dlat_1 is 150 uA by design, as for cml_buf_1.
+
+3.4 Stack budget
+----------------
+
+The stack budget of the transparent latch (CK and D high) is given below with the reference taken from
+cml_ibias_4. The figures come from the tail testbench in the run of section 6. The holding latch differs
+by less than 2 mV at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Node or figure
+     - tt
+     - ss
+   * - Supply
+     - 1.200 V
+     - 1.080 V
+   * - Low output (vdd less the transparent low drop of section 6)
+     - 0.888 V
+     - 0.763 V
+   * - Tail node (V_DS of MT1 and MT2)
+     - 0.481 V
+     - 0.368 V
+   * - V_dsat of the tail (model vdss)
+     - 0.143 V
+     - 0.178 V
+   * - Saturation margin, V_DS less V_dsat
+     - 0.338 V
+     - 0.189 V
+   * - Overdrive of the tail, V_GS - V_th
+     - 0.077 V
+     - 0.088 V
+   * - IREF (V_GS of MR and the tail)
+     - 0.409 V
+     - 0.409 V
+   * - Tail current
+     - 106.96 uA
+     - 96.95 uA
+
+The tail is sized for an overdrive under 0.12 V at ss. Its model vdss stays at 0.178 V, because vdss
+of the kit's model does not fall below about 0.157 V at ss at any width of the probe
+``benches/probes/vdsat_sweep.sp``. This is listed in ``signoff/pending``. The tail current is 7.0 %
+high at tt, because the tail's V_DS is above the replica's and the 0.3 um tail has a short channel.
+
+4 cml_ibias_4
+=============
+
+4.1 Function
+------------
+
+cml_ibias_4 is the local replica-bias cell. A 50 uA reference is drawn out of IREF from the drain of a
+diode-connected PMOS replica, and four PMOS copies source about 50 uA each from IOUT0 to IOUT3 into the
+IREF pins of up to four gates nearby. The cell has no NMOS, so its NWell reaches down to the PMOS row.
+Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 25 45
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - IREF
+     - input
+     - Metal3, y = 1.68 um
+     - 50 uA reference, drawn out of the pin
+   * - IOUT0, IOUT3
+     - output
+     - Metal3, y = 0.84 um
+     - sourced copies, left and right half
+   * - IOUT1, IOUT2
+     - output
+     - Metal3, y = 2.52 um
+     - sourced copies, left and right half
+   * - VDD, VSS
+     - supply
+     - Metal1
+     - rails
+
+4.2 Devices
+-----------
+
+The devices of the cell are given below. They share one Activ island in the order MO0, MO1, MR, MO2,
+MO3, so each copy is at most 7.04 um from the replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 10 25
+
+   * - Instance
+     - Device
+     - W / L
+     - nf
+     - Role
+   * - MR
+     - sg13_lv_pmos
+     - 8 um / 0.5 um
+     - 4
+     - diode-connected replica, drain on IREF
+   * - MO0 to MO3
+     - sg13_lv_pmos
+     - 8 um / 0.5 um
+     - 4
+     - copies, drains on IOUT0 to IOUT3
+
+The devices are 8 um wide, because a 4 um / 0.5 um replica leaves IREF 0.292 V above VSS at ss in the
+probe ``benches/probes/ibias_size.sp``, under the 0.35 V that the sink feeding it needs.
+
+4.3 Size and figures
+--------------------
+
+The cell is 41 sites wide (19.68 um x 3.78 um, 74.39 um2). Its figures with each output feeding the
+replica of a cml_buf_1 (``benches/ibias.sp``) in the run of section 6 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - IREF above VSS
+     - 0.567 V
+     - 0.420 V
+     - at least 0.35 V at ss
+   * - Output current against 50 uA, each of four
+     - +0.65 %
+     - -1.13 %
+     - within 5 %
+   * - Spread of the four outputs
+     - under 1e-11 %
+     - under 1e-11 %
+     - at most 1 %
+
+The four copies are drawn alike and the testbench runs without mismatch, so the spread shows only that
+the extracted outputs are equal. Mismatch is not simulated yet.
+
+5 cml_tap
 =========
 
 cml_tap holds the rails and one ptap1 and one ntap1, and contains no device. It is 3 sites wide
@@ -239,12 +502,12 @@ cml_tap holds the rails and one ptap1 and one ntap1, and contains no device. It 
 The kit's run_lvs.py cannot match a cell without a device (it gives the same result on sg13g2_fill_1), so
 cml_tap is matched only by the sign-off's lvs. This is listed in ``signoff/pending``.
 
-4 Sign-off figures
+6 Sign-off figures
 ==================
 
 The figures of this section come from one run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
-of commit 2c6175e on 2026-12-22, with two cores. The output levels measured by the swing testbench
-(``benches/swing.sp``) on the extracted cml_buf_1 are given below.
+of commit b90437d on 2026-12-22, with two cores. Every testbench runs on the netlists that
+``signoff extract`` writes. The output levels of cml_buf_1 (``benches/swing.sp``) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -267,35 +530,116 @@ of commit 2c6175e on 2026-12-22, with two cores. The output levels measured by t
      - 0.2970 V
      - 0.25 V to 0.40 V
 
-The swing is checked once against the hand value I_tail x R_load = 100 uA x 3.0 kohm = 0.300 V in
-``tests/test_swing.py``, with a tolerance of 15 %.
+The output levels of cml_dlat_1 (``benches/dlat_levels.sp``) are given below. The hold state is read
+after D has turned against the stored value with CK low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - High output level below vdd, transparent
+     - 0.0012 V
+     - 0.0028 V
+     - at most 0.06 V
+   * - Low output level below vdd, transparent
+     - 0.3121 V
+     - 0.3168 V
+     - at least 0.25 V
+   * - Swing, transparent
+     - 0.3109 V
+     - 0.3140 V
+     - 0.25 V to 0.40 V
+   * - High output level below vdd, holding
+     - 0.0058 V
+     - 0.0131 V
+     - at most 0.06 V
+   * - Low output level below vdd, holding
+     - 0.3070 V
+     - 0.3052 V
+     - at least 0.25 V
+   * - Swing, holding
+     - 0.3013 V
+     - 0.2921 V
+     - 0.25 V to 0.40 V
+
+The swings are checked once against the hand value I_tail x R_load = 100 uA x 3.0 kohm = 0.300 V, with a
+tolerance of 15 %, in ``tests/test_swing.py`` and ``tests/test_benches.py``.
+
+The tail figures with the pairs fully switched and the references taken from cml_ibias_4
+(``benches/tail.sp``) are given below. The saturation margin is V_DS less the model's vdss, read from a
+sense device at the tail's gate and drain voltages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - Tail current of cml_buf_1 against 100 uA
+     - +0.25 %
+     - -6.81 %
+     - within 10 %
+   * - Tail current of cml_dlat_1 against 100 uA, worse of both states
+     - +6.95 %
+     - -3.13 %
+     - within 20 %
+   * - Saturation margin of the cml_buf_1 tail
+     - 0.280 V
+     - 0.107 V
+     - at least 0.05 V
+   * - Saturation margin of the cml_dlat_1 tail, least of both states
+     - 0.338 V
+     - 0.188 V
+     - at least 0.05 V
+   * - Overdrive of the cml_dlat_1 tail
+     -
+     - 0.088 V
+     - at most 0.12 V at ss
+
+The tail errors are checked once against equation 3 of the design paper, with each tail's own V_DS, the
+replica's V_GS and lambda from a linear fit of the same device at the same corner
+(``benches/lambda_fit.sp``), in ``tests/test_benches.py``. Where the simulated error is at least 2 %, the
+prediction must lie within 30 % of it.
 
 The delay and the extracted wiring of the same run are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 50 20 30
 
    * - Figure
      - Value
      - Limit
-   * - Delay, fanout of one with 2 fF of wiring, slower edge, tt (``benches/delay_fo1.sp``)
+   * - Delay of cml_buf_1, fanout of one with 2 fF of wiring, slower edge, tt (``benches/delay_fo1.sp``)
      - 35.96 ps
      - at most 25 ps, not met
    * - Wiring capacitance of cml_buf_1 (pex)
      - 13.46 fF
      -
+   * - Wiring capacitance of cml_dlat_1 (pex)
+     - 75.34 fF
+     -
+   * - Wiring capacitance of cml_ibias_4 (pex)
+     - 16.23 fF
+     -
    * - Wiring capacitance of cml_tap (pex)
      - 0.12 fF
      -
 
-The delay misses its limit by 11 ps. The pair is sized for the tail's headroom at ss, and the trade of
-pair size against delay is not studied yet. The row is listed in ``signoff/pending``.
+The delay misses its limit by 11 ps. The pair of cml_buf_1 is sized for the tail's headroom at ss, and the
+trade of pair size against delay is not studied yet. The row is listed in ``signoff/pending``. The kit's
+run_lvs.py matches cml_buf_1, cml_dlat_1 and cml_ibias_4 in the same run.
 
-5 Run time
+7 Run time
 ==========
 
-The wall time of each CI step of the run in section 4 is given below against the budget of the
+The wall time of each CI step of the run in section 6 is given below against the budget of the
 specification. Characterisation, the QA decks and the block are not built yet.
 
 .. list-table::
@@ -306,25 +650,25 @@ specification. Characterisation, the QA decks and the block are not built yet.
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 9.1 s
+     - 9.2 s
      - 2 min
    * - draw and LEF
-     - 0.3 s
+     - 0.4 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 0.9 s
+     - 1.2 s
      - (as above)
-   * - kit LVS, two cells
-     - 6.1 s
+   * - kit LVS, four cells
+     - 11.6 s
      - (as above)
-   * - pytest, 78 tests
-     - 18.8 s
+   * - pytest, 99 tests
+     - 71.4 s
      - 4 min
    * - signoff run
-     - 15.8 s
+     - 47.6 s
      - 20 min
    * - make test in all
-     - 51 s
+     - 142 s
      - 60 min
 
 The wall time of each check of ``signoff run`` in the same run is given below. Checks not listed took
@@ -337,30 +681,33 @@ under 0.2 s.
    * - Check
      - Wall time
      - Items
-   * - drc
-     - 9.5 s
-     - two cells
-   * - abutment
-     - 14.3 s
-     - 15 side-by-side junctions in 7 rows
    * - spec
-     - 12.5 s
-     - swing at tt and ss, delay at tt
+     - 45.7 s
+     - 25 rows, seven testbench runs
+   * - drc
+     - 19.4 s
+     - four cells
+   * - logic
+     - 18.5 s
+     - open, no Liberty yet
+   * - abutment
+     - 18.2 s
+     - side-by-side junctions in 7 rows
    * - lvs
-     - 0.9 s
-     - two cells
+     - 1.5 s
+     - four cells
    * - pex
-     - 0.9 s
-     - two cells
+     - 1.5 s
+     - four cells
 
 The checks add up to more than the step, because the sign-off runs some of them side by side.
 
-6 Probe runs
+8 Probe runs
 ============
 
-Two probe testbenches under ``benches/probes/`` measure cases of the second review of the plan before
-their cells exist. Each was run with ``tailcheck bench DECK --corner C`` on the extracted netlist of the
-run in section 4, and the figures are given below.
+Four probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
+of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` at commit b90437d,
+on the extracted netlists where a cell is used, and the figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -374,11 +721,22 @@ run in section 4, and the figures are given below.
      - swing
      - 0.146 V
      - 0.151 V
-   * - tail_switched.sp, cml_buf_1 with the pair fully switched
+   * - tail_switched.sp, cml_buf_1 alone with the pair fully switched
      - tail current against 100 uA
      - -0.3 %
      - -5.8 %
+   * - ibias_size.sp, PMOS diode at 50 uA, 4 um / 0.5 um
+     - IREF above VSS
+     - 0.461 V
+     - 0.292 V
+   * - ibias_size.sp, PMOS diode at 50 uA, 8 um / 0.5 um
+     - IREF above VSS
+     - 0.567 V
+     - 0.420 V
+   * - vdsat_sweep.sp, L = 0.3 um at 50 uA, 3.6 um to 28.8 um
+     - model vdss
+     -
+     - 0.227 V to 0.157 V
 
 The parallel load pair halves the swing below the 0.25 V limit, which is why cml_rload_1 must terminate
-only a buffer without internal loads. The tail error of -5.8 % at ss leaves about 4 % for the mirror of
-cml_ibias_4 in the 10 % budget of a one-level cell.
+only a buffer without internal loads.

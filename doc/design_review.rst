@@ -10,10 +10,10 @@ case of a second review of the plan. For every finding and case it gives the sev
 test or run that covers it in the current build. The fixes of the design review are described in
 ignis-tailcheck architecture, in the sections named in the fix column.
 
-The current build is the first. It contains the rule table, the cell catalogue, the cells cml_buf_1 and
-cml_tap with their LEF abstracts, the swing testbench and CI. The QA decks R1 to R4, the faults and their
-twins, cml_dlat_1, cml_ibias_4 and the later cells, characterisation, Liberty and the block are not built
-yet. A finding or case that is not covered yet is listed in ``signoff/pending``.
+The current build contains the rule table, the cell catalogue, the central cells cml_buf_1, cml_dlat_1,
+cml_ibias_4 and cml_tap with their LEF abstracts, the level, delay, tail and bias testbenches and CI. The
+QA decks R1 to R4, the faults and their twins, the later cells, characterisation, Liberty and the block
+are not built yet. A finding or case that is not covered yet is listed in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -34,20 +34,30 @@ The table below gives the 17 findings of Design review of the architecture.
      - critical
      - rppd loads sized for a 0.30 V nominal swing, with a window of 0.25 V to 0.40 V (section 3.1).
      - The swing testbench run by the sign-off on the extracted cml_buf_1 at tt and ss, in the rows
-       output_high, output_low, swing_min and swing_max.
+       output_high, output_low, swing_min and swing_max, and the latch testbench
+       (benches/dlat_levels.sp) on the extracted cml_dlat_1 in the transparent and hold rows.
    * - 2
      - Two-level stacks drive the tail out of saturation at ss and lose tail current.
      - major
      - Lower pairs of at least 8 um, a tail V_dsat of at most 0.12 V at ss, budgets of 10 % and 20 %, a
        saturation row, and separate one-level and two-level generators (sections 3.3 and 4).
-     - Not covered yet, because cml_dlat_1 is not built.
+     - The tail testbench (benches/tail.sp) on the extracted cells at tt and ss, in the rows
+       dlat_tail_saturation, dlat_tail_vov, dlat_tail_error_min and dlat_tail_error_max, with the latch
+       fed by cml_ibias_4. At ss the latch tail keeps 0.188 V above its V_dsat and is 3.1 % low (datasheet
+       section 6). The clock pair is 9 um and the tail 10.8 um / 0.3 um. The V_dsat target is met as
+       overdrive only, which is listed in the pending row dlat_tail_vdsat. The generator study (two
+       generators, equation 5) is not covered yet.
    * - 3
      - The mirror of the local replica-bias cell exceeds the error budget at ss and leaves the sink that
        feeds IREF no headroom.
      - major
      - PMOS devices of at least 4 um / 0.5 um, IREF at least 0.35 V above VSS at ss, and the mirror error
        counted in the uncompensated budget (section 3.2).
-     - Not covered yet, because cml_ibias_4 is not built.
+     - The bias testbench (benches/ibias.sp) on the extracted cml_ibias_4, in the rows iref_headroom,
+       out_error_min, out_error_max and out_spread. The devices are 8 um / 0.5 um, because 4 um / 0.5 um
+       left IREF at 0.29 V at ss in the probe benches/probes/ibias_size.sp. IREF sits 0.420 V above VSS at ss, and each output
+       is 1.1 % low (datasheet section 6). The mirror error also enters the tail rows, whose cells are fed
+       by cml_ibias_4.
    * - 4
      - R3 charged the whole current of a net to each of its shapes, so legal rails failed.
      - major
@@ -98,7 +108,7 @@ The table below gives the 17 findings of Design review of the architecture.
      - critical
      - 3 x 3 tables, single-value setup and hold, toggle rate by bisection, 20 minutes for
        characterisation, and the wall time printed for each step (sections 6 and 10).
-     - Partly covered. CI prints the wall time of each step, and the datasheet keeps the first measured
+     - Partly covered. CI prints the wall time of each step, and the datasheet keeps the last measured
        split. Characterisation and the faults are not covered yet, because they are not built.
    * - 12
      - The shared_bias_net fault patched the block netlist while R2 read the routed block, so each fault
@@ -139,13 +149,13 @@ The table below gives the 17 findings of Design review of the architecture.
      - minor
      - rppd loads, and a target that states 2 fF of wiring (section 3.1).
      - The sign-off row delay_fo1 (testbench benches/delay_fo1.sp on the extracted cml_buf_1 at tt). It
-       measured 36.0 ps against 25 ps in the run of datasheet section 4, so the target is not met and
+       measured 36.0 ps against 25 ps in the run of datasheet section 6, so the target is not met and
        the row is listed. The delay tables wait for characterisation.
 
 3 Cases of the second review
 ============================
 
-The table below gives the five cases of the second review of the plan. Their fixes are not built yet.
+The table below gives the five cases of the second review of the plan. The fix of case 5 is built, the others are not.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +194,7 @@ The table below gives the five cases of the second review of the plan. Their fix
        output levels, and a block check that rejects cml_rload_1 on any other output.
      - Not covered yet, because cml_rload_1 and the unloaded buffer are not built. The case holds. A
        probe (benches/probes/rload_parallel.sp) gives cml_buf_1 with a second 3 kohm rppd pair a swing
-       of 0.146 V at tt and 0.151 V at ss (datasheet section 6). The rule is written into the pending
+       of 0.146 V at tt and 0.151 V at ss (datasheet section 8). The rule is written into the pending
        row of cml_rload_1.
    * - 5
      - A one-level tail fed by cml_ibias_4 can miss the 10 % target once the error of the fully switched
@@ -192,8 +202,39 @@ The table below gives the five cases of the second review of the plan. Their fix
      - major
      - The tail current row is measured with cml_ibias_4 feeding the cell and the pair fully switched, and
        the mirror devices are lengthened until the total is within 10 %.
-     - Not covered yet, because cml_ibias_4 is not built. A probe (benches/probes/tail_switched.sp)
-       gives the tail of cml_buf_1 alone an error of -0.3 % at tt and -5.8 % at ss with the pair fully
-       switched (datasheet section 6). With the -4 % of the mirror the total would be about -9.6 %,
-       inside 10 % by a small margin. The case stays open in the pending row of the tail current until
-       the row is measured with cml_ibias_4 feeding the cell.
+     - The tail testbench (benches/tail.sp) feeds cml_buf_1 and cml_dlat_1 from the extracted
+       cml_ibias_4 with the pairs fully switched, in the rows buf_tail_error_min and buf_tail_error_max.
+       cml_buf_1 is 6.8 % low at ss, inside 10 %, because the mirror of cml_ibias_4 (8 um / 0.5 um) costs
+       1.1 % rather than 4 % (datasheet section 6). The mirror devices were not lengthened. Alone, the
+       tail of cml_buf_1 is 5.8 % low at ss in the probe benches/probes/tail_switched.sp (datasheet
+       section 8).
+
+4 Findings of the build
+=======================
+
+The table below gives what the build of the central cells found beyond the two reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - With 3.6 um track and hold pairs, cml_dlat_1 loses its stored value at ss when D turns against it
+       while CK is low. The upper pair needs about 0.7 V of V_GS at 100 uA, so the tail node sits low and
+       the clock device that should be off still leaks into the track pair. The latch testbench
+       (benches/dlat_levels.sp) on the schematic of that draft gave a hold swing of -0.297 V at ss.
+     - major
+     - Track and hold pairs of 7.2 um, which raise the tail node to 0.37 V at ss.
+     - The hold rows of the latch testbench on the extracted cml_dlat_1 (0.292 V at ss, datasheet
+       section 6) and the row dlat_tail_held of the tail testbench.
+   * - B2
+     - An operating point of the tail testbench settled the holding latch at its metastable point at tt
+       (Q less Q_N of -0.02 V), where a node set was not enough.
+     - minor
+     - The tail testbench reads the end of a 4 ns transient that starts from the held state.
+     - The row dlat_tail_held.
