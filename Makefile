@@ -6,12 +6,13 @@ VENV     := .venv
 BIN      := $(VENV)/bin
 CONFIG   := signoff/tailcheck.toml
 CELLS    := cml_buf_1 cml_dlat_1 cml_ibias_4 cml_tap
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-STEPS    := install all extract kitlvs pytest signoff
+STEPS    := install all extract qa kitlvs pytest signoff
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all install gds lef extract views kitlvs pytest signoff test clean
+.PHONY: all install gds lef extract views qa qa_stdcell kitlvs pytest signoff test clean
 
 all: gds lef
 
@@ -54,6 +55,12 @@ views: lef
 # ------------------------------------------------------------------------------
 # checks
 # ------------------------------------------------------------------------------
+qa: gds
+	$(BIN)/tailcheck qa --run_dir build/qa $(GDS)
+
+qa_stdcell: install
+	$(BIN)/tailcheck qa --run_dir build/qa/sg13g2_stdcell --any --bias_table cells/sg13g2_stdcell.toml $(STDCELL)
+
 kitlvs: gds
 	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)
 

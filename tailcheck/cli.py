@@ -10,6 +10,7 @@ from tailcheck import rules as rules_module
 from tailcheck.catalog import CatalogError
 from tailcheck.char.runner import RunError
 from tailcheck.draw import DrawError
+from tailcheck.qa import run as qa_run
 from tailcheck.rules import RuleError
 
 
@@ -69,6 +70,10 @@ def main(argv=None):
     bench.add_argument("--netlist", nargs="+", default=["build/extracted/cml_buf_1.spice"])
     bench.add_argument("--run_dir", default="build/bench")
     bench.set_defaults(run=_bench)
+
+    qa = sub.add_parser("qa", help="run the QA rules R1 and R2 on GDS cells")
+    qa_run.add_arguments(qa)
+    qa.set_defaults(run=qa_run.main)
 
     args = parser.parse_args(argv)
     try:

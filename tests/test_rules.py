@@ -44,6 +44,7 @@ def test_real_table_values(rules):
     assert rules.nm("height") == 3780
     assert rules.layer("Activ") == (1, 0)
     assert rules.layer("prBoundary") == (189, 4)
+    assert rules.layer("ThickGateOx") == (44, 0)
     assert rules.template["site_name"] == "CoreSite"
     assert rules.devices["rppd_sheet_ohm"] == 260
     assert rules.current["Via1"] == {"ua_per_cut": 400}

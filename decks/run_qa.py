@@ -1,0 +1,63 @@
+# ==============================================================================
+# run_qa.py : QA rules R1 and R2 under klayout -b -r
+# ==============================================================================
+# klayout -b -r decks/run_qa.py -rd path=GDS [-rd cell=NAME] [-rd run_dir=DIR]
+#         [-rd any=1] [-rd bias_table=FILE] [-rd rules=FILE] [-rd catalog=FILE]
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLAGS = ("cell", "run_dir", "bias_table", "rules", "catalog")
+
+
+def _networkx():
+    """networkx from the project's venv when KLayout's own Python lacks it."""
+    try:
+        import networkx  # noqa: F401
+        return True
+    except ImportError:
+        pass
+    # Appended, not prepended, so that KLayout's own klayout module stays first.
+    for site in sorted((ROOT / ".venv" / "lib").glob("python3*/site-packages")):
+        sys.path.append(str(site))
+    try:
+        import networkx  # noqa: F401
+        return True
+    except ImportError:
+        return False
+
+
+def _argv(values):
+    argv = []
+    if values.get("path"):
+        argv.append(values["path"])
+    for flag in FLAGS:
+        if values.get(flag):
+            argv += [f"--{flag}", values[flag]]
+    if values.get("any") not in (None, "", "0", "false"):
+        argv.append("--any")
+    return argv
+
+
+def _main():
+    sys.path.insert(0, str(ROOT))
+    if not _networkx():
+        print("run_qa: networkx is missing; run make install", file=sys.stderr)
+        return 2
+    try:
+        from tailcheck.qa import run
+    except Exception as error:
+        print(f"run_qa: cannot load the deck ({type(error).__name__}: {error})", file=sys.stderr)
+        return 2
+    values = {name: globals().get(name) for name in ("path", "any") + FLAGS}
+    if not values["path"]:
+        print("run_qa: no GDS given; pass -rd path=GDS", file=sys.stderr)
+        return 2
+    try:
+        args = run.parser().parse_args(_argv(values))
+    except SystemExit:
+        return 2
+    return run.main(args)
+
+
+sys.exit(_main())

@@ -1,0 +1,361 @@
+# ==============================================================================
+# test_qa.py : QA rules R1 and R2 on library and probe cells
+# ==============================================================================
+import re
+import shutil
+import subprocess
+
+import klayout.db as kdb
+import klayout.rdb as rdb
+import pytest
+
+from tailcheck import ROOT, cells, cli
+from tailcheck import rules as rules_module
+from tailcheck.qa import extract
+from tailcheck.rules import DEFAULT_TABLE
+
+LIBRARY = ("cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap")
+LIMIT   = rules_module.load().qa["d_replica"]
+SD      = 400                           # probe S/D length, nm
+RAIL    = 300                           # probe rail and strap width, nm
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory, rules, catalog):
+    folder = tmp_path_factory.mktemp("library")
+    return {name: cells.build(name, rules, catalog).write(folder / f"{name}.gds") for name in LIBRARY}
+
+
+def qa(tmp_path, gds, *flags):
+    """Exit code and findings of one run."""
+    run_dir = tmp_path / "qa"
+    code    = cli.main(["qa", str(gds), "--run_dir", str(run_dir), *flags])
+    summary = run_dir / "summary.txt"
+    lines   = summary.read_text().splitlines() if summary.exists() else []
+    return code, [line for line in lines if line.split()[1] in ("R1", "R2")]
+
+
+# ------------------------------------------------------------------------------
+# Probe cells drawn here
+# ------------------------------------------------------------------------------
+class Probe:
+    """NMOS devices on one gate net G and source net VSS, routed to rails."""
+
+    def __init__(self, rules):
+        self.rules  = rules
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell   = self.layout.create_cell("probe")
+        self.gates, self.sources = [], []
+
+    def box(self, layer, x0, y0, x1, y1, trans=kdb.Trans()):
+        box = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).transformed(trans)
+        self.cell.shapes(self.layout.layer(*self.rules.layer(layer))).insert(box)
+
+    def square(self, layer, x, y, half, trans=kdb.Trans()):
+        self.box(layer, x - half, y - half, x + half, y + half, trans)
+
+    def device(self, x, y, w, l, nf, diode, trans=kdb.Trans.R0):
+        """Fingers of w nm each at (x, y); the drain joins the gate when diode."""
+        t     = kdb.Trans(x, y) * trans
+        total = nf * l + (nf + 1) * SD
+        gx, gy, mid = total // 2, w + 500, w // 2
+
+        # fingers and gate stack
+        self.box("Activ", 0, 0, total, w, t)
+        for k in range(nf):
+            x0 = SD + k * (l + SD)
+            self.box("GatPoly", x0, -200, x0 + l, w + 300, t)
+        self.box("GatPoly", 0, w + 300, total, w + 700, t)
+        for layer, half in (("Cont", 80), ("Metal1", 150), ("Via1", 95), ("Metal2", 200), ("Via2", 95),
+                            ("Metal3", 200)):
+            self.square(layer, gx, gy, half, t)
+
+        # sources down to a bus, drains on Metal2
+        drains = [j * (l + SD) + SD // 2 for j in range(1, nf + 1, 2)]
+        for j in range(nf + 1):
+            sx = j * (l + SD) + SD // 2
+            self.square("Cont", sx, mid, 80, t)
+            self.box("Metal1", sx - 150, -900 if j % 2 == 0 else 0, sx + 150, w, t)
+            if j % 2:
+                self.square("Via1", sx, mid, 95, t)
+        self.box("Metal1", 0, -1200, total, -900, t)
+        self.box("Metal2", min(drains[0], gx) - 150, mid - 150, max(drains[-1], gx) + 150, mid + 150, t)
+        if diode:
+            self.box("Metal2", gx - 100, mid, gx + 100, gy, t)
+        else:
+            label = kdb.Text("OUT", kdb.Trans(drains[0], mid)).transformed(t)
+            self.cell.shapes(self.layout.layer(*self.rules.layer("Metal1_txt"))).insert(label)
+        self.gates.append(t * kdb.Point(gx, gy))
+        self.sources.append(t * kdb.Point(gx, -1050))
+
+    def write(self, path):
+        """Gate net on a Metal3 rail above, sources on a Metal1 rail below."""
+        box   = self.cell.bbox()
+        low, high = box.bottom - 2000, box.top + 2000
+        for point in self.gates:
+            self.box("Metal3", point.x - 150, point.y, point.x + 150, high)
+        for point in self.sources:
+            self.box("Metal1", point.x - 150, low, point.x + 150, point.y)
+        self.box("Metal3", box.left - 1000, high, box.right + 1000, high + RAIL)
+        self.box("Metal1", box.left - 1000, low - RAIL, box.right + 1000, low)
+        for layer, name, y in (("Metal3_txt", "G", high + RAIL // 2), ("Metal1_txt", "VSS", low - RAIL // 2)):
+            self.cell.shapes(self.layout.layer(*self.rules.layer(layer))).insert(kdb.Text(name, box.left, y))
+        self.layout.write(str(path))
+        return path
+
+
+@pytest.fixture
+def probe(rules, tmp_path):
+    table = tmp_path / "probe.toml"
+    table.write_text('[bias_inputs]\n"probe" = []\n')
+
+    def run(build):
+        cell = Probe(rules)
+        build(cell)
+        return qa(tmp_path, cell.write(tmp_path / "probe.gds"), "--bias_table", str(table))
+    return run
+
+
+# ------------------------------------------------------------------------------
+# R1 replica
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("dx, dy, code", [(LIMIT, 0, 0), (LIMIT + 5, 0, 1), (6000, 8000, 0), (6000, 8005, 1)])
+def test_r1_distance(probe, dx, dy, code):
+    def build(cell):
+        cell.device(0, 0, 1000, 500, 2, diode=True)
+        cell.device(dx, dy, 1000, 500, 2, diode=False)
+    found, findings = probe(build)
+    assert found == code, findings
+    assert len(findings) == code and all(f"over d_replica {LIMIT} nm" in f for f in findings)
+
+
+@pytest.mark.parametrize("near, far", [(-LIMIT - 10, LIMIT + 50), (LIMIT + 10, -LIMIT - 50),
+                                       (-9000, LIMIT + 50), (9000, -LIMIT - 50)])
+def test_r1_nearest_replica(probe, near, far):
+    def build(cell):
+        cell.device(0, 0, 1000, 500, 2, diode=False)
+        cell.device(near, 0, 1000, 500, 2, diode=True)
+        cell.device(far, 0, 1000, 500, 2, diode=True)
+    code, findings = probe(build)
+    if abs(near) <= LIMIT:
+        assert (code, findings) == (0, [])
+    else:
+        assert code == 1 and len(findings) == 1
+        assert f"is {abs(near)}.0 nm away" in findings[0]
+
+
+@pytest.mark.parametrize("replica, differ", [((1005, 500, 1), "W 1000 against 1005"),
+                                             ((1000, 505, 1), "L 500 against 505"),
+                                             ((2000, 500, 1), "nf 2 against 1")])
+def test_r1_replica_size(probe, replica, differ):
+    mirror = (1000, 500, 2) if differ.startswith("nf") else (1000, 500, 1)
+
+    def build(cell):
+        cell.device(0, 0, *replica, diode=True)
+        cell.device(5000, 0, *mirror, diode=False)
+    code, findings = probe(build)
+    assert code == 1 and len(findings) == 1
+    assert differ in findings[0] and "no replica of equal W, L, nf" in findings[0]
+
+
+@pytest.mark.parametrize("trans, code", [(kdb.Trans.R90, 1), (kdb.Trans.M90, 0)])
+def test_r1_rotated_replica(probe, trans, code):
+    def build(cell):
+        cell.device(0, 0, 1000, 500, 2, diode=True, trans=trans)
+        cell.device(5000, 0, 1000, 500, 2, diode=False)
+    found, findings = probe(build)
+    assert found == code
+    assert all("gate vertical against horizontal" in f for f in findings)
+
+
+def test_r1_thick_oxide_noted(probe, tmp_path):
+    def build(cell):
+        cell.device(0, 0, 1000, 500, 2, diode=True)
+        cell.device(LIMIT + 5, 0, 1000, 500, 2, diode=False)
+        cell.box("ThickGateOx", LIMIT - 500, -1500, LIMIT + 3000, 2500)
+    assert probe(build) == (0, [])
+    assert "probe note 2 ThickGateOx gate(s) not extracted" in (tmp_path / "qa" / "summary.txt").read_text()
+
+
+# ------------------------------------------------------------------------------
+# R2 bias port, on edited copies of cml_buf_1
+# ------------------------------------------------------------------------------
+def edited(path, rules, tmp_path, edit):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    edit(layout, cell, lambda name: layout.layer(*rules.layer(name)))
+    out = tmp_path / "edited.gds"
+    layout.write(str(out))
+    return out
+
+
+def strap(layout, cell, layer, x, y_rail, track):
+    """Metal3 from the track to a rail, with Via2 and Via1 down to Metal1."""
+    cell.shapes(layer("Metal3")).insert(kdb.Box(x - 150, min(track, y_rail), x + 150, max(track, y_rail)))
+    for name, half in (("Via2", 95), ("Metal2", 200), ("Via1", 95)):
+        cell.shapes(layer(name)).insert(kdb.Box(x - half, y_rail - half, x + half, y_rail + half))
+
+
+def shift(layout, cell, layer, names, trans):
+    for name in names:
+        shapes = cell.shapes(layer(name))
+        for shape in list(shapes.each()):
+            shapes.transform(shape, trans)
+
+
+@pytest.mark.parametrize("rail, supply", [(3780, "VDD"), (0, "VSS")])
+def test_r2_on_supply(library, rules, tmp_path, rail, supply):
+    gds = edited(library["cml_buf_1"], rules, tmp_path,
+                 lambda ly, cell, layer: strap(ly, cell, layer, 600, rail, rules.template["iref_track"]))
+    code, findings = qa(tmp_path, gds)
+    assert code == 1
+    assert f"cml_buf_1 R2 bias input IREF is on supply {supply}" in findings
+
+
+@pytest.mark.parametrize("dy, dx0, code", [(5, 0, 1), (-5, 0, 1), (0, -5, 1), (0, 0, 0)])
+def test_r2_off_track(library, rules, tmp_path, dy, dx0, code):
+    def edit(ly, cell, layer):
+        shift(ly, cell, layer, ("Metal3", "Metal3_pin", "Metal3_txt"), kdb.Trans(0, dy))
+        for name in ("Metal3", "Metal3_pin"):
+            for shape in cell.shapes(layer(name)).each():
+                shape.box = kdb.Box(shape.box.left + dx0, shape.box.bottom, shape.box.right, shape.box.top)
+    found, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
+    assert found == code and len(findings) == code
+    if dy:
+        assert f"pin centre y {rules.template['iref_track'] + dy} nm is off the bias tracks" in findings[0]
+    elif dx0:
+        assert "pin is 115 nm from the left side, under bias_pin_side 120 nm" in findings[0]
+
+
+@pytest.mark.parametrize("other, code", [(True, 1), (False, 0)])
+def test_r2_shared_track(library, rules, tmp_path, other, code):
+    track = rules.template["iref_track"]
+
+    def edit(ly, cell, layer):
+        for name in ("Metal3", "Metal3_pin"):
+            for shape in cell.shapes(layer(name)).each():
+                shape.box = kdb.Box(6000, shape.box.bottom, 10800, shape.box.top)
+        if other:
+            cell.shapes(layer("Metal3")).insert(kdb.Box(400, track - 100, 5000, track + 100))
+    code_found, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
+    assert code_found == code and len(findings) == code
+    assert all("Metal3 on the track of bias input IREF (y 1580 to 1780 nm)" in f for f in findings)
+
+
+@pytest.mark.parametrize("cut, code", [(True, 1), (False, 0)])
+def test_r2_bias_on_gates_only(library, rules, tmp_path, cut, code):
+    def edit(ly, cell, layer):
+        shapes = cell.shapes(layer("Metal1"))
+        inside = [s.box for s in shapes.each() if s.box.contains(kdb.Point(8400, 1600))]
+        bar    = max(inside, key=lambda box: box.width())
+        for shape in list(shapes.each()):
+            box = shape.box
+            if cut and box.top == bar.bottom and bar.left <= box.left and box.right <= bar.right:
+                shapes.erase(shape)
+    found, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
+    assert found == code and len(findings) == code
+    assert all("bias input IREF is the drain of no diode-connected device" in f for f in findings)
+
+
+# ------------------------------------------------------------------------------
+# Library cells
+# ------------------------------------------------------------------------------
+def cdl_devices(name):
+    """(type, W, L, nf) of every MOS line of a cell's CDL, in nm."""
+    scale   = {"u": 1000, "n": 1}
+    devices = []
+    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+        if not line.startswith("M"):
+            continue
+        words = line.split()
+        value = dict(word.split("=") for word in words[6:])
+        w, l  = (re.fullmatch(r"([0-9.]+)([un])", value[key]).groups() for key in ("w", "l"))
+        devices.append((words[5], round(float(w[0]) * scale[w[1]]), round(float(l[0]) * scale[l[1]]),
+                        int(value.get("ng", "1"))))
+    return sorted(devices)
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_devices_match_cdl(library, rules, name):
+    layout  = extract.read(library[name])
+    devices = extract.extract(layout, name, rules).devices
+    assert sorted((d.kind, d.w, d.l, d.nf) for d in devices) == cdl_devices(name)
+    assert {d.direction for d in devices} <= {"vertical"}
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_clean(library, tmp_path, name):
+    assert qa(tmp_path, library[name]) == (0, [])
+    database = rdb.ReportDatabase("")
+    database.load(str(tmp_path / "qa" / f"{name}.lyrdb"))
+    assert database.num_items() == 0
+    assert {c.name() for c in database.each_category()} == {"R1", "R2"}
+
+
+def test_findings_in_marker_database(library, rules, tmp_path):
+    gds = edited(library["cml_buf_1"], rules, tmp_path,
+                 lambda ly, cell, layer: shift(ly, cell, layer, ("Metal3_pin",), kdb.Trans(0, 5)))
+    code, findings = qa(tmp_path, gds)
+    database = rdb.ReportDatabase("")
+    database.load(str(tmp_path / "qa" / "cml_buf_1.lyrdb"))
+    assert code == 1 and database.num_items() == len(findings) == 1
+
+
+# ------------------------------------------------------------------------------
+# Inputs the deck cannot use
+# ------------------------------------------------------------------------------
+def test_missing_gds(library, tmp_path):
+    assert qa(tmp_path, library["cml_buf_1"]) == (0, [])
+    assert qa(tmp_path, tmp_path / "none.gds")[0] == 2
+    assert not (tmp_path / "qa" / "summary.txt").exists()
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file")
+    assert qa(tmp_path, path)[0] == 2
+
+
+def test_unknown_cell(library, tmp_path):
+    assert qa(tmp_path, library["cml_buf_1"], "--cell", "cml_nothing")[0] == 2
+
+
+def test_garbled_rule_table(library, tmp_path):
+    table = tmp_path / "sg13g2.toml"
+    text  = DEFAULT_TABLE.read_text()
+    limit = f"d_replica = {{ nm = {LIMIT},"
+    assert limit in text
+    table.write_text(text.replace(limit, "d_replica = { nm = ,"))
+    code = cli.main(["--rules", str(table), "qa", str(library["cml_buf_1"]), "--run_dir", str(tmp_path)])
+    assert code == 2
+
+
+def test_garbled_bias_table(library, tmp_path):
+    table = tmp_path / "bias.toml"
+    table.write_text('[bias_inputs]\n"sg13g2_*" = "IREF"\n')
+    assert qa(tmp_path, library["cml_buf_1"], "--bias_table", str(table))[0] == 2
+
+
+def test_cell_without_entry(rules, tmp_path, library):
+    layout = kdb.Layout()
+    layout.read(str(library["cml_tap"]))
+    foreign = layout.create_cell("foreign_1")
+    foreign.shapes(layout.layer(*rules.layer("Metal1"))).insert(kdb.Box(0, 0, 500, 500))
+    path = tmp_path / "mixed.gds"
+    layout.write(str(path))
+    assert qa(tmp_path, path)[0] == 2
+    assert qa(tmp_path, path, "--cell", "foreign_1", "--any")[0] == 2
+    assert qa(tmp_path, path, "--any") == (0, [])
+    assert "foreign_1 skipped" in (tmp_path / "qa" / "summary.txt").read_text()
+
+
+def test_klayout_entry(library, tmp_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    run = subprocess.run([klayout, "-b", "-r", str(ROOT / "decks" / "run_qa.py"), "-rd",
+                          f"path={library['cml_buf_1']}", "-rd", f"run_dir={tmp_path}"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "cml_buf_1.lyrdb").exists()

@@ -15,9 +15,20 @@ and the review record doc/design_review.rst. Everything not built yet, and every
     make          # install into .venv, draw every built cell, write views under build/
     make test     # everything CI runs, each step timed, ending with signoff run
     make views    # copy build/lef into the committed lef/
+    make qa       # QA rules R1 and R2 on every built cell, build/qa/summary.txt
 
-`make test` runs, in this order: install, drawing and LEF, extraction (`signoff extract`), the kit's own
-KLayout LVS deck on each cell (`make kitlvs`), pytest, and `signoff run signoff/tailcheck.toml`.
+The QA decks also run on their own, from the package or from KLayout:
+
+    tailcheck qa build/gds/cml_buf_1.gds [--cell NAME] [--run_dir DIR]
+    klayout -b -r decks/run_qa.py -rd path=build/gds/cml_buf_1.gds -rd run_dir=build/qa
+
+They exit 0 when clean, 1 on any finding and 2 when they cannot run. Each cell gets a marker database
+(RUN_DIR/CELL.lyrdb), and summary.txt holds one line a finding. `make qa_stdcell` runs them on the kit's
+sg13g2_stdcell with `--any` and the bias table cells/sg13g2_stdcell.toml.
+
+`make test` runs, in this order: install, drawing and LEF, extraction (`signoff extract`), the QA decks
+(`make qa`), the kit's own KLayout LVS deck on each cell (`make kitlvs`), pytest, and
+`signoff run signoff/tailcheck.toml`.
 
 ## Tools
 
