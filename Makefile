@@ -12,7 +12,7 @@ STEPS    := install all extract qa kitlvs pytest signoff
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all install gds lef extract views qa qa_stdcell kitlvs pytest signoff test clean
+.PHONY: all install gds lef extract views qa cell qa_cell qa_stdcell kitlvs pytest signoff test clean
 
 all: gds lef
 
@@ -57,6 +57,13 @@ views: lef
 # ------------------------------------------------------------------------------
 qa: gds
 	$(BIN)/tailcheck qa --run_dir build/qa $(GDS)
+
+# one cell, for the faults and their twins; python -m reads the patched copy
+cell:
+	$(BIN)/python -m tailcheck.cli draw --out build/gds $(CELL)
+
+qa_cell:
+	$(BIN)/python -m tailcheck.cli qa --run_dir build/qa/$(CELL) --cell $(CELL) build/gds/$(CELL).gds
 
 qa_stdcell: install
 	$(BIN)/tailcheck qa --run_dir build/qa/sg13g2_stdcell --any --bias_table cells/sg13g2_stdcell.toml $(STDCELL)

@@ -145,6 +145,8 @@ def execute(args):
         print(f"qa: {name:<24} R1 {counts['R1']:>2}  R2 {counts['R2']:>2}  references {counts['references']}  "
               f"mirror outputs {counts['mirror_outputs']}  bias pins {counts['bias_pins']}"
               f"/{counts['bias_inputs']}")
+        for finding in result["findings"]:
+            print(f"qa: {name} {finding.rule} {finding.message}")
     report.summary(run_dir / "summary.txt", results, skipped)
     report.table(run_dir / "cells.txt", results)
 
