@@ -8,7 +8,7 @@ CONFIG   := signoff/tailcheck.toml
 CELLS    := cml_buf_1 cml_dlat_1 cml_ibias_4 cml_tap
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-STEPS    := install all extract qa kitlvs pytest signoff
+STEPS    := install all extract qa qa_stdcell kitlvs pytest signoff
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 

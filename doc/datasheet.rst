@@ -702,6 +702,33 @@ under 0.2 s.
 
 The checks add up to more than the step, because the sign-off runs some of them side by side.
 
+7.1 QA decks against the kit's DRC
+----------------------------------
+
+The QA rules R1 and R2 are timed below against the kit's run_drc.py (``--mp 1``) on the same cells, in one
+run of ``taskset -c 0,1 .venv/bin/python -m tailcheck.qa.bench`` at commit 54c4744 on 2026-12-22. The kit's
+deck takes one top cell, so the benchmark places the cells of each set in a row under one top cell for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20 15
+
+   * - Cells
+     - Count
+     - QA rules
+     - run_drc.py
+     - Ratio
+   * - The library
+     - 4
+     - 0.70 s
+     - 12.15 s
+     - 17.3
+   * - sg13g2_stdcell
+     - 84
+     - 1.99 s
+     - 40.26 s
+     - 20.2
+
 8 Probe runs
 ============
 

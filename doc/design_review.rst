@@ -11,9 +11,10 @@ test or run that covers it in the current build. The fixes of the design review 
 ignis-tailcheck architecture, in the sections named in the fix column.
 
 The current build contains the rule table, the cell catalogue, the central cells cml_buf_1, cml_dlat_1,
-cml_ibias_4 and cml_tap with their LEF abstracts, the level, delay, tail and bias testbenches and CI. The
-QA decks R1 to R4, the faults and their twins, the later cells, characterisation, Liberty and the block
-are not built yet. A finding or case that is not covered yet is listed in ``signoff/pending``.
+cml_ibias_4 and cml_tap with their LEF abstracts, the level, delay, tail and bias testbenches, the QA
+rules R1 and R2 in their cell form with the faults replica_moved, replica_rotated and bias_to_tail_gate
+and their twins, and CI. R3, R4, the block form of R2, the other faults, the later cells,
+characterisation, Liberty and the block are not built yet. A finding or case that is not covered yet is listed in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -75,7 +76,9 @@ The table below gives the 17 findings of Design review of the architecture.
      - major
      - The patch cuts the replica's drain-to-gate strap and wires IREF to the tail gates only
        (section 8).
-     - Not covered yet, because rule R2 and the fault bias_to_tail_gate are not built.
+     - The fault bias_to_tail_gate (tests/faults/bias_to_tail_gate.patch) in the sign-off's faults
+       check, where R2 reports that IREF is the drain of no diode-connected device, and its clean twin
+       (IREF pin moved along its track) in tests/test_twins.py.
    * - 7
      - Liberty thresholds set as a share of vdd miss the swing midpoint of some cells, and a 20 % slew
        threshold is never crossed by a CML edge.
@@ -94,15 +97,18 @@ The table below gives the 17 findings of Design review of the architecture.
      - minor
      - Lengths in database units and currents in integer nA (section 5).
      - Partly covered. Pytest checks that the rule table loader rejects a length that is not a whole
-       number of nm or is off the 5 nm grid, and that the catalogue holds currents in nA. The twins at
-       each limit are not covered yet, because they are not built.
+       number of nm or is off the 5 nm grid, and that the catalogue holds currents in nA. R1 compares
+       squared distances in whole nm, and tests/test_qa.py passes a replica at exactly d_replica and
+       fails one 5 nm further; the twin of replica_moved sits at exactly d_replica and passes. The twin
+       of strap_narrowed is not covered yet, because R3 is not built.
    * - 10
      - The reference device of the predistortion generator cannot be diode-connected, so R1 and R2
        misjudge the generator and its loop was not stated.
      - major
      - IREF lands on an input diode M0, the catalogue names the loop-set reference Mt for R1, and each
        loop has 60 degrees of phase margin and a start-up path (section 4).
-     - Not covered yet, because the generators are not built.
+     - Not covered yet, because the generators are not built. R1 and R2 run, but the catalogue does
+       not yet name loop-set references (pending row rule:R1:loop_set).
    * - 11
      - The planned characterisation needed about 41 minutes on 2 cores against 15 minutes budgeted.
      - critical
@@ -172,7 +178,8 @@ The table below gives the five cases of the second review of the plan. The fix o
      - major
      - Each bias pin has a source or sink direction in the catalogue. The block check fails a bias net
        unless it joins one IREF input to one current output of the matching direction.
-     - Not covered yet, because the block form of R2 and cml_ibias_4 are not built.
+     - Not covered yet, because the block form of R2 is not built (pending row rule:R2:block).
+       cml_ibias_4 is built, and its IREF needs a sink where cml_buf_1 and cml_dlat_1 need a source.
    * - 2
      - R4 reads only the cell netlists, so unequal block routing on Y and Y_N passes every deck.
      - major
