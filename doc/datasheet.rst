@@ -506,7 +506,7 @@ cml_tap is matched only by the sign-off's lvs. This is listed in ``signoff/pendi
 ==================
 
 The figures of this section come from one run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
-of commit b90437d on 2026-12-22, with two cores. Every testbench runs on the netlists that
+of commit c623d12 on 2026-12-22, with two cores. Every testbench runs on the netlists that
 ``signoff extract`` writes. The output levels of cml_buf_1 (``benches/swing.sp``) are given below.
 
 .. list-table::
@@ -640,7 +640,7 @@ run_lvs.py matches cml_buf_1, cml_dlat_1 and cml_ibias_4 in the same run.
 ==========
 
 The wall time of each CI step of the run in section 6 is given below against the budget of the
-specification. Characterisation, the QA decks and the block are not built yet.
+specification. Characterisation and the block are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -650,29 +650,35 @@ specification. Characterisation, the QA decks and the block are not built yet.
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 9.2 s
+     - 10.3 s
      - 2 min
    * - draw and LEF
-     - 0.4 s
+     - 0.7 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 1.2 s
+     - 1.5 s
+     - (as above)
+   * - QA rules R1 and R2, library
+     - 1.1 s
+     - (as above)
+   * - QA rules R1 and R2, sg13g2_stdcell
+     - 2.1 s
      - (as above)
    * - kit LVS, four cells
-     - 11.6 s
+     - 11.8 s
      - (as above)
-   * - pytest, 99 tests
-     - 71.4 s
+   * - pytest, 146 tests
+     - 78.1 s
      - 4 min
-   * - signoff run
-     - 47.6 s
+   * - signoff run, three faults included
+     - 53.9 s
      - 20 min
    * - make test in all
-     - 142 s
+     - 159 s
      - 60 min
 
 The wall time of each check of ``signoff run`` in the same run is given below. Checks not listed took
-under 0.2 s.
+under 0.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -682,22 +688,25 @@ under 0.2 s.
      - Wall time
      - Items
    * - spec
-     - 45.7 s
+     - 46.8 s
      - 25 rows, seven testbench runs
-   * - drc
-     - 19.4 s
-     - four cells
-   * - logic
-     - 18.5 s
-     - open, no Liberty yet
    * - abutment
-     - 18.2 s
+     - 19.6 s
      - side-by-side junctions in 7 rows
+   * - logic
+     - 13.7 s
+     - open, no Liberty yet
+   * - drc
+     - 13.1 s
+     - four cells
+   * - faults
+     - 4.8 s
+     - three faults, each remaking cml_buf_1 in a copy
    * - lvs
-     - 1.5 s
+     - 1.4 s
      - four cells
    * - pex
-     - 1.5 s
+     - 1.4 s
      - four cells
 
 The checks add up to more than the step, because the sign-off runs some of them side by side.
@@ -733,7 +742,7 @@ deck takes one top cell, so the benchmark places the cells of each set in a row 
 ============
 
 Four probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
-of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` at commit b90437d,
+of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` at commit c623d12,
 on the extracted netlists where a cell is used, and the figures are given below.
 
 .. list-table::
@@ -762,7 +771,7 @@ on the extracted netlists where a cell is used, and the figures are given below.
      - 0.420 V
    * - vdsat_sweep.sp, L = 0.3 um at 50 uA, 3.6 um to 28.8 um
      - model vdss
-     -
+     - 0.184 V to 0.125 V
      - 0.227 V to 0.157 V
 
 The parallel load pair halves the swing below the 0.25 V limit, which is why cml_rload_1 must terminate
