@@ -3,7 +3,7 @@
 # ==============================================================================
 from dataclasses import dataclass
 
-from tailcheck.draw import Canvas, finger_row, frame, gate_bar, rppd, via1, via_stack
+from tailcheck.draw import Canvas, finger_row, frame, gate_bar, iref_track, rppd, via1
 
 
 @dataclass(frozen=True)
@@ -144,14 +144,6 @@ def build(rules, entry, sizes):
     cv.pin("Metal1", "A_N", bar_an)
 
     # IREF: stacks on the three gate bars, Metal3 pin along its track
-    track = rules.template["iref_track"]
-    m3_w  = rules.nm("metal3_width")
-    for bar in (bar_t1, bar_r, bar_t2):
-        x = ((bar[0] + bar[2]) // 2) // grid * grid
-        cv.rect("Metal1", x - size1 // 2 - cap1, bar[1], x + size1 - size1 // 2 + cap1,
-                track + size1 - size1 // 2 + cap1)
-        via_stack(cv, x, track)
-    side = rules.template["bias_pin_side"]
-    iref = cv.rect("Metal3", side, track - m3_w // 2, width - side, track + m3_w - m3_w // 2)
+    iref = iref_track(cv, width, (bar_t1, bar_r, bar_t2))
     cv.pin("Metal3", "IREF", iref)
     return cv

@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from tailcheck.draw.canvas import DrawError
-from tailcheck.draw.devices import ntap1, ptap1
+from tailcheck.draw.devices import ntap1, ptap1, via_stack
 
 
 @dataclass
@@ -34,3 +34,20 @@ def frame(cv, sites):
     cv.pin("Metal1", "VSS", vss)
     cv.pin("Metal1", "VDD", vdd)
     return Frame(width=width, height=height, vss=vss, vdd=vdd)
+
+
+def iref_track(cv, width, bars):
+    """Stacks from the gate bars up to the IREF track, and the Metal3 line along it."""
+    rules = cv.rules
+    grid  = rules.grid
+    size1 = rules.nm("via1_size")
+    cap1  = rules.nm("via1_metal1_endcap")
+    track = rules.template["iref_track"]
+    m3_w  = rules.nm("metal3_width")
+    for bar in bars:
+        x = ((bar[0] + bar[2]) // 2) // grid * grid
+        cv.rect("Metal1", x - size1 // 2 - cap1, bar[1], x + size1 - size1 // 2 + cap1,
+                track + size1 - size1 // 2 + cap1)
+        via_stack(cv, x, track)
+    side = rules.template["bias_pin_side"]
+    return cv.rect("Metal3", side, track - m3_w // 2, width - side, track + m3_w - m3_w // 2)
