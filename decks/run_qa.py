@@ -1,8 +1,6 @@
 # ==============================================================================
 # run_qa.py : QA rules R1 and R2 under klayout -b -r
 # ==============================================================================
-# klayout -b -r decks/run_qa.py -rd path=GDS [-rd cell=NAME] [-rd run_dir=DIR]
-#         [-rd any=1] [-rd bias_table=FILE] [-rd rules=FILE] [-rd catalog=FILE]
 import sys
 from pathlib import Path
 

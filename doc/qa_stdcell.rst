@@ -7,12 +7,17 @@ QA rules R1 and R2 on the kit's sg13g2_stdcell
 
 Rules R1 and R2 of the QA decks run on every cell of the kit's sg13g2_stdcell GDS, read in place under
 PDK_ROOT. R1 finds the references of a cell (diode-connected devices) and its mirror outputs (devices of
-the same type with a reference's gate and source nets), and holds every mirror output to a replica of
-equal W, L, nf and gate direction within d_replica (10 um). R2 holds every bias input of a cell to the
-drain of a diode-connected device, on its own bias track. The kit's cells take no bias current, so the
-bias table ``cells/sg13g2_stdcell.toml`` gives each of them no bias input.
+the same polarity with a reference's gate and source nets), and holds every mirror output to a replica of
+equal W, L, nf, gate direction and oxide within d_replica (10 um). Devices under ThickGateOx are extracted
+as sg13_hv_nmos and sg13_hv_pmos and are judged like thin-oxide devices. R2 holds every bias input of a
+cell to the drain of a diode-connected device, on its own bias track.
 
-The results below come from one run of ``make qa_stdcell`` at commit 54c4744 on 2026-12-22, which runs
+The kit's cells take no bias current, and the bias table ``cells/sg13g2_stdcell.toml`` declares no bias
+input for any of them. R2 therefore has nothing to judge on the kit's cells and reports nothing. Its
+empty result does not show that the cells' wiring would pass R2.
+
+The results below come from one run of ``make qa_stdcell`` on 2026-12-22 at commit 1b4f7e9 with
+uncommitted changes to the decks (thick-oxide extraction and the oxide in R1). The target runs
 ``tailcheck qa --any --bias_table cells/sg13g2_stdcell.toml`` on the kit's GDS and writes
 ``build/qa/sg13g2_stdcell/summary.txt`` and ``cells.txt``. CI runs the same step.
 
@@ -41,7 +46,8 @@ The counts per rule over the 84 cells of the GDS are given below.
      - 0
      - 0
 
-The two cells with a reference are the tie cells. They are listed below.
+The two cells with a reference are the tie cells. They are listed below with the device names of the
+kit's CDL.
 
 .. list-table::
    :header-rows: 1
@@ -52,17 +58,45 @@ The two cells with a reference are the tie cells. They are listed below.
      - Why there is no mirror output
    * - sg13g2_tiehi
      - MN0, a diode-connected sg13_lv_nmos of 0.30 um / 0.13 um
-     - besides itself, its gate net drives only the PMOS MP0, of the other type
+     - besides itself, its gate net drives only the PMOS MP0, of the other polarity
    * - sg13g2_tielo
      - MP0, a diode-connected sg13_lv_pmos of 0.30 um / 0.13 um
-     - besides itself, its gate net drives only the NMOS MN0, of the other type
+     - besides itself, its gate net drives only the NMOS MN0, of the other polarity
 
-No cell of sg13g2_stdcell draws Metal3, and none has a ThickGateOx gate, so no device was left out of the
-extraction.
+No cell of sg13g2_stdcell draws Metal3 or ThickGateOx, and every device extracted from the kit's cells is
+a thin-oxide sg13_lv_nmos or sg13_lv_pmos.
 
 3 Extraction against the kit's netlist
 ======================================
 
-The device list of the decks was compared once with the kit's sg13g2_stdcell.cdl for all 84 cells (924
-devices, type, W, L and nf) and was equal. That comparison was run by hand and is not a committed test.
-For the library's own cells the same comparison is a test (``tests/test_qa.py``).
+The test ``tests/test_stdcell.py::test_kit_cells_match_cdl`` extracts every cell of the kit's GDS with the
+decks' extraction and compares, cell by cell, the sorted list of device type, W, L and nf with the list
+from the kit's sg13g2_stdcell.cdl. Both files are read in place under PDK_ROOT. In the CDL, w is the
+total width of a device over its ng fingers, and every MOS line carries m=1. CDL lines of one model and
+length on the same gate, source, drain and bulk nets are merged as the deck merges parallel fingers, with
+their widths and finger counts summed. The test fails when a cell's lists differ, when a cell is in one
+file only, when either file is missing, and when a line of the CDL cannot be parsed.
+
+The test passed in one run of ``.venv/bin/pytest -q tests/test_qa.py tests/test_stdcell.py`` on
+2026-12-22 at the same commit and changes as section 1. The counts below were taken on the same day with
+the test's own CDL reader, merge and comparison, called from a separate Python session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Cells in both the GDS and the CDL
+     - 84
+   * - Cells whose lists differ
+     - 0
+   * - MOS devices compared
+     - 924 (462 sg13_lv_nmos, 462 sg13_lv_pmos)
+   * - CDL lines merged into another line
+     - 0
+   * - Devices outside the comparison
+     - 2 (the dantenna and dpantenna diodes of sg13g2_antennanp)
+
+The deck extracts MOS devices only, so the two antenna diodes are counted by the CDL reader but not
+compared. For the library's own cells the same comparison is a test in ``tests/test_qa.py``.

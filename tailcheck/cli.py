@@ -8,14 +8,15 @@ from pathlib import Path
 from tailcheck import catalog as catalog_module
 from tailcheck import rules as rules_module
 from tailcheck.catalog import CatalogError
+from tailcheck.cells import GENERATORS, CellError, build
 from tailcheck.char.runner import RunError
 from tailcheck.draw import DrawError
 from tailcheck.qa import run as qa_run
 from tailcheck.rules import RuleError
+from tailcheck.views.lef import LefError
 
 
 def _draw(args):
-    from tailcheck.cells import GENERATORS, CellError, build
     rules   = rules_module.load(args.rules)
     catalog = catalog_module.load(args.catalog)
     names   = args.cells or sorted(GENERATORS)
@@ -78,14 +79,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (RuleError, CatalogError, DrawError, RunError) as error:
+    except (RuleError, CatalogError, DrawError, RunError, CellError, LefError) as error:
         print(f"tailcheck: {error}", file=sys.stderr)
         return 2
-    except Exception as error:                      # CellError and view errors
-        if type(error).__name__ in ("CellError", "LefError"):
-            print(f"tailcheck: {error}", file=sys.stderr)
-            return 2
-        raise
 
 
 if __name__ == "__main__":

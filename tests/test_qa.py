@@ -55,11 +55,13 @@ class Probe:
     def square(self, layer, x, y, half, trans=kdb.Trans()):
         self.box(layer, x - half, y - half, x + half, y + half, trans)
 
-    def device(self, x, y, w, l, nf, diode, trans=kdb.Trans.R0):
+    def device(self, x, y, w, l, nf, diode, trans=kdb.Trans.R0, thick=False):
         """Fingers of w nm each at (x, y); the drain joins the gate when diode."""
         t     = kdb.Trans(x, y) * trans
         total = nf * l + (nf + 1) * SD
         gx, gy, mid = total // 2, w + 500, w // 2
+        if thick:
+            self.box("ThickGateOx", -500, -1500, total + 800, w + 1500, t)
 
         # fingers and gate stack
         self.box("Activ", 0, 0, total, w, t)
@@ -169,13 +171,51 @@ def test_r1_rotated_replica(probe, trans, code):
     assert all("gate vertical against horizontal" in f for f in findings)
 
 
-def test_r1_thick_oxide_noted(probe, tmp_path):
+# ------------------------------------------------------------------------------
+# R1 on thick oxide
+# ------------------------------------------------------------------------------
+NO_EQUAL           = "no replica of equal W, L, nf, gate direction and oxide"
+THIN_AGAINST_THICK = "oxide thin (sg13_lv_nmos) against thick (sg13_hv_nmos)"
+THICK_AGAINST_THIN = "oxide thick (sg13_hv_nmos) against thin (sg13_lv_nmos)"
+
+
+@pytest.mark.parametrize("reference, mirror, dx, code, texts", [
+    (False, True,  LIMIT + 5, 1, (NO_EQUAL, THICK_AGAINST_THIN, "MNH1 (sg13_hv_nmos")),
+    (False, True,  5000,      1, (NO_EQUAL, THICK_AGAINST_THIN)),
+    (True,  True,  LIMIT,     0, ()),
+    (True,  True,  LIMIT + 5, 1, (f"is {LIMIT + 5}.0 nm away, over d_replica {LIMIT} nm",)),
+    (True,  False, 5000,      1, (NO_EQUAL, THIN_AGAINST_THICK, "nearest replica MNH1")),
+    (True,  False, LIMIT,     1, (NO_EQUAL, THIN_AGAINST_THICK))])
+def test_r1_thick_oxide(probe, reference, mirror, dx, code, texts):
     def build(cell):
-        cell.device(0, 0, 1000, 500, 2, diode=True)
-        cell.device(LIMIT + 5, 0, 1000, 500, 2, diode=False)
-        cell.box("ThickGateOx", LIMIT - 500, -1500, LIMIT + 3000, 2500)
-    assert probe(build) == (0, [])
-    assert "probe note 2 ThickGateOx gate(s) not extracted" in (tmp_path / "qa" / "summary.txt").read_text()
+        cell.device(0, 0, 1000, 500, 2, diode=True, thick=reference)
+        cell.device(dx, 0, 1000, 500, 2, diode=False, thick=mirror)
+    found, findings = probe(build)
+    assert found == code and len(findings) == code, findings
+    for text in texts:
+        assert text in findings[0]
+
+
+@pytest.mark.parametrize("near_thick, code", [(True, 1), (False, 0)])
+def test_r1_replica_of_other_oxide_nearer(probe, near_thick, code):
+    def build(cell):
+        cell.device(0, 0, 1000, 500, 2, diode=False)
+        cell.device(5000, 0, 1000, 500, 2, diode=True, thick=near_thick)
+        cell.device(-LIMIT - 50, 0, 1000, 500, 2, diode=True, thick=not near_thick)
+    found, findings = probe(build)
+    assert found == code and len(findings) == code, findings
+    assert all(f"is {LIMIT + 50}.0 nm away, over d_replica {LIMIT} nm" in f for f in findings)
+
+
+def test_thick_devices_named_apart(rules, tmp_path):
+    cell = Probe(rules)
+    cell.device(0, 0, 1000, 500, 2, diode=True)
+    cell.device(5000, 0, 1000, 500, 2, diode=False, thick=True)
+    layout  = extract.read(cell.write(tmp_path / "probe.gds"))
+    devices = extract.extract(layout, "probe", rules).devices
+    assert sorted((d.name, d.kind) for d in devices) == [("MN1", "sg13_lv_nmos"), ("MNH1", "sg13_hv_nmos")]
+    assert set(extract.PREFIX) == set(extract.POLARITY) == set(extract.OXIDE)
+    assert len(set(extract.PREFIX.values())) == len(extract.PREFIX)
 
 
 # ------------------------------------------------------------------------------
@@ -260,6 +300,30 @@ def test_r2_bias_on_gates_only(library, rules, tmp_path, cut, code):
 
 
 # ------------------------------------------------------------------------------
+# Thick oxide on edited copies of library cells
+# ------------------------------------------------------------------------------
+THIN_N, THICK_N, THIN_P, THICK_P = "sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"
+
+
+@pytest.mark.parametrize("name, box, kinds, r1, text", [
+    ("cml_buf_1",   (6700, 300, 10100, 1500), {THIN_N, THICK_N}, 2, THIN_AGAINST_THICK),
+    ("cml_buf_1",   None,                     {THICK_N},         0, None),
+    ("cml_ibias_4", (1100, 1000, 4500, 3400), {THIN_P, THICK_P}, 1, "MPH1 (sg13_hv_pmos"),
+    ("cml_ibias_4", None,                     {THICK_P},         0, None)])
+def test_thick_oxide_library(library, rules, tmp_path, name, box, kinds, r1, text):
+    def edit(ly, cell, layer):
+        cell.shapes(layer("ThickGateOx")).insert(kdb.Box(*box) if box else cell.bbox())
+    gds = edited(library[name], rules, tmp_path, edit)
+    assert {d.kind for d in extract.extract(extract.read(gds), name, rules).devices} == kinds
+
+    # findings on the oxide, R2 clean
+    code, findings = qa(tmp_path, gds)
+    assert code == (1 if r1 else 0), findings
+    assert [f.split()[1] for f in findings] == ["R1"] * r1
+    assert all(text in f for f in findings)
+
+
+# ------------------------------------------------------------------------------
 # Library cells
 # ------------------------------------------------------------------------------
 def cdl_devices(name):
@@ -325,9 +389,9 @@ def test_unknown_cell(library, tmp_path):
 def test_garbled_rule_table(library, tmp_path):
     table = tmp_path / "sg13g2.toml"
     text  = DEFAULT_TABLE.read_text()
-    limit = f"d_replica = {{ nm = {LIMIT},"
-    assert limit in text
-    table.write_text(text.replace(limit, "d_replica = { nm = ,"))
+    start = text.index("d_replica")
+    value = text.index(str(LIMIT), start)
+    table.write_text(text[:value] + text[value + len(str(LIMIT)):])
     code = cli.main(["--rules", str(table), "qa", str(library["cml_buf_1"]), "--run_dir", str(tmp_path)])
     assert code == 2
 
@@ -349,6 +413,26 @@ def test_cell_without_entry(rules, tmp_path, library):
     assert qa(tmp_path, path, "--cell", "foreign_1", "--any")[0] == 2
     assert qa(tmp_path, path, "--any") == (0, [])
     assert "foreign_1 skipped" in (tmp_path / "qa" / "summary.txt").read_text()
+
+
+def test_cli_errors(tmp_path, capsys, monkeypatch):
+    catalog = tmp_path / "catalog.toml"
+    entry   = ('\n[cml_nogen_1]\nports = ["VDD", "VSS"]\ninputs = []\noutputs = []\npairs = []\n'
+               'bias_inputs = []\ncurrent_outputs = []\ntail_na = 0\nn = 0\ni_ref_na = 0\n')
+    catalog.write_text((ROOT / "cells" / "catalog.toml").read_text() + entry)
+
+    # cell and view errors end with exit 2
+    assert cli.main(["--catalog", str(catalog), "draw", "--out", str(tmp_path), "cml_nogen_1"]) == 2
+    assert "cell 'cml_nogen_1' has no generator" in capsys.readouterr().err
+    assert cli.main(["lef", "--out", str(tmp_path), str(tmp_path / "none.gds")]) == 2
+    assert "none.gds: cannot read" in capsys.readouterr().err
+
+    # any other error is raised
+    def crash(args):
+        raise ValueError("deliberate test crash")
+    monkeypatch.setattr(cli.qa_run, "main", crash)
+    with pytest.raises(ValueError, match="deliberate test crash"):
+        cli.main(["qa", str(tmp_path / "none.gds")])
 
 
 def test_klayout_entry(library, tmp_path):

@@ -10,7 +10,11 @@ from tailcheck.qa import QaError
 
 NMOS       = "sg13_lv_nmos"
 PMOS       = "sg13_lv_pmos"
-PREFIX     = {NMOS: "MN", PMOS: "MP"}
+HV_NMOS    = "sg13_hv_nmos"            # gate under ThickGateOx
+HV_PMOS    = "sg13_hv_pmos"
+PREFIX     = {NMOS: "MN", PMOS: "MP", HV_NMOS: "MNH", HV_PMOS: "MPH"}
+POLARITY   = {NMOS: "nmos", PMOS: "pmos", HV_NMOS: "nmos", HV_PMOS: "pmos"}
+OXIDE      = {NMOS: "thin", PMOS: "thin", HV_NMOS: "thick", HV_PMOS: "thick"}
 DBU        = 0.001                      # um, so one unit is one nm
 VERTICAL   = "vertical"
 HORIZONTAL = "horizontal"
@@ -54,16 +58,15 @@ class Device:
 
 @dataclass
 class Extraction:
-    cell:        str
-    bbox:        kdb.Box
-    boundary:    kdb.Box | None
-    devices:     list
-    nets:        dict
-    labels:      list
-    pins:        list                   # Metal3 pin polygons
-    metal3:      dict                   # net id -> Region
-    thick_gates: int
-    notes:       list = field(default_factory=list)
+    cell:     str
+    bbox:     kdb.Box
+    boundary: kdb.Box | None
+    devices:  list
+    nets:     dict
+    labels:   list
+    pins:     list                      # Metal3 pin polygons
+    metal3:   dict                      # net id -> Region
+    notes:    list = field(default_factory=list)
 
     def net_name(self, net_id):
         return self.nets[net_id].name if net_id in self.nets else f"${net_id}"
@@ -126,22 +129,27 @@ def _layers(l2n, layout, cell, rules):
     nactiv   = activ - psd
     pactiv   = activ & psd
     tgate    = activ & poly_con
-    ngate    = (nactiv & poly_con) - nwell - thick
-    pgate    = (pactiv & poly_con & nwell) - thick
+    ngate    = (nactiv & poly_con) - nwell
+    pgate    = pactiv & poly_con & nwell
+    ngate_lv = ngate - thick
+    pgate_lv = pgate - thick
+    ngate_hv = ngate & thick
+    pgate_hv = pgate & thick
     nsd      = (nactiv - nwell) - poly
     psd_fet  = (pactiv & nwell) - poly
     ntap     = (nactiv & nwell) - poly
     ptap     = (pactiv - nwell) - poly
     pwell    = kdb.Region(cell.bbox()) - nwell
-    for region, label in ((poly_con, "poly_con"), (ngate, "ngate"), (pgate, "pgate"), (nsd, "nsd"),
-                          (psd_fet, "psd_fet"), (ntap, "ntap"), (ptap, "ptap"), (pwell, "pwell")):
+    for region, label in ((poly_con, "poly_con"), (ngate_lv, "ngate_lv"), (pgate_lv, "pgate_lv"),
+                          (ngate_hv, "ngate_hv"), (pgate_hv, "pgate_hv"), (nsd, "nsd"), (psd_fet, "psd_fet"),
+                          (ntap, "ntap"), (ptap, "ptap"), (pwell, "pwell")):
         l2n.register(region, label)
 
-    # devices
-    l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(NMOS),
-                        {"SD": nsd, "G": ngate, "P": poly_con, "W": pwell})
-    l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(PMOS),
-                        {"SD": psd_fet, "G": pgate, "P": poly_con, "W": nwell})
+    # devices, thin and thick oxide
+    for kind, sd, gate, well in ((NMOS, nsd, ngate_lv, pwell), (PMOS, psd_fet, pgate_lv, nwell),
+                                 (HV_NMOS, nsd, ngate_hv, pwell), (HV_PMOS, psd_fet, pgate_hv, nwell)):
+        l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(kind),
+                            {"SD": sd, "G": gate, "P": poly_con, "W": well})
 
     # connectivity, butted taps included
     for layer in (pwell, nwell, poly_con, nsd, psd_fet, ntap, ptap, cont, m1, v1, m2, v2, m3):
@@ -150,7 +158,7 @@ def _layers(l2n, layout, cell, rules):
                          (nsd, cont), (psd_fet, cont), (nsd, ptap), (psd_fet, ntap), (cont, m1),
                          (m1, v1), (v1, m2), (m2, v2), (v2, m3), (m1, t1), (m3, t3)):
         l2n.connect(lower, upper)
-    return {"activ": activ, "tgate": tgate, "thick": thick, "sd": nsd + psd_fet, "m3": m3,
+    return {"activ": activ, "tgate": tgate, "sd": nsd + psd_fet, "m3": m3,
             "Metal1_txt": m1, "Metal3_txt": m3}
 
 
@@ -251,15 +259,8 @@ def extract(layout, name, rules):
     devices      = _devices(_fingers(l2n, circuit, name, layers))
     pins  = list(kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal3_pin")))).merged().each())
     frame = kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("prBoundary"))))
-    thick = (layers["tgate"] & layers["thick"]).merged().count()
-
-    result = Extraction(cell=name, bbox=cell.bbox(), boundary=None if frame.is_empty() else frame.bbox(),
-                        devices=devices, nets=nets, labels=labels, pins=pins, metal3=metal3,
-                        thick_gates=thick)
-    if thick:
-        result.notes.append(f"{thick} ThickGateOx gate(s) not extracted; R1 and R2 see only "
-                            f"{NMOS} and {PMOS}")
-    return result
+    return Extraction(cell=name, bbox=cell.bbox(), boundary=None if frame.is_empty() else frame.bbox(),
+                      devices=devices, nets=nets, labels=labels, pins=pins, metal3=metal3)
 
 
 def describe(device):

@@ -3,9 +3,10 @@
 # ==============================================================================
 from tailcheck.qa import Finding
 from tailcheck.qa import graph as net_graph
-from tailcheck.qa.extract import describe
+from tailcheck.qa.extract import OXIDE, POLARITY, describe
 
-RULE = "R1"
+RULE  = "R1"
+EQUAL = "W, L, nf, gate direction and oxide"
 
 
 def distance2(a, b):
@@ -14,7 +15,19 @@ def distance2(a, b):
 
 
 def size(device):
-    return (device.w, device.l, device.nf, device.direction)
+    """What a replica must equal; the kind carries the oxide."""
+    return (device.w, device.l, device.nf, device.direction, device.kind)
+
+
+def _differ(device, replica):
+    """Each field of size in which a replica differs, in words."""
+    found = [f"{name} {mine} against {theirs}"
+             for name, mine, theirs in zip(("W", "L", "nf", "gate"), size(device), size(replica))
+             if mine != theirs]
+    if device.kind != replica.kind:
+        found.append(f"oxide {OXIDE[device.kind]} ({device.kind}) against {OXIDE[replica.kind]} "
+                     f"({replica.kind})")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -31,11 +44,11 @@ def references(graph):
 
 
 def mirror_outputs(graph, refs):
-    """Each mirror output with the references it copies."""
+    """Each mirror output with the references it copies, of either oxide."""
     outputs = {}
     for reference, gate, source in refs.values():
         for device in net_graph.on_net(graph, gate, (net_graph.GATE,)):
-            if device.name in refs or device.kind != reference.kind:
+            if device.name in refs or POLARITY[device.kind] != POLARITY[reference.kind]:
                 continue
             if source in net_graph.sd_nets(graph, device):
                 outputs.setdefault(device.name, (device, []))[1].append(reference)
@@ -62,14 +75,11 @@ def check(extraction, graph, rules):
         nearest = min(pool, key=lambda r: (distance2(device, r), r.name))
         d       = float(distance2(device, nearest)) ** 0.5
         if equal:
-            why = (f"nearest replica {nearest.name} of equal W, L, nf and gate direction is {d:.1f} nm "
-                   f"away, over d_replica {limit} nm")
+            why = (f"nearest replica {nearest.name} of equal {EQUAL} is {d:.1f} nm away, "
+                   f"over d_replica {limit} nm")
         else:
-            differ = [f"{name} {mine} against {theirs}"
-                      for name, mine, theirs in zip(("W", "L", "nf", "gate"), size(device), size(nearest))
-                      if mine != theirs]
-            why = (f"no replica of equal W, L, nf and gate direction; nearest replica {nearest.name} "
-                   f"at {d:.1f} nm differs in {', '.join(differ)}")
+            why = (f"no replica of equal {EQUAL}; nearest replica {nearest.name} at {d:.1f} nm differs in "
+                   f"{', '.join(_differ(device, nearest))}")
         gate = extraction.net_name(device.gate)
         findings.append(Finding(RULE, f"mirror output {describe(device)} on gate net {gate}: {why}",
                                 device.boxes + nearest.boxes, (device.centre, nearest.centre)))

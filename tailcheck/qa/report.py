@@ -8,7 +8,8 @@ from tailcheck.qa.extract import DBU
 
 GENERATOR = "tailcheck qa"
 RULES     = {
-    "R1": "replica: every mirror output has a replica of equal W, L, nf and gate direction within d_replica",
+    "R1": "replica: every mirror output has a replica of equal W, L, nf, gate direction and oxide within "
+          "d_replica",
     "R2": "bias port: every bias input is the drain of a diode-connected device, on its own bias track",
 }
 COLUMNS   = ("cell", "references", "mirror_outputs", "bias_inputs", "bias_pins", "R1", "R2")
