@@ -11,8 +11,9 @@ from tailcheck import ROOT
 KIT           = "ihp-sg13g2"
 DEFAULT_TABLE = ROOT / "rules" / "sg13g2.toml"
 SOURCE        = re.compile(r"^(SG13G2 Layout Rules Rev\. 0\.4|SG13G2 Process Specification Rev\. 1\.2"
-                           r"|ignis-tailcheck architecture|Design considerations for integrated modulator"
-                           r" drivers in silicon germanium technology), section [0-9][0-9.]*, .+")
+                           r"|ignis-tailcheck architecture), section [0-9][0-9.]*, .+")
+REASON        = re.compile(r"^Design considerations for integrated modulator drivers in silicon germanium"
+                           r" technology, section [0-9][0-9.]*, .+")
 
 
 class RuleError(Exception):
@@ -83,6 +84,7 @@ class RuleTable:
     template: dict = field(default_factory=dict)
     qa:       dict = field(default_factory=dict)
     sources:  dict = field(default_factory=dict)
+    reasons:  dict = field(default_factory=dict)
 
     def nm(self, name):
         """A layout rule or template length in nm."""
@@ -109,9 +111,11 @@ def _entry(path, section, key, entry, unit):
         raise RuleError(f"{where}: value without a source")
     if not SOURCE.match(source):
         raise RuleError(f"{where}: source '{source}' does not name a document, section and rule")
-    extra = set(entry) - {unit, "source"}
-    if unit not in entry or extra:
-        raise RuleError(f"{where}: expected keys '{unit}' and 'source', found {sorted(entry)}")
+    keys = {unit, "source", "reason"} if section == "qa" else {unit, "source"}
+    if unit not in entry or set(entry) - keys:
+        raise RuleError(f"{where}: expected keys {sorted(keys)}, found {sorted(entry)}")
+    if section == "qa" and not (isinstance(entry.get("reason"), str) and REASON.match(entry["reason"])):
+        raise RuleError(f"{where}: a QA limit needs a reason that names the paper's section")
     value = entry[unit]
     if unit in ("nm", "nm2"):
         values = value if isinstance(value, list) else [value]
@@ -181,6 +185,8 @@ def load(path=None, kit=KIT):
             value, source = _entry(path, section, key, entry, schema[key])
             target[key] = value
             table.sources[f"{section}.{key}"] = source
+            if "reason" in entry:
+                table.reasons[f"{section}.{key}"] = entry["reason"]
 
     # current limits
     _known(path, "current", data["current"], CURRENT)

@@ -116,3 +116,33 @@ def test_rule_off_grid(tmp_path):
 def test_template_length_off_grid(tmp_path):
     path = edited(tmp_path, HEIGHT, HEIGHT.replace("nm = 3780", "nm = 3783"))
     fails(path, "height", "grid")
+
+
+# ------------------------------------------------------------------------------
+# QA limits, set by the specification
+# ------------------------------------------------------------------------------
+D_SOURCE = 'source = "ignis-tailcheck architecture, section 5, d_replica"'
+D_REASON = ('reason = "Design considerations for integrated modulator drivers in silicon germanium technology, '
+            'section 4, local Vtail generation"')
+
+
+def test_qa_limits_cite_the_specification(rules):
+    for key in ("qa.d_replica", "qa.f_cap"):
+        assert rules.sources[key].startswith("ignis-tailcheck architecture, section 5, ")
+        assert rules.reasons[key].startswith("Design considerations for integrated modulator drivers")
+
+
+def test_qa_limit_sourced_to_the_paper(tmp_path):
+    paper = D_REASON.replace("reason = ", "source = ")
+    fails(edited(tmp_path, D_SOURCE, paper), "d_replica", "source")
+
+
+def test_qa_limit_without_reason(tmp_path):
+    fails(edited(tmp_path, D_REASON, ""), "d_replica", "reason")
+
+
+def test_reason_outside_qa(tmp_path):
+    path = edited(tmp_path, POLY_WIDTH, POLY_WIDTH.replace(" }", ', reason = "Design considerations for integrated '
+                                                                      'modulator drivers in silicon germanium '
+                                                                      'technology, section 4, x" }'))
+    fails(path, "poly_width", "expected keys")
