@@ -23,7 +23,10 @@ cw2 cn 0 2f
 
 .control
 set num_threads=1
-tran 0.2p 1.2n
+
+* 0.2 ps step, also the maximum step. ngspice still shortens the step after each
+* source edge, so a coarser maximum step alone barely moves the delay.
+tran 0.2p 1.2n 0 0.2p
 let din  = v(b) - v(bn)
 let dout = v(c) - v(cn)
 meas tran rise_s trig din val=0 rise=1 targ dout val=0 rise=1

@@ -104,9 +104,11 @@ let dlat1_sat_margin = dlat1_tail_vds - dlat1_vdsat
 let dlat2_sat_margin = dlat2_tail_vds - dlat2_vdsat
 let buf_sat_margin   = min(buf1_sat_margin, buf2_sat_margin)
 let dlat_sat_margin  = min(dlat1_sat_margin, dlat2_sat_margin)
-let dlat_tail_vov    = max(@n.xsense3.nsg13_lv_nmos[vgt][k], @n.xsense4.nsg13_lv_nmos[vgt][k])
+let dlat1_tail_vgt   = @n.xsense3.nsg13_lv_nmos[vgt][k]
+let dlat2_tail_vgt   = @n.xsense4.nsg13_lv_nmos[vgt][k]
+let dlat_tail_vov    = max(dlat1_tail_vgt, dlat2_tail_vgt)
 print buf1_sat_margin buf2_sat_margin dlat1_sat_margin dlat2_sat_margin
-print buf_sat_margin dlat_sat_margin dlat_tail_vov
+print buf_sat_margin dlat_sat_margin dlat1_tail_vgt dlat2_tail_vgt dlat_tail_vov
 
 * held state of x4
 let dlat2_held_v = v(q4)[k] - v(qn4)[k]

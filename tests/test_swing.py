@@ -1,37 +1,57 @@
 # ==============================================================================
 # test_swing.py : swing bench against I_tail x R_load by hand
 # ==============================================================================
-from pathlib import Path
-
 import pytest
 
 from tailcheck import ROOT
-from tailcheck.cells.cml_buf import BUF_1, load_length, load_ohm
-from tailcheck.char import runner
+from tailcheck.char import hand, runner
 
 BENCH     = ROOT / "benches" / "swing.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_1.spice"
 TOLERANCE = 0.15                # a factor of 2 or a lost tail device falls far outside
 
 
-def hand_swing(rules, catalog):
-    entry  = catalog.entry("cml_buf_1")
-    length = load_length(rules, rules.template["swing_mv"], entry.tail_na, BUF_1.load_w)
-    return entry.tail_na * 1e-9 * load_ohm(rules, BUF_1.load_w, length)
+@pytest.fixture(scope="module")
+def swing_tt(tmp_path_factory):
+    """The swing bench at tt, run on the first test that reads it."""
+    figures = {}
+
+    def get():
+        if not figures:
+            figures.update(runner.run(BENCH, [EXTRACTED], runner.corners()["tt"],
+                                      tmp_path_factory.mktemp("swing") / "tt", expect=["swing_min", "swing_max"]))
+        return figures
+    return get
 
 
+# ------------------------------------------------------------------------------
+# Swing against I_tail x R_load
+# ------------------------------------------------------------------------------
 def test_hand_value_is_nominal(rules, catalog):
-    assert hand_swing(rules, catalog) == pytest.approx(0.300, abs=0.002)
+    least, most = hand.hand_swing(rules, catalog.entry("cml_buf_1"))
+    nominal     = rules.template["swing_mv"] * 1e-3
+    assert least == pytest.approx(nominal, abs=0.002) and most == pytest.approx(nominal, abs=0.002)
 
 
-def test_extracted_swing_against_hand(rules, catalog, tmp_path):
-    assert EXTRACTED.is_file(), "run make extract first"
-    tt = runner.corners()["tt"]
-    figures = runner.run(BENCH, [EXTRACTED], tt, tmp_path / "tt", expect=["swing_min", "swing_max"])
-    hand = hand_swing(rules, catalog)
-    for name in ("swing_min", "swing_max"):
-        assert figures[name] > 0, f"{name} has the wrong sense"
-        assert abs(figures[name] - hand) <= TOLERANCE * hand, f"{name} {figures[name]:.4f} V against {hand:.4f} V"
+@pytest.mark.parametrize("name", ["swing_min", "swing_max"])
+def test_extracted_swing_against_hand(rules, catalog, swing_tt, name):
+    figures     = swing_tt()
+    least, most = hand.hand_swing(rules, catalog.entry("cml_buf_1"))
+    assert figures[name] > 0, f"{name} has the wrong sense"
+    check = hand.relative(f"cml_buf_1 {name} at tt", figures[name], least if name == "swing_min" else most,
+                          TOLERANCE, "V")
+    print(check)
+    assert check.passed, str(check)
+
+
+def test_doubled_load_fails(rules, catalog, swing_tt):
+    least, _ = hand.hand_swing(rules, catalog.entry("cml_buf_1"))
+    assert not hand.relative("swing_min", swing_tt()["swing_min"], 2 * least, TOLERANCE, "V").passed
+
+
+# ------------------------------------------------------------------------------
+# Benches that cannot run fail
+# ------------------------------------------------------------------------------
 
 
 def test_missing_netlist_fails(tmp_path):
