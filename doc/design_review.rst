@@ -2,24 +2,28 @@
 Review findings and the runs that cover them
 ============================================
 
-1 Review
+1 Design
 ========
 
-This document is the project's record of each finding of Design review of the architecture and of each
-case of a second review of the plan. For every finding and case it gives the severity, the fix, and the
-test or run that covers it in the current build. The fixes of the design review are described in
-ignis-tailcheck architecture, in the sections named in the fix column.
+The library is a set of MOS current-mode logic cells for IHP SG13G2 at 1.2 V. Each logic cell is a
+differential NMOS pair with rppd loads and an NMOS tail set by a local replica mirror, fed with a 50 uA
+reference on a Metal3 track. The QA decks R1 and R2 judge the replica of every mirror output and the
+bias port of every cell, which the kit's DRC and LVS decks do not. The built cells are cml_buf_1,
+cml_dlat_1, cml_ibias_4 and cml_tap, each with its LEF abstract, its testbenches and its sign-off rows.
+R3, R4, the block form of R2, the later cells, characterisation, Liberty and the block are not built
+yet.
 
-The current build contains the rule table, the cell catalogue, the central cells cml_buf_1, cml_dlat_1,
-cml_ibias_4 and cml_tap with their LEF abstracts, the level, delay, tail and bias testbenches, the QA
-rules R1 and R2 in their cell form with the faults replica_moved, replica_rotated and bias_to_tail_gate
-and their twins, and CI. R3, R4, the block form of R2, the other faults, the later cells,
-characterisation, Liberty and the block are not built yet. A finding or case that is not covered yet is listed in ``signoff/pending``.
+This record holds every finding of Design review of the architecture, each case of a second review of
+the plan, the findings of the build and the findings of the review of the first cells. For each it gives
+the severity, the fix, and the test or run that covers it in the current build. The fixes are described
+in ignis-tailcheck architecture, in the sections named in the fix column. A finding or case that is not
+covered yet has a row in ``signoff/pending``, which the table names.
 
 2 Findings of the design review
 ===============================
 
-The table below gives the 17 findings of Design review of the architecture.
+The table below gives findings 1 to 17 of Design review of the architecture, from the review of the
+first plan.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +49,9 @@ The table below gives the 17 findings of Design review of the architecture.
      - The tail testbench (benches/tail.sp) on the extracted cells at tt and ss, in the rows
        dlat_tail_saturation, dlat_tail_vov, dlat_tail_error_min and dlat_tail_error_max, with the latch
        fed by cml_ibias_4. At ss the latch tail keeps 0.188 V above its V_dsat and is 3.1 % low (datasheet
-       section 6). The clock pair is 9 um and the tail 10.8 um / 0.3 um. The V_dsat target is met as
-       overdrive only, which is listed in the pending row dlat_tail_vdsat. The generator study (two
-       generators, equation 5) is not covered yet.
+       section 6). The clock pair is 9 um and the tail 10.8 um / 0.3 um. The V_dsat ceiling is now an
+       overdrive target (finding 31). The generator study (two generators, equation 5) is not covered
+       yet (pending row study:equation5).
    * - 3
      - The mirror of the local replica-bias cell exceeds the error budget at ss and leaves the sink that
        feeds IREF no headroom.
@@ -245,3 +249,146 @@ The table below gives what the build of the central cells found beyond the two r
      - minor
      - The tail testbench reads the end of a 4 ns transient that starts from the held state.
      - The row dlat_tail_held.
+
+5 Findings of the review of the first cells
+===========================================
+
+The table below gives findings 18 to 37 of Design review of the architecture, from the review of the
+four central cells as they stood at commit 1b4f7e9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 18
+     - The router finds no access point for A and A_N of cml_buf_1 or for CK, CK_N, Q and Q_N of
+       cml_dlat_1, because the cells' own Metal2 and Metal1 crowd the pins.
+     - critical
+     - Two Via1 landings that a Metal2 track can reach on every signal pin, and a block script that fails
+       on DRT-0073 (section 7).
+     - Not built yet (pending row row:router_access).
+   * - 19
+     - The flow scripts' hidden steps deleted the latches of a probe block, put kit buffers on CML outputs
+       and cut the supplies of dont-touch cells.
+     - major
+     - One OpenROAD Tcl script with no synthesis and no Liberty (section 7).
+     - Not built yet (pending rows tailcheck:routed and study:block).
+   * - 20
+     - A 2.2 um TopMetal1 strap leaves TopVia1 two cuts against three required.
+     - minor
+     - Straps about 3.1 um wide (section 7).
+     - Not built yet (pending row study:block).
+   * - 21
+     - A divider of two extracted cml_dlat_1 toggles at 1.46 GHz at tt and 1.15 GHz at ss, below the kit's
+       sg13g2_dfrbp_1, and each latch output carries 22 to 30 fF of wiring.
+     - critical
+     - Latch loads for a 0.36 V swing, pairs of about 4.8 um or a larger hold pair, at most 3 fF of wiring
+       on each output, and divider targets of 4 GHz at tt and 3 GHz at ss (sections 3.1 and 3.4).
+     - Not built yet (pending rows row:toggle_rate and row:output_wiring).
+   * - 22
+     - cml_buf_1 takes 36.0 ps against 25 ps, with 80 % of the capacitance on Y in its devices.
+     - major
+     - A pair of about 2.5 um, a wider tail if the margin needs it, short output wiring and a stretch row
+       at 20 ps (sections 3.1 and 3.4).
+     - The delay row is unmet (pending row tailcheck:spec:delay_fo1). Its cross-checks, a run with a 4x
+       finer time step and 0.69 x R_load x C on Y, are in ``tests/test_delay.py``.
+   * - 23
+     - CML never uses less energy per bit than sg13g2_buf_1 where both run.
+     - minor
+     - The energy study reports this as measured (section 6).
+     - Not built yet (pending row study:energy).
+   * - 24
+     - R1 leaves a tail unjudged when its replica's source is cut or when its gate is tied to a supply.
+     - major
+     - Tail devices found from the circuit, with source net and count judged against the catalogue's n
+       (section 5).
+     - Not built yet (pending rows rule:R1:source_cut and rule:R1:supply_gated).
+   * - 25
+     - R2 never judges bias outputs, so an IOUT of cml_ibias_4 wired to a gate passes.
+     - major
+     - A bias output is the drain of a mirror output and reaches no gate (section 5).
+     - Not built yet (pending row rule:R2:bias_outputs).
+   * - 26
+     - A cell placed as an instance makes the decks exit 2, and a flattened flipped cell puts IREF off its
+       track in the top's frame.
+     - major
+     - Each placed master judged once in its own frame, and flat layouts split by prBoundary (sections 5
+       and 7).
+     - Not built yet (pending rows qa:placed_instance and qa:flipped_flat).
+   * - 27
+     - Thick-oxide gates were dropped with a note, and a test passed a mirror output 5 nm past d_replica
+       under ThickGateOx.
+     - major
+     - Thick-oxide devices are extracted as sg13_hv_nmos and sg13_hv_pmos and judged like thin ones
+       (section 5).
+     - ``tests/test_qa.py`` expects the finding for that mirror output.
+   * - 28
+     - The swing hand value came from the generator's own inverse, and the second simulation of
+       cml_ibias_4 replaced each replica by a source at its own V_GS, so neither could disagree.
+     - major
+     - The hand swing from the loads of the committed CDL, and equation 3 applied to the PMOS mirror
+       (section 6).
+     - ``tests/test_swing.py`` and ``tests/test_benches.py``, each with a test that a wrong input (R
+       doubled, the mirror error's sign swapped) fails.
+   * - 29
+     - The replica_rotated twin fails the kit's DRC, so it is not a clean design.
+     - minor
+     - Every twin and fault passes the kit's DRC apart from what it plants (section 8).
+     - ``tests/test_kitdrc.py`` runs the kit's run_drc.py on cml_buf_1 under every twin and fault patch.
+   * - 30
+     - d_replica and f_cap were cited to the paper, which argues for both rules but gives neither number.
+     - minor
+     - This specification is the source of both values (section 5).
+     - The rule table cites ignis-tailcheck architecture, section 5, as the source and the paper as the
+       reason, and ``tests/test_rules.py`` refuses a QA limit sourced to the paper.
+   * - 31
+     - The model's vdss cannot meet a V_dsat ceiling of 0.12 V at any width, while the tail stays
+       saturated.
+     - minor
+     - The ceiling is on the overdrive V_GS - V_th, a sizing target, and saturation is judged by vdss
+       (section 3.3).
+     - The rows dlat_tail_vov and dlat_tail_saturation of the tail testbench. The former pending row on
+       V_dsat is removed.
+   * - 32
+     - A redraft of R1 that finds tails only through pairs and bias pins fails cml_ibias_4, passes a
+       generator's Mp unjudged and shows false tails in kit cells.
+     - major
+     - Mirror outputs and circuit tails both judged, and their count held to the catalogue's n (section 5).
+     - Not built yet (pending row rule:R1:no_reference).
+   * - 33
+     - With its input high at vdd - 0.06 V the 3.6 um buffer tail keeps 0.014 V of margin at ss, and the
+       2.5 um buffer takes 32.4 ps with 3.7 fF of wiring a node.
+     - major
+     - Inputs benched high at vdd - 0.03 V, outputs high at least vdd - 0.03 V, a tail of about 7.2 um and
+       about 0.8 fF of wiring a node (sections 3.1 and 3.4).
+     - Not built yet (pending rows row:output_high_003 and tailcheck:spec:delay_fo1).
+   * - 34
+     - The platform's make_tracks.tcl swaps the Metal2 and Metal3 pitches, so bias pins fall between
+       Metal3 tracks.
+     - major
+     - Tracks made from the technology LEF's pitches (section 7).
+     - Not built yet (pending rows row:router_access and tailcheck:routed).
+   * - 35
+     - The decks cannot pass on a block: fillers and the kit flop have no catalogue entry, and R4 has no
+       extraction of the routed block.
+     - major
+     - Only catalogued masters judged and the others listed, and R4's block form on the project's own
+       extraction (sections 5 and 7).
+     - Not built yet (pending rows qa:block and rule:R4).
+   * - 36
+     - A 15 um strap pitch puts 450 uA on a 0.44 um rail rated 440 uA even when fed from both ends.
+     - major
+     - A pitch of at most 14 um, end segments of at most 7 um, and R3 with two-ended feed (section 7).
+     - Not built yet (pending rows rule:R3 and study:block).
+   * - 37
+     - One set of Liberty thresholds a file mistimes cml_tocmos_1's full-swing output, and a 0.36 V output
+       switches its receiver about 30 mV below the threshold.
+     - minor
+     - cml_tocmos_1 in Liberty files of its own with CMOS thresholds, and the mixed-swing error stated in
+       the datasheet (section 6).
+     - Not built yet (pending rows cell:cml_tocmos_1 and view:liberty).

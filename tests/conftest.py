@@ -1,9 +1,10 @@
 # ==============================================================================
-# conftest.py : shared rule table and GDS measurement fixtures
+# conftest.py : shared fixtures and the listed misses
 # ==============================================================================
 import klayout.db as kdb
 import pytest
 
+from tailcheck import ROOT
 from tailcheck import catalog as catalog_module
 from tailcheck import rules as rules_module
 from tailcheck.draw import Canvas
@@ -51,3 +52,28 @@ def measure(tmp_path, rules):
         path = canvas.write(tmp_path / f"{canvas.name}.gds")
         return Measured(path, canvas.name, rules)
     return read
+
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+PENDING = ROOT / "signoff" / "pending"
+MISS    = "test:"
+
+
+def listed_misses(path=PENDING):
+    """Test ids named by test: rows of the pending list, with their reasons."""
+    misses = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(MISS):
+            misses[words[0][len(MISS):]] = words[1] if len(words) > 1 else ""
+    return misses
+
+
+def pytest_collection_modifyitems(config, items):
+    """A listed miss must still fail; one that passes fails, so its row goes."""
+    misses = listed_misses()
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {misses[item.nodeid]}"))
