@@ -68,7 +68,7 @@ def main(argv=None):
     bench = sub.add_parser("bench", help="run one of the library's own benches")
     bench.add_argument("deck")
     bench.add_argument("--corner", default="tt")
-    bench.add_argument("--netlist", nargs="+", default=["build/extracted/cml_buf_1.spice"])
+    bench.add_argument("--netlist", nargs="*", default=["build/extracted/cml_buf_1.spice"])
     bench.add_argument("--run_dir", default="build/bench")
     bench.set_defaults(run=_bench)
 
