@@ -132,12 +132,14 @@ first plan.
      - major
      - Lambda from a linear fit between V_dsat + 0.1 V and vdd, and a check only on saturated tails with
        at least 2 % simulated error, to within 30 % of that error (section 6).
-     - Not covered yet, because the equation 3 study is not built.
+     - Partly covered. ``tests/test_benches.py`` applies this rule to the tails of the tail testbench at ss
+       and to the PMOS mirror of cml_ibias_4 at tt and ss, and shows a swapped sign failing on the mirror.
+       The study over the R1 device list at every corner is not built (pending row study:equation3).
    * - 14
      - The equation 3 figures of the plan came from a different probe bench and did not reproduce.
      - minor
      - The figures are restated for the stated bench, -3.4 % at tt and -6.0 % at ss (section 4).
-     - Not covered yet, because the equation 3 study is not built.
+     - Not covered yet (pending row study:equation3).
    * - 15
      - The energy comparison had no common data rate, and the static-current estimate means nothing for a
        CMOS cell.
