@@ -246,21 +246,39 @@ def rc_delay(r, c):
 
 
 def wiring_capacitance(netlist, net):
-    """Sum of the capacitors on a net of an extracted netlist, in F."""
+    """Sum of the capacitors with one terminal on a net, in F."""
     path = Path(netlist)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise HandError(f"netlist {path}: file not found") from None
-    total, found = 0.0, False
+    except (OSError, UnicodeDecodeError) as error:
+        raise HandError(f"netlist {path}: cannot read ({error})") from None
+
+    # an "rc" extraction names the net's other pieces NET__*
+    def on_net(node):
+        return node == net or node.startswith(f"{net}__")
+
+    total, found, after_capacitor = 0.0, False, False
     for number, line in enumerate(text.splitlines(), start=1):
         tokens = line.split()
-        if not tokens or tokens[0][0].upper() != "C":
+        where  = f"netlist {path} line {number}"
+        if not tokens:
+            continue
+        if tokens[0].startswith("+"):
+            if after_capacitor:
+                raise HandError(f"{where}: cannot read a continued capacitor line")
+            continue
+        after_capacitor = tokens[0][0].upper() == "C"
+        if not after_capacitor:
             continue
         if len(tokens) != 4:
-            raise HandError(f"netlist {path} line {number}: cannot read '{line.strip()}' as a capacitor")
-        if net in tokens[1:3] and tokens[1] != tokens[2]:
-            total += spice_number(tokens[3], f"netlist {path} line {number}")
+            raise HandError(f"{where}: cannot read '{line.strip()}' as a capacitor")
+        value = spice_number(tokens[3], where)
+        if value < 0:
+            raise HandError(f"{where}: negative capacitor '{line.strip()}'")
+        if on_net(tokens[1]) != on_net(tokens[2]):
+            total += value
             found = True
     if not found:
         raise HandError(f"netlist {path}: no capacitor on {net}")
