@@ -11,21 +11,21 @@ ir2 vdd ir2 50u
 ir3 vdd ir3 50u
 ir4 vdd ir4 50u
 
-* levels
-vhi hi 0 {vdd}
-vlo lo 0 {vdd - 0.3}
+* levels, the worst legal input: high at vdd - 0.03 V, 0.25 V swing
+vhi hi 0 {vdd - 0.03}
+vlo lo 0 {vdd - 0.28}
 
 * transparent: D high in x1, D low in x2
 x1 hi lo hi lo q1 qn1 ir1 vdd vss cml_dlat_1
 x2 lo hi hi lo q2 qn2 ir2 vdd vss cml_dlat_1
 
 * hold: capture, CK falls at 1 ns, D flips at 1.5 ns
-vck  ck  0 pulse({vdd} {vdd - 0.3} 1n 20p 20p 10n 20n)
-vckn ckn 0 pulse({vdd - 0.3} {vdd} 1n 20p 20p 10n 20n)
-vd3  d3  0 pulse({vdd} {vdd - 0.3} 1.5n 20p 20p 10n 20n)
-vdn3 dn3 0 pulse({vdd - 0.3} {vdd} 1.5n 20p 20p 10n 20n)
-vd4  d4  0 pulse({vdd - 0.3} {vdd} 1.5n 20p 20p 10n 20n)
-vdn4 dn4 0 pulse({vdd} {vdd - 0.3} 1.5n 20p 20p 10n 20n)
+vck  ck  0 pulse({vdd - 0.03} {vdd - 0.28} 1n 20p 20p 10n 20n)
+vckn ckn 0 pulse({vdd - 0.28} {vdd - 0.03} 1n 20p 20p 10n 20n)
+vd3  d3  0 pulse({vdd - 0.03} {vdd - 0.28} 1.5n 20p 20p 10n 20n)
+vdn3 dn3 0 pulse({vdd - 0.28} {vdd - 0.03} 1.5n 20p 20p 10n 20n)
+vd4  d4  0 pulse({vdd - 0.28} {vdd - 0.03} 1.5n 20p 20p 10n 20n)
+vdn4 dn4 0 pulse({vdd - 0.03} {vdd - 0.28} 1.5n 20p 20p 10n 20n)
 x3 d3 dn3 ck ckn q3 qn3 ir3 vdd vss cml_dlat_1
 x4 d4 dn4 ck ckn q4 qn4 ir4 vdd vss cml_dlat_1
 

@@ -17,9 +17,9 @@ vm1 io1 r1 0
 vm2 io2 r2 0
 vm3 io3 r3 0
 
-* inputs
-vhi hi 0 {vdd}
-vlo lo 0 {vdd - 0.3}
+* inputs, high at vdd - 0.03 V, the lowest legal high level
+vhi hi 0 {vdd - 0.03}
+vlo lo 0 {vdd - 0.33}
 
 * fed buffers, A high
 x0 hi lo y0 yn0 r0 vdd vss cml_buf_1

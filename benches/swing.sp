@@ -9,11 +9,11 @@ vss vss 0 0
 ir1 vdd ir1 50u
 ir2 vdd ir2 50u
 
-* A high in x1, A low in x2
-va1  a1  0 {vdd}
-van1 an1 0 {vdd - 0.3}
-va2  a2  0 {vdd - 0.3}
-van2 an2 0 {vdd}
+* A high in x1, A low in x2, the worst legal input: high at vdd - 0.03 V, 0.25 V swing
+va1  a1  0 {vdd - 0.03}
+van1 an1 0 {vdd - 0.28}
+va2  a2  0 {vdd - 0.28}
+van2 an2 0 {vdd - 0.03}
 x1 a1 an1 y1 yn1 ir1 vdd vss cml_buf_1
 x2 a2 an2 y2 yn2 ir2 vdd vss cml_buf_1
 

@@ -21,9 +21,9 @@ vm2 io1 r2 0
 vm3 io2 r3 0
 vm4 io3 r4 0
 
-* inputs
-vhi hi 0 {vdd}
-vlo lo 0 {vdd - 0.3}
+* inputs, high at vdd - 0.03 V, the lowest legal high level
+vhi hi 0 {vdd - 0.03}
+vlo lo 0 {vdd - 0.33}
 
 * buffers: A high in x1, A low in x2
 x1 hi lo y1 yn1 r1 vdd1 vss cml_buf_1

@@ -15,9 +15,9 @@ vdd4 vdd4 0 {vdd}
 ib ib 0 50u
 xb ib r1 r2 r3 r4 vdd vss cml_ibias_4
 
-* inputs
-vhi hi 0 {vdd}
-vlo lo 0 {vdd - 0.3}
+* inputs, high at vdd - 0.03 V, the lowest legal high level
+vhi hi 0 {vdd - 0.03}
+vlo lo 0 {vdd - 0.33}
 
 * buffers: A high in x1, A low in x2
 x1 hi lo y1 yn1 r1 vdd1 vss cml_buf_1

@@ -3,7 +3,7 @@
 # ==============================================================================
 from dataclasses import dataclass
 
-from tailcheck.draw import Canvas, DrawError, finger_row, frame, gate_bar, via1, via2, via_stack
+from tailcheck.draw import Canvas, DrawError, finger_row, frame, gate_bar, row_width, via1, via2, via_stack
 
 
 @dataclass(frozen=True)
@@ -64,10 +64,8 @@ def build(rules, entry, sizes):
 
     # one island, centred
     well_y0, activ_y0 = _heights(cv, wf)
-    end_sd  = rules.nm("cont_activ_enclose") + rules.nm("cont_size") + rules.nm("cont_activ_space_poly")
-    inner   = 2 * rules.nm("cont_activ_space_poly") + rules.nm("cont_size")
     count   = nf * len(sizes.order)
-    span    = 2 * end_sd + count * sizes.l + (count - 1) * inner
+    span    = row_width(rules, [sizes.l] * count)
     x0      = (width - span) // 2 // grid * grid
     row     = finger_row(cv, x0, activ_y0, wf, [sizes.l] * count, kind="pmos")
     bar     = gate_bar(cv, row, 0, count - 1, below=True)

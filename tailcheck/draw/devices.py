@@ -27,6 +27,13 @@ class FingerRow:
         return (box[0] + box[2]) // 2
 
 
+def row_width(rules, lengths):
+    """Activ length of a finger row with the given gate lengths."""
+    end_sd   = rules.nm("cont_activ_enclose") + rules.nm("cont_size") + rules.nm("cont_activ_space_poly")
+    inner_sd = 2 * rules.nm("cont_activ_space_poly") + rules.nm("cont_size")
+    return 2 * end_sd + sum(lengths) + (len(lengths) - 1) * inner_sd
+
+
 def _column(rules, y0, y1):
     """Contact rows that fit between y0 and y1 (contact edges), spread to the ends."""
     size, space = rules.nm("cont_size"), rules.nm("cont_space")
