@@ -9,11 +9,14 @@ vss vss 0 0
 ir1 vdd ir1 50u
 ir2 vdd ir2 50u
 
-* A high in x1, A low in x2, the worst legal input: high at vdd - 0.03 V, 0.25 V swing
-va1  a1  0 {vdd - 0.03}
-van1 an1 0 {vdd - 0.28}
-va2  a2  0 {vdd - 0.28}
-van2 an2 0 {vdd - 0.03}
+* input levels: the worst legal input, high at vdd - 0.03 V with a 0.25 V swing
+.param in_drop=0.03 in_swing=0.25
+
+* A high in x1, A low in x2
+va1  a1  0 {vdd - in_drop}
+van1 an1 0 {vdd - in_drop - in_swing}
+va2  a2  0 {vdd - in_drop - in_swing}
+van2 an2 0 {vdd - in_drop}
 x1 a1 an1 y1 yn1 ir1 vdd vss cml_buf_1
 x2 a2 an2 y2 yn2 ir2 vdd vss cml_buf_1
 

@@ -43,8 +43,8 @@ ed1 d1 0 x1.tail 0 1
 ed2 d2 0 x2.tail 0 1
 ed3 d3 0 x3.tail 0 1
 ed4 d4 0 x4.tail 0 1
-xsense1 d1 g1 0 0 sg13_lv_nmos w=3.6u  l=0.5u ng=4
-xsense2 d2 g2 0 0 sg13_lv_nmos w=3.6u  l=0.5u ng=4
+xsense1 d1 g1 0 0 sg13_lv_nmos w=9u    l=0.5u ng=10
+xsense2 d2 g2 0 0 sg13_lv_nmos w=9u    l=0.5u ng=10
 xsense3 d3 g3 0 0 sg13_lv_nmos w=10.8u l=0.3u ng=12
 xsense4 d4 g4 0 0 sg13_lv_nmos w=10.8u l=0.3u ng=12
 

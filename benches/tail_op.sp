@@ -26,7 +26,9 @@ x2 lo hi y2 yn2 r2 vdd2 vss cml_buf_1
 * latches: x3 transparent with D high, x4 holding Q high
 x3 hi lo hi lo q3 qn3 r3 vdd3 vss cml_dlat_1
 x4 hi lo lo hi q4 qn4 r4 vdd4 vss cml_dlat_1
-.nodeset v(q4)={vdd} v(qn4)={vdd - 0.3}
+* x4 starts in its held state, Q_N one latch swing (0.36 V) below Q. With Q
+* at exactly vdd the solve can land on the latch's balanced point.
+.nodeset v(q4)={vdd - 0.01} v(qn4)={vdd - 0.36}
 
 * bias start. Without it ngspice falls back to gmin stepping, which drops the
 * nodeset above and can settle x4 at its balanced point.

@@ -186,3 +186,12 @@ def test_last_iteration_decides():
 def test_bad_log_fails(lines, expected):
     found = faults(lines)
     assert any(expected in f for f in found), found
+
+
+# ------------------------------------------------------------------------------
+# Crowded pins
+# ------------------------------------------------------------------------------
+def test_crowded_buffer_fails(tmp_path):
+    """The cml_buf_1 abstract of commit 1b4f7e9; OpenROAD stops at the first pin it cannot reach."""
+    outcome = access.run("cml_buf_1", lefs=CASES / "crowded", runs=tmp_path)
+    assert "no access point for A (MX MY R0 R180)" in outcome.faults, outcome.line()

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_benches.py : latch, tail and bias benches against hand values
 # ==============================================================================
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -308,18 +309,20 @@ def test_sense_devices_match_tail_devices():
 def test_resized_tail_is_caught(tmp_path):
     for cell in ("cml_buf_1", "cml_dlat_1"):
         text = (ROOT / "cells" / f"{cell}.cdl").read_text()
-        (tmp_path / f"{cell}.cdl").write_text(text.replace("MT1 TAIL IREF VSS VSS sg13_lv_nmos w=10.8u",
-                                                           "MT1 TAIL IREF VSS VSS sg13_lv_nmos w=14.4u"))
+        grown = re.sub(r"^(MT1 .* w=)([0-9.]+)u", lambda m: f"{m.group(1)}{2 * float(m.group(2)):g}u", text,
+                       count=1, flags=re.MULTILINE)
+        assert grown != text
+        (tmp_path / f"{cell}.cdl").write_text(grown if cell == "cml_dlat_1" else text)
     differ = hand.sense_mismatches(TAIL.read_text(), TAIL.name, tmp_path)
     assert [line.split()[1] for line in differ] == ["xsense3:", "xsense4:"], differ
 
 
 def test_resized_sense_device_is_caught():
-    text = TAIL.read_text()
-    assert "xsense2 d2 g2 0 0 sg13_lv_nmos w=3.6u  l=0.5u ng=4" in text
-    text = text.replace("xsense2 d2 g2 0 0 sg13_lv_nmos w=3.6u  l=0.5u ng=4",
-                        "xsense2 d2 g2 0 0 sg13_lv_nmos w=3.6u  l=0.5u ng=8")
-    assert len(hand.sense_mismatches(text, TAIL.name)) == 1
+    text  = TAIL.read_text()
+    line  = re.search(r"^xsense2 .*$", text, re.MULTILINE).group(0)
+    grown = re.sub(r"ng=(\d+)", lambda m: f"ng={2 * int(m.group(1))}", line)
+    assert grown != line
+    assert len(hand.sense_mismatches(text.replace(line, grown), TAIL.name)) == 1
 
 
 # ------------------------------------------------------------------------------

@@ -7,18 +7,25 @@ import klayout.db as kdb
 import pytest
 
 from tailcheck import cells
+from tailcheck.cells import cml_buf
+from tailcheck.char import hand
+from tailcheck.qa import extract
 
 IBIAS   = "cml_ibias_4"
 DEVICES = {"IREF": "MR", "IOUT0": "MO0", "IOUT1": "MO1", "IOUT2": "MO2", "IOUT3": "MO3"}
 
 
-@pytest.fixture(scope="module")
-def ibias(tmp_path_factory, rules, catalog):
-    canvas = cells.build(IBIAS, rules, catalog)
-    path   = canvas.write(tmp_path_factory.mktemp("cells") / f"{IBIAS}.gds")
+def drawn(folder, name, rules, catalog):
+    """One cell written and read back: its path, layout and cell."""
+    path   = cells.build(name, rules, catalog).write(folder / f"{name}.gds")
     layout = kdb.Layout()
     layout.read(str(path))
-    return layout, layout.cell(IBIAS)
+    return path, layout, layout.cell(name)
+
+
+@pytest.fixture(scope="module")
+def ibias(tmp_path_factory, rules, catalog):
+    return drawn(tmp_path_factory.mktemp("cells"), IBIAS, rules, catalog)[1:]
 
 
 def fingers(layout, cell, rules):
@@ -103,3 +110,136 @@ def test_ibias_metal3_on_tracks(ibias, rules):
     labels = kdb.Texts(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal3_txt"))))
     on_track = {text.string for text in labels.each() if text.y == rules.template["iref_track"]}
     assert on_track == {"IREF"}
+
+
+# ------------------------------------------------------------------------------
+# cml_buf_1
+# ------------------------------------------------------------------------------
+BUF     = "cml_buf_1"
+OUTPUTS = ("Y_N", "Y")
+
+
+def nm(value):
+    return round(value * 1e9)
+
+
+@pytest.fixture(scope="module")
+def buffer(tmp_path_factory, rules, catalog):
+    return drawn(tmp_path_factory.mktemp("buffer"), BUF, rules, catalog)
+
+
+def region(layout, cell, rules, name):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
+
+
+def test_buffer_sizes_match_cdl(rules, catalog):
+    sizes   = cml_buf.BUF_1
+    devices = hand.cell_devices(BUF)
+    length  = cml_buf.load_length(rules, sizes.swing_mv, catalog.entry(BUF).tail_na, sizes.load_width)
+    expected = {"MM1": (sizes.pair_width, sizes.pair_length, sizes.pair_fingers),
+                "MM2": (sizes.pair_width, sizes.pair_length, sizes.pair_fingers),
+                "MT1": (sizes.tail_width, sizes.tail_length, sizes.tail_fingers),
+                "MT2": (sizes.tail_width, sizes.tail_length, sizes.tail_fingers),
+                "MR":  (sizes.tail_width, sizes.tail_length, sizes.tail_fingers)}
+    for name, (w, l, nf) in expected.items():
+        found = hand.sizes(devices[name], BUF)
+        assert (nm(found[0]), nm(found[1]), found[2]) == (w, l, nf), name
+    for name in ("RR1", "RR2"):
+        params = devices[name].params
+        assert (nm(params["w"]), nm(params["l"])) == (sizes.load_width, length), name
+
+
+def test_buffer_loads_match_cdl(buffer, rules):
+    _, layout, cell = buffer
+    devices = hand.cell_devices(BUF)
+    drawn   = sorted((p.bbox().width(), p.bbox().height()) for p in region(layout, cell, rules, "PolyRes").each())
+    listed  = sorted((nm(devices[name].params["l"]), nm(devices[name].params["w"])) for name in ("RR1", "RR2"))
+    assert drawn == listed
+
+
+def test_buffer_drains_shared(buffer, rules):
+    """Each output touches only inner S/D regions of its pair, one a finger pair."""
+    _, layout, cell = buffer
+    activ   = region(layout, cell, rules, "Activ")
+    sd      = activ - region(layout, cell, rules, "GatPoly")
+    pins    = region(layout, cell, rules, "Metal1_pin")
+    labels  = kdb.Texts(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal1_txt"))))
+    fingers = cml_buf.BUF_1.pair_fingers
+    for name in OUTPUTS:
+        (label,) = [t for t in labels.each() if t.string == name]
+        pin      = pins.interacting(kdb.Region(kdb.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+        touched  = sd.interacting(pin)
+        assert touched.count() == fingers // 2, name
+        island   = activ.interacting(touched)
+        ends     = [piece for piece in sd.interacting(island).each()
+                    if piece.bbox().left == island.bbox().left or piece.bbox().right == island.bbox().right]
+        assert (touched & kdb.Region(ends)).is_empty(), f"{name} drains an island end"
+
+
+def test_buffer_outputs_mirror(buffer, rules):
+    _, layout, cell = buffer
+    width = cell.bbox_per_layer(layout.layer(*rules.layer("prBoundary"))).width()
+    pins  = region(layout, cell, rules, "Metal1_pin")
+    left  = [p for p in pins.each() if p.bbox().right < width // 2]
+    right = [p for p in pins.each() if p.bbox().left > width // 2]
+    mirror = kdb.Trans(kdb.Trans.M90, width, 0)
+    assert left and (kdb.Region(left).transformed(mirror) ^ kdb.Region(right)).is_empty()
+
+
+def test_buffer_tails_apart_and_near(buffer, rules):
+    path, _, _ = buffer
+    devices = extract.extract(extract.read(path), BUF, rules).devices
+    tails   = [d for d in devices if d.l == cml_buf.BUF_1.tail_length]
+    assert len(tails) == 3 and len({d.island for d in tails}) == 3
+    limit   = rules.qa["d_replica"]
+    replica = sorted(tails, key=lambda d: d.centre[0])[1]
+    for device in tails:
+        assert (device.centre[0] - replica.centre[0]) ** 2 + (device.centre[1] - replica.centre[1]) ** 2 <= limit ** 2
+
+
+# ------------------------------------------------------------------------------
+# Rail bands
+# ------------------------------------------------------------------------------
+# The block's grid drops Via1 to Via4 stacks on the rails under each strap.
+# Their Metal2 pads take the Via1 end cap across the rail (Metal2 runs
+# vertical), their Metal3 pads the Via2 side enclosure (Metal3 runs across).
+def rail_bands(rules):
+    """Band from each cell edge, in nm, that a via stack on the rail needs clear."""
+    return {"Metal2": rules.nm("via1_size") // 2 + rules.nm("metal2_endcap_via1") + rules.nm("metal2_space"),
+            "Metal3": rules.nm("via2_size") // 2 + rules.nm("metal3_enclose_via2") + rules.nm("metal3_space")}
+
+
+def in_bands(layout, cell, rules):
+    """Metal2 and Metal3 shapes reaching into a rail band."""
+    height = rules.nm("height")
+    found  = []
+    for metal, band in rail_bands(rules).items():
+        index = layout.find_layer(*rules.layer(metal))
+        if index is None:
+            continue
+        shapes = kdb.Region(cell.begin_shapes_rec(index)).merged()
+        width  = max(cell.bbox().width(), 1)
+        bands  = kdb.Region(kdb.Box(0, -band, width, band)) + kdb.Region(kdb.Box(0, height - band, width, height + band))
+        found += [(metal, str(p.bbox())) for p in (shapes & bands).each()]
+    return found
+
+
+@pytest.mark.parametrize("name", ["cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap"])
+def test_rail_bands_clear(tmp_path, rules, catalog, name):
+    _, layout, cell = drawn(tmp_path, name, rules, catalog)
+    assert in_bands(layout, cell, rules) == []
+
+
+@pytest.mark.parametrize("metal, inset, clear", [("Metal2", 0, True), ("Metal2", 5, False),
+                                                 ("Metal3", 0, True), ("Metal3", 5, False)])
+def test_rail_band_edge(rules, metal, inset, clear):
+    """A line at the band's edge is clear, 5 nm into it is not, at either rail."""
+    band = rail_bands(rules)[metal]
+    for bottom in (True, False):
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+        cell   = layout.create_cell("probe")
+        cell.shapes(layout.layer(*rules.layer("prBoundary"))).insert(kdb.Box(0, 0, 4800, rules.nm("height")))
+        y      = band - inset if bottom else rules.nm("height") - band + inset - 200
+        cell.shapes(layout.layer(*rules.layer(metal))).insert(kdb.Box(1000, y, 3000, y + 200))
+        assert (in_bands(layout, cell, rules) == []) == clear, (metal, bottom)

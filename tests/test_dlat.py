@@ -1,23 +1,111 @@
 # ==============================================================================
-# test_dlat.py : cml_dlat_1 devices measured back from its GDS
+# test_dlat.py : cml_dlat_1 sizes in CDL, generator and GDS
 # ==============================================================================
 import re
 from collections import Counter
 
+import pytest
+
 from tailcheck import ROOT
 from tailcheck import cells
+from tailcheck.cells import cml_dlat
+from tailcheck.cells.cml_buf import load_length, load_ohm
 
-CDL = ROOT / "cells" / "cml_dlat_1.cdl"
+CDL    = ROOT / "cells" / "cml_dlat_1.cdl"
+DEVICE = re.compile(r"^([MR]\S+) (\S+ \S+ \S+(?: \S+)?) (sg13_lv_nmos|rppd) (.*)$")
+ROLES  = {"MD1": "track", "MD2": "track", "MH1": "hold", "MH2": "hold", "MC1": "clock", "MC2": "clock",
+          "MT1": "tail", "MT2": "tail", "MR": "tail"}
 
 
+# ------------------------------------------------------------------------------
+# CDL reading
+# ------------------------------------------------------------------------------
+def cdl_devices(text):
+    """Sizes in nm (and ng) of each device line of a CDL, by instance name."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line or line[0] not in "MR":
+            continue
+        match = DEVICE.match(line)
+        if not match:
+            raise ValueError(f"cml_dlat_1.cdl line {number}: cannot read '{line}'")
+        params = {}
+        for word in match.group(4).split():
+            key, _, value = word.partition("=")
+            if key in ("w", "l"):
+                params[key] = round(float(value.rstrip("u")) * 1000)
+            elif key == "ng":
+                params[key] = int(value)
+            else:
+                raise ValueError(f"cml_dlat_1.cdl line {number}: unknown parameter '{word}'")
+        found[match.group(1)] = params
+    return found
+
+
+def mismatches(devices, sizes, load_l):
+    """Every device of the CDL whose size differs from the generator's."""
+    wrong = []
+    for name, role in ROLES.items():
+        drawn = {"w": getattr(sizes, f"{role}_width"), "l": getattr(sizes, f"{role}_length"),
+                 "ng": getattr(sizes, f"{role}_fingers")}
+        if devices.get(name) != drawn:
+            wrong.append(f"{name}: CDL {devices.get(name)}, generator {drawn}")
+    for name in ("RR1", "RR2"):
+        drawn = {"w": sizes.load_width, "l": load_l}
+        if devices.get(name) != drawn:
+            wrong.append(f"{name}: CDL {devices.get(name)}, generator {drawn}")
+    return wrong
+
+
+@pytest.fixture
+def load_l(rules, catalog):
+    return load_length(rules, cml_dlat.DLAT_1.swing_mv, catalog.entry("cml_dlat_1").tail_na,
+                       cml_dlat.DLAT_1.load_width)
+
+
+# ------------------------------------------------------------------------------
+# CDL against the generator
+# ------------------------------------------------------------------------------
+def test_cdl_follows_generator(load_l):
+    devices = cdl_devices(CDL.read_text())
+    assert set(devices) == set(ROLES) | {"RR1", "RR2"}
+    assert mismatches(devices, cml_dlat.DLAT_1, load_l) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("MH2 Q Q_N NH VSS sg13_lv_nmos w=5.4u", "MH2 Q Q_N NH VSS sg13_lv_nmos w=5.45u"),
+    ("MC1 NT CK TAIL VSS sg13_lv_nmos w=8.4u l=0.13u ng=14", "MC1 NT CK TAIL VSS sg13_lv_nmos w=8.4u l=0.13u ng=12"),
+    ("RR2 Q VDD VDD rppd w=0.5u l=6.735u", "RR2 Q VDD VDD rppd w=0.5u l=6.74u"),
+])
+def test_changed_size_is_found(old, new, load_l):
+    text = CDL.read_text()
+    assert old in text
+    wrong = mismatches(cdl_devices(text.replace(old, new)), cml_dlat.DLAT_1, load_l)
+    assert len(wrong) == 1 and wrong[0].startswith(new.split()[0])
+
+
+def test_garbled_cdl_line_fails():
+    with pytest.raises(ValueError, match="line 2: cannot read"):
+        cdl_devices("* latch\nMD1 Q_N D NT\n")
+    with pytest.raises(ValueError, match="unknown parameter 'm=2'"):
+        cdl_devices("MD1 Q_N D NT VSS sg13_lv_nmos w=3.6u l=0.13u ng=6 m=2\n")
+
+
+def test_load_gives_the_swing(rules, catalog, load_l):
+    entry = catalog.entry("cml_dlat_1")
+    swing = load_ohm(rules, cml_dlat.DLAT_1.load_width, load_l) * entry.tail_na * 1e-9
+    assert swing == pytest.approx(cml_dlat.DLAT_1.swing_mv * 1e-3, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# GDS against the CDL
+# ------------------------------------------------------------------------------
 def cdl_fingers():
     """Finger count by (finger width, length) in nm from the CDL."""
     counts = Counter()
-    for line in CDL.read_text().splitlines():
-        match = re.match(r"^M\S+ .* sg13_lv_nmos w=([\d.]+)u l=([\d.]+)u ng=(\d+)$", line)
-        if match:
-            w, l, ng = round(float(match.group(1)) * 1000), round(float(match.group(2)) * 1000), int(match.group(3))
-            counts[(w // ng, l)] += ng
+    for name, params in cdl_devices(CDL.read_text()).items():
+        if name.startswith("M"):
+            counts[(params["w"] // params["ng"], params["l"])] += params["ng"]
     return counts
 
 
@@ -29,16 +117,24 @@ def gates(measure, rules, catalog):
 def test_fingers_as_cdl(measure, rules, catalog):
     drawn = Counter((box[3] - box[1], box[2] - box[0]) for box in gates(measure, rules, catalog))
     assert drawn == cdl_fingers()
-    assert sum(drawn.values()) == 2 * 24 + 2 * 10 + 3 * 12
+
+
+def test_loads_as_cdl(measure, rules, catalog):
+    cell   = measure(cells.build("cml_dlat_1", rules, catalog))
+    bodies = sorted((box[3] - box[1], box[2] - box[0]) for box in cell.boxes("PolyRes"))
+    loads  = cdl_devices(CDL.read_text())
+    assert bodies == sorted((loads[name]["w"], loads[name]["l"]) for name in ("RR1", "RR2"))
 
 
 def test_tails_near_replica(measure, rules, catalog):
-    tail_l = [box for box in gates(measure, rules, catalog) if box[2] - box[0] == 300]
-    assert len(tail_l) == 36
+    sizes  = cml_dlat.DLAT_1
+    tail_l = [box for box in gates(measure, rules, catalog) if box[2] - box[0] == sizes.tail_length]
+    count  = sizes.tail_fingers
+    assert len(tail_l) == 3 * count
     centres = []
     for k in range(3):
-        group = tail_l[12 * k:12 * (k + 1)]
-        centres.append((group[0][0] + group[-1][2]) // 2)
+        group = tail_l[count * k:count * (k + 1)]
+        centres.append(sum((box[0] + box[2]) / 2 for box in group) / count)
     limit = rules.qa["d_replica"]
     assert 0 < centres[1] - centres[0] <= limit
     assert 0 < centres[2] - centres[1] <= limit

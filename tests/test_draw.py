@@ -52,6 +52,35 @@ def test_finger_row_mixed_lengths(canvas, measure):
     assert (cell.region("Cont") - cell.region("Activ")).is_empty()
 
 
+@pytest.mark.parametrize("pack", [None, "top", "bottom"])
+@pytest.mark.parametrize("w", [525, 900, 2000])
+def test_finger_row_pack(canvas, measure, pack, w):
+    rules = canvas.rules
+    row = finger_row(canvas, 0, 915, w, [130, 130], pack=pack)
+    cell = measure(canvas)
+    enclose, space = rules.nm("cont_activ_enclose"), rules.nm("cont_space")
+    conts = cell.boxes("Cont")
+    low, high = min(c[1] for c in conts), max(c[3] for c in conts)
+    assert len(conts) % 3 == 0 and all(inside(c, row.activ, enclose) for c in conts)
+    if pack == "top":
+        assert high == row.activ[3] - enclose
+    elif pack == "bottom":
+        assert low == row.activ[1] + enclose
+    column = sorted(c for c in conts if c[0] == conts[0][0])
+    assert all(b[1] - a[3] >= space for a, b in zip(column, column[1:]))
+    assert all(inside(c, strip) for c in conts for strip in row.strips if c[0] >= strip[0] and c[2] <= strip[2])
+
+
+def test_finger_row_pack_by_region(canvas, measure):
+    """Drains packed low, sources high, one contact each."""
+    enclose = canvas.rules.nm("cont_activ_enclose")
+    row   = finger_row(canvas, 0, 915, 900, [130, 130], pack=["top", "bottom", "top"], contacts=1)
+    conts = sorted(measure(canvas).boxes("Cont"))
+    assert len(conts) == 3
+    assert [c[3] for c in conts[::2]] == [row.activ[3] - enclose] * 2
+    assert conts[1][1] == row.activ[1] + enclose
+
+
 @pytest.mark.parametrize("below", [False, True])
 @pytest.mark.parametrize("w, l, nf", [(3600, 500, 4), (3600, 130, 4), (900, 130, 1)])
 def test_gate_bar(canvas, measure, w, l, nf, below):
@@ -164,6 +193,8 @@ def test_frame_no_sites(canvas):
     (lambda canvas: finger_row(canvas, 0, 0, 100, [130]), "activ_width"),
     (lambda canvas: finger_row(canvas, 0, 0, 900, [130, 121]), "grid"),
     (lambda canvas: finger_row(canvas, 0, 0, 900, [130], kind="bjt"), "bjt"),
+    (lambda canvas: finger_row(canvas, 0, 0, 900, [130], pack="middle"), "middle"),
+    (lambda canvas: finger_row(canvas, 0, 0, 900, [130], pack=["top"]), "need 2 contact packs"),
     (lambda canvas: rppd(canvas, 0, 0, 450, 2000), "rppd_width"),
     (lambda canvas: rppd(canvas, 0, 0, 500, 400), "rppd_salblock_length"),
     (lambda canvas: rppd(canvas, 3, 0, 500, 2000), "grid"),

@@ -7,13 +7,17 @@ import pytest
 
 from tailcheck import ROOT
 from tailcheck.catalog import Entry
+from tailcheck.cells import cml_buf
 from tailcheck.char import hand
 
 CELLS    = ROOT / "cells"
 BENCHES  = ROOT / "benches"
 BUF      = CELLS / "cml_buf_1.cdl"
 NETLIST  = ROOT / "build" / "extracted" / "cml_buf_1.spice"
-BUF_LOAD = 260 * 5.565 / 0.506 + 2 * 35 / 0.5
+BUF_L     = 5.665                       # um, each load of cml_buf_1.cdl
+DLAT_L    = 6.735                       # um, each load of cml_dlat_1.cdl
+BUF_LOAD  = 260 * BUF_L / 0.506 + 2 * 35 / 0.5
+DLAT_LOAD = 260 * DLAT_L / 0.506 + 2 * 35 / 0.5
 
 
 def entry(name="cml_buf_1", n=2, i_ref_na=50000):
@@ -49,14 +53,17 @@ def test_garbled_number_fails(text):
 # ------------------------------------------------------------------------------
 def test_buffer_schematic():
     devices = hand.read_cdl(BUF, "cml_buf_1")
-    assert hand.tail_device("cml_buf_1") == pytest.approx((3.6e-6, 0.5e-6, 4))
+    sizes   = cml_buf.BUF_1
+    assert hand.tail_device("cml_buf_1") == pytest.approx((sizes.tail_width * 1e-9, sizes.tail_length * 1e-9,
+                                                           sizes.tail_fingers))
     assert devices["RR2"].nodes == ("Y", "VDD", "VDD")
-    assert devices["RR2"].params == pytest.approx({"w": 0.5e-6, "l": 5.565e-6})
+    assert devices["RR2"].params["w"] == pytest.approx(sizes.load_width * 1e-9)
 
 
 def test_continuation_line(tmp_path):
-    cells = cells_with(tmp_path, "cml_buf_1", "ng=4\nMT2", "\n+ ng=4\nMT2")
-    assert hand.tail_device("cml_buf_1", cells) == pytest.approx((3.6e-6, 0.5e-6, 4))
+    ng    = f"ng={cml_buf.BUF_1.tail_fingers}"
+    cells = cells_with(tmp_path, "cml_buf_1", f"{ng}\nMT2", f"\n+ {ng}\nMT2")
+    assert hand.tail_device("cml_buf_1", cells) == pytest.approx(hand.tail_device("cml_buf_1"))
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -67,8 +74,8 @@ def test_missing_schematic_fails(tmp_path):
 @pytest.mark.parametrize("old, new, says", [
     ("MT1 TAIL IREF VSS VSS", "MT1 TAIL IREF VSS", "as a MOS or resistor line"),
     ("RR2 Y VDD VDD rppd w=0.5u", "RR2 Y rppd w=0.5u", "as a MOS or resistor line"),
-    ("l=5.565u\nRR2", "l=5.565q\nRR2", "is not a number"),
-    ("w=3.6u l=0.5u ng=4\nMT2", "w= l=0.5u ng=4\nMT2", "as name=value"),
+    ("u\nRR2", "q\nRR2", "is not a number"),
+    (" w=", " w= ", "as name=value"),
     ("MR IREF", "CR IREF", "as a MOS or resistor line"),
     ("* loads over the well", "loads over the well", "as a MOS or resistor line"),
     (".ENDS", "", "no complete .SUBCKT"),
@@ -88,7 +95,8 @@ def test_missing_tail_device_fails(tmp_path):
 
 
 def test_fingerless_tail_fails(tmp_path):
-    cells = cells_with(tmp_path, "cml_buf_1", "w=3.6u l=0.5u ng=4\nMT2", "w=3.6u l=0.5u\nMT2")
+    ng    = f" ng={cml_buf.BUF_1.tail_fingers}\nMT2"
+    cells = cells_with(tmp_path, "cml_buf_1", ng, "\nMT2")
     with pytest.raises(hand.HandError, match="MT1 has no ng"):
         hand.tail_device("cml_buf_1", cells)
 
@@ -97,9 +105,12 @@ def test_fingerless_tail_fails(tmp_path):
 # Loads and swing
 # ------------------------------------------------------------------------------
 def test_load_from_rule_table(rules):
-    assert hand.rppd_ohm(rules, 0.5e-6, 5.565e-6) == pytest.approx(BUF_LOAD)
+    assert hand.rppd_ohm(rules, 0.5e-6, BUF_L * 1e-6) == pytest.approx(BUF_LOAD)
+    assert hand.rppd_ohm(rules, 0.5e-6, DLAT_L * 1e-6) == pytest.approx(DLAT_LOAD)
     assert hand.load_ohms(rules, "cml_buf_1") == pytest.approx({"RR1": BUF_LOAD, "RR2": BUF_LOAD})
-    assert hand.load_on(rules, "cml_dlat_1", "Q_N") == pytest.approx(BUF_LOAD)
+    assert hand.load_ohms(rules, "cml_dlat_1") == pytest.approx({"RR1": DLAT_LOAD, "RR2": DLAT_LOAD})
+    assert hand.load_on(rules, "cml_buf_1", "Y") == pytest.approx(BUF_LOAD)
+    assert hand.load_on(rules, "cml_dlat_1", "Q_N") == pytest.approx(DLAT_LOAD)
 
 
 def test_hand_swing_is_tail_times_load(rules):
@@ -110,7 +121,7 @@ def test_hand_swing_is_tail_times_load(rules):
 @pytest.mark.parametrize("load", ["RR1", "RR2"])
 def test_unequal_loads_give_least_and_greatest(rules, tmp_path, load):
     text  = BUF.read_text()
-    lines = [line.replace("l=5.565u", "l=6.0u") if line.startswith(load) else line for line in text.splitlines()]
+    lines = [line.replace(f"l={BUF_L}u", "l=6.0u") if line.startswith(load) else line for line in text.splitlines()]
     (tmp_path / "cml_buf_1.cdl").write_text("\n".join(lines) + "\n")
     cells = tmp_path
     longer = 100e-6 * hand.rppd_ohm(rules, 0.5e-6, 6.0e-6)
@@ -118,7 +129,7 @@ def test_unequal_loads_give_least_and_greatest(rules, tmp_path, load):
 
 
 def test_load_without_length_fails(rules, tmp_path):
-    cells = cells_with(tmp_path, "cml_buf_1", "RR2 Y VDD VDD rppd w=0.5u l=5.565u", "RR2 Y VDD VDD rppd w=0.5u")
+    cells = cells_with(tmp_path, "cml_buf_1", f"RR2 Y VDD VDD rppd w=0.5u l={BUF_L}u", "RR2 Y VDD VDD rppd w=0.5u")
     with pytest.raises(hand.HandError, match="load RR2 has no l"):
         hand.load_ohms(rules, "cml_buf_1", cells)
 

@@ -276,7 +276,7 @@ def test_r2_shared_track(library, rules, tmp_path, other, code):
     def edit(ly, cell, layer):
         for name in ("Metal3", "Metal3_pin"):
             for shape in cell.shapes(layer(name)).each():
-                shape.box = kdb.Box(6000, shape.box.bottom, 10800, shape.box.top)
+                shape.box = kdb.Box(12000, shape.box.bottom, 21000, shape.box.top)
         if other:
             cell.shapes(layer("Metal3")).insert(kdb.Box(400, track - 100, 5000, track + 100))
     code_found, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
@@ -306,7 +306,7 @@ THIN_N, THICK_N, THIN_P, THICK_P = "sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos
 
 
 @pytest.mark.parametrize("name, box, kinds, r1, text", [
-    ("cml_buf_1",   (6700, 300, 10100, 1500), {THIN_N, THICK_N}, 2, THIN_AGAINST_THICK),
+    ("cml_buf_1",   (11900, 300, 21220, 1500), {THIN_N, THICK_N}, 2, THIN_AGAINST_THICK),
     ("cml_buf_1",   None,                     {THICK_N},         0, None),
     ("cml_ibias_4", (1100, 1000, 4500, 3400), {THIN_P, THICK_P}, 1, "MPH1 (sg13_hv_pmos"),
     ("cml_ibias_4", None,                     {THICK_P},         0, None)])

@@ -4,22 +4,27 @@
 import pytest
 
 from tailcheck import ROOT
+from tailcheck.cells import cml_buf
 from tailcheck.char import hand, runner
 
 BENCH     = ROOT / "benches" / "swing.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_1.spice"
 TOLERANCE = 0.15                # a factor of 2 or a lost tail device falls far outside
+FULL      = {"in_drop": 0, "in_swing": 0.30}   # inputs that switch the pair fully, as the hand value assumes
 
 
 @pytest.fixture(scope="module")
 def swing_tt(tmp_path_factory):
-    """The swing bench at tt, run on the first test that reads it."""
+    """The swing bench at tt with fully switching inputs, run on the first test that reads it."""
     figures = {}
 
     def get():
         if not figures:
-            figures.update(runner.run(BENCH, [EXTRACTED], runner.corners()["tt"],
-                                      tmp_path_factory.mktemp("swing") / "tt", expect=["swing_min", "swing_max"]))
+            folder = tmp_path_factory.mktemp("swing")
+            deck   = folder / "swing_full.sp"
+            deck.write_text(hand.set_params(BENCH.read_text(), BENCH.name, **FULL))
+            figures.update(runner.run(deck, [EXTRACTED], runner.corners()["tt"], folder / "tt",
+                                      expect=["swing_min", "swing_max"]))
         return figures
     return get
 
@@ -29,7 +34,7 @@ def swing_tt(tmp_path_factory):
 # ------------------------------------------------------------------------------
 def test_hand_value_is_nominal(rules, catalog):
     least, most = hand.hand_swing(rules, catalog.entry("cml_buf_1"))
-    nominal     = rules.template["swing_mv"] * 1e-3
+    nominal     = cml_buf.BUF_1.swing_mv * 1e-3
     assert least == pytest.approx(nominal, abs=0.002) and most == pytest.approx(nominal, abs=0.002)
 
 

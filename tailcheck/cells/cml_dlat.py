@@ -4,54 +4,73 @@
 from dataclasses import dataclass
 
 from tailcheck.cells.cml_buf import load_length
-from tailcheck.draw import Canvas, finger_row, frame, gate_bar, iref_track, rppd, via1
+from tailcheck.draw import Canvas, DrawError, finger_row, frame, gate_bar, iref_track, row_width, rppd, via1
+from tailcheck.draw.wiring import (gate_strap, metal2_line, metal2_riser, pad_width, poly_strap,
+                                   via1_pad)
 
 
 @dataclass(frozen=True)
 class Sizes:
-    pair_w:   int               # track and hold devices, nm
-    pair_l:   int
-    pair_nf:  int
-    clock_w:  int
-    clock_l:  int
-    clock_nf: int
-    tail_w:   int               # each tail device and the replica
-    tail_l:   int
-    tail_nf:  int
-    load_w:   int
+    track_width:   int          # MD1 and MD2 each, nm
+    track_length:  int
+    track_fingers: int
+    hold_width:    int          # MH1 and MH2 each
+    hold_length:   int
+    hold_fingers:  int
+    clock_width:   int          # MC1 and MC2 each
+    clock_length:  int
+    clock_fingers: int
+    tail_width:    int          # MT1, MT2 and the replica MR each
+    tail_length:   int
+    tail_fingers:  int
+    load_width:    int
+    swing_mv:      int          # I_tail x R_load, sets the load length
 
 
-DLAT_1 = Sizes(pair_w=7200, pair_l=130, pair_nf=12, clock_w=9000, clock_l=130, clock_nf=10,
-               tail_w=10800, tail_l=300, tail_nf=12, load_w=500)
-
-PAIR_Y0  = 840                  # NWell space above, bar room below
-CORE_Y0  = 480                  # pSD.j from the ptap implant
-EDGE_X   = 230                  # left island from the cell side
-GAP_X    = 400                  # pair island to clock island
-REPL_GAP = 250                  # tail islands to the replica
-TAIL_Y   = 700                  # Metal2 line centres
-SRC_Y    = 1930
-QN_Y     = 2340
-Q_Y      = 2760
-RES_Y0   = 2300                 # rppd body bottom
-
+DLAT_1 = Sizes(track_width=3600, track_length=130, track_fingers=6,
+               hold_width=5400, hold_length=130, hold_fingers=6,
+               clock_width=8400, clock_length=130, clock_fingers=14,
+               tail_width=10800, tail_length=300, tail_fingers=12,
+               load_width=500, swing_mv=360)
 
 # ------------------------------------------------------------------------------
-# Geometry
+# Plan, nm
 # ------------------------------------------------------------------------------
-def _span(rules, lengths):
-    """Activ length of a finger row with the given gate lengths."""
-    end_sd   = rules.nm("cont_activ_enclose") + rules.nm("cont_size") + rules.nm("cont_activ_space_poly")
-    inner_sd = 2 * rules.nm("cont_activ_space_poly") + rules.nm("cont_size")
-    return 2 * end_sd + sum(lengths) + (len(lengths) - 1) * inner_sd
+# One NMOS band: track and clock rows with input straps below, hold rows with
+# poly straps above, tails at the foot with bars above. Q_N and Q collect on
+# Metal1 lines over the rows. NH runs on Metal2 at HOLD_LOW_Y over the hold
+# pair and at HIGH_Y beyond it; NT runs at LOW_Y beyond the hold pair and at
+# UNDER_Y below it, so that the two never cross.
+ROW_Y0      = 840               # track and clock rows, 0.6 um fingers
+HOLD_Y0     = 540               # hold rows, 0.9 um fingers
+TAIL_Y0     = 480               # tail rows, pSD.j from the ptap implant
+PIN_STRAP   = (440, 650)        # D, D_N, CK, CK_N, M1.e from VSS
+HOLD_STRAP  = (1510, 1640)      # poly over the hold rows, Gat.d above them
+HOLD_CONT   = 1000              # its contact beside the row, under the riser
+TOP_LINE    = (1860, 2020)      # Q_N, Q and the clock row's TAIL line
+LOW_Y       = 955               # NT over the track and clock rows, M1.b over the input straps
+HOLD_LOW_Y  = 865               # NH over the hold pair, M2.b above the NT line under it
+HIGH_Y      = 1545              # NH beyond the hold pair; at 1575 the sign-off's Magic run hung
+HOP_Y       = 1980              # Q over the Q_N line
+RISE_Y      = 1565              # Q from its riser onto Metal2, M2.b under the hop
+UNDER_Y     = 455               # NT under the hold pair, clear of the grid's via pads on VSS
+TAIL_Y      = 735               # TAIL line over the tails
+LOAD_Y0     = 2690              # rppd bodies, heads on the 2.94 um track
+PIN_Y       = (2375, 2665)      # output pins on the 2.52 um track
+STRIP_W     = 160               # S/D strips of the pair and clock rows, no wider than a contact
+SOURCE_PAD  = 390               # Metal1 under the source vias, wide enough for M1.d
+PIN_REACH   = 900               # output pin inward of its riser
 
-
-def _riser_room(rules):
-    """Activ edge to riser edge, and riser width."""
-    size1   = rules.nm("via1_size")
-    width   = size1 + 2 * rules.nm("via1_metal1_enclose")
-    overlap = (rules.nm("cont_activ_enclose") + rules.nm("cont_size") // 2) - width // 2
-    return rules.nm("metal1_space") - overlap, width
+EDGE_X      = 230               # least island distance from a cell side
+PAIR_GAP    = 300               # track island to hold island
+CROSS_X     = 400               # cross-coupling risers from the centre
+CENTRE_GAP  = 1480              # between the hold islands
+CLOCK_GAP   = 400               # track island to clock island
+TAIL_GAP    = 400               # clock island to the first tail
+REPL_GAP    = 250               # tail islands to the replica
+LOAD_GAP    = 150               # each load's inner head from the centre
+STUB_LENGTH = 1000              # Q_N stub, set so the extracted Q and Q_N agree within 1 %
+STUB_GAP    = 800               # Q_N stub to the Q riser
 
 
 # ------------------------------------------------------------------------------
@@ -61,134 +80,198 @@ def build_1(rules, entry):
     return build(rules, entry, DLAT_1)
 
 
+def finger_width(width, count, what):
+    """Width of one finger; the device width must split evenly."""
+    if count < 1 or width % count:
+        raise DrawError(f"cml_dlat: {what} width {width} nm does not split into {count} fingers")
+    return width // count
+
+
+def alternate(count, even, odd):
+    """Nets of the S/D regions of a row of count gates, even regions first."""
+    return [even if k % 2 == 0 else odd for k in range(count + 1)]
+
+
 def build(rules, entry, sizes):
-    grid  = rules.grid
-    pair  = [sizes.pair_l] * sizes.pair_nf
-    clock = [sizes.clock_l] * sizes.clock_nf
-    tail  = [sizes.tail_l] * sizes.tail_nf
-    room, riser_w = _riser_room(rules)
+    grid     = rules.grid
+    site     = rules.nm("site_width")
+    track    = [sizes.track_length] * sizes.track_fingers
+    hold     = [sizes.hold_length] * sizes.hold_fingers
+    clock    = [sizes.clock_length] * (2 * sizes.clock_fingers)
+    tail     = [sizes.tail_length] * sizes.tail_fingers
+    width2   = rules.nm("metal2_width")
+    space1   = rules.nm("metal1_space")
+    half1    = rules.nm("via1_size") // 2 + rules.nm("via1_metal1_enclose")
+    half_pad = pad_width(rules) // 2
+    cap1     = rules.nm("metal1_endcap_cont")
 
-    # x plan
-    x_track = EDGE_X
-    x_left  = x_track + _span(rules, pair + pair) + GAP_X
-    x_repl  = x_left + _span(rules, clock + tail) + REPL_GAP
-    x_right = x_repl + _span(rules, tail) + REPL_GAP
-    x_riser = x_right + _span(rules, tail + clock) + room
-    x_hold  = x_riser + riser_w + room
-    x_outer = x_hold + _span(rules, pair + pair) + room
-    sites   = -(-(x_outer + riser_w + EDGE_X) // rules.nm("site_width"))
+    # x plan: track and hold islands mirrored about the centre, then clocks and tails
+    # the loads' implant keeps pSD.b from any neighbour's pSD at the cell side
+    length = load_length(rules, sizes.swing_mv, entry.tail_na, sizes.load_width)
+    head   = rules.nm("rppd_salblock_cont") + rules.nm("cont_size") + rules.nm("cont_poly_enclose")
+    reach  = LOAD_GAP + 2 * head + length + max(rules.nm("rppd_psd_enclose"), rules.nm("rppd_extblock_enclose"))
+    half   = row_width(rules, track) + PAIR_GAP + row_width(rules, hold) + CENTRE_GAP // 2
+    centre = max(EDGE_X + half, rules.nm("psd_space") + reach)
+    centre = -(-centre // (site // 2)) * (site // 2)
+    x_md1  = centre - half
+    x_mh1  = x_md1 + row_width(rules, track) + PAIR_GAP
+    x_mh2  = centre + CENTRE_GAP // 2
+    x_md2  = x_mh2 + row_width(rules, hold) + PAIR_GAP
+    x_clk  = x_md2 + row_width(rules, track) + CLOCK_GAP
+    x_mt2  = x_clk + row_width(rules, clock) + TAIL_GAP
+    x_mr   = x_mt2 + row_width(rules, tail) + REPL_GAP
+    x_mt1  = x_mr + row_width(rules, tail) + REPL_GAP
+    sites  = -(-(x_mt1 + row_width(rules, tail) + EDGE_X) // site)
 
-    cv    = Canvas(rules, entry.name)
-    fr    = frame(cv, sites)
-    width = fr.width
-    xc    = (x_repl + _span(rules, tail) // 2) // grid * grid
+    cv = Canvas(rules, entry.name)
+    fr = frame(cv, sites)
+
+    # S/D nets, sources at the island ends; contacts of the nets on LOW_Y packed low
+    nets = {
+        "md1": alternate(sizes.track_fingers, "NT", "Q_N"),
+        "mh1": alternate(sizes.hold_fingers, "NH", "Q_N"),
+        "mh2": alternate(sizes.hold_fingers, "NH", "Q"),
+        "md2": alternate(sizes.track_fingers, "NT", "Q"),
+        "clk": ["TAIL" if k % 2 == 0 else ("NH" if k < sizes.clock_fingers else "NT")
+                for k in range(2 * sizes.clock_fingers + 1)],
+        "mt2": alternate(sizes.tail_fingers, "TAIL", "VSS"),
+        "mr":  alternate(sizes.tail_fingers, "VSS", "IREF"),
+        "mt1": alternate(sizes.tail_fingers, "TAIL", "VSS"),
+    }
+
+    def packs(name):
+        low = ("NH",) if name in ("mh1", "mh2") else ("NT",)
+        return ["bottom" if net in low else "top" for net in nets[name]]
 
     # devices
-    wf_p   = sizes.pair_w // sizes.pair_nf
-    wf_c   = sizes.clock_w // sizes.clock_nf
-    assert wf_c == sizes.tail_w // sizes.tail_nf, "clock and tail share one finger width"
-    track  = finger_row(cv, x_track, PAIR_Y0, wf_p, pair + pair)
-    left   = finger_row(cv, x_left, CORE_Y0, wf_c, clock + tail)
-    repl   = finger_row(cv, x_repl, CORE_Y0, wf_c, tail)
-    right  = finger_row(cv, x_right, CORE_Y0, wf_c, tail + clock)
-    hold   = finger_row(cv, x_hold, PAIR_Y0, wf_p, pair + pair)
+    w_track = finger_width(sizes.track_width, sizes.track_fingers, "track")
+    w_hold  = finger_width(sizes.hold_width, sizes.hold_fingers, "hold")
+    w_clock = finger_width(sizes.clock_width, sizes.clock_fingers, "clock")
+    w_tail  = finger_width(sizes.tail_width, sizes.tail_fingers, "tail")
+    rows = {
+        "md1": finger_row(cv, x_md1, ROW_Y0, w_track, track, pack=packs("md1"), contacts=1, strip_width=STRIP_W),
+        "mh1": finger_row(cv, x_mh1, HOLD_Y0, w_hold, hold, pack=packs("mh1"), contacts=1, strip_width=STRIP_W),
+        "mh2": finger_row(cv, x_mh2, HOLD_Y0, w_hold, hold, pack=packs("mh2"), contacts=1, strip_width=STRIP_W),
+        "md2": finger_row(cv, x_md2, ROW_Y0, w_track, track, pack=packs("md2"), contacts=1, strip_width=STRIP_W),
+        "clk": finger_row(cv, x_clk, ROW_Y0, w_clock, clock, pack=packs("clk"), contacts=1, strip_width=STRIP_W),
+        "mt2": finger_row(cv, x_mt2, TAIL_Y0, w_tail, tail),
+        "mr":  finger_row(cv, x_mr, TAIL_Y0, w_tail, tail),
+        "mt1": finger_row(cv, x_mt1, TAIL_Y0, w_tail, tail),
+    }
+    clk = rows["clk"]
 
-    npr, nc, nt = sizes.pair_nf, sizes.clock_nf, sizes.tail_nf
-    bar_d   = gate_bar(cv, track, 0, npr - 1, below=True)
-    bar_dn  = gate_bar(cv, track, npr, 2 * npr - 1, below=True)
-    bar_c1  = gate_bar(cv, left, 0, nc - 1)
-    bar_t1  = gate_bar(cv, left, nc, nc + nt - 1)
-    bar_r   = gate_bar(cv, repl, 0, nt - 1)
-    bar_t2  = gate_bar(cv, right, 0, nt - 1)
-    bar_c2  = gate_bar(cv, right, nt, nt + nc - 1)
-    bar_h1  = gate_bar(cv, hold, 0, npr - 1, below=True)
-    bar_h2  = gate_bar(cv, hold, npr, 2 * npr - 1, below=True)
+    # input straps below their rows, bars above the tails
+    clocks, tails = sizes.clock_fingers, sizes.tail_fingers
+    strap_d   = gate_strap(cv, rows["md1"], 0, sizes.track_fingers - 1, *PIN_STRAP)
+    strap_dn  = gate_strap(cv, rows["md2"], 0, sizes.track_fingers - 1, *PIN_STRAP)
+    strap_ckn = gate_strap(cv, clk, 0, clocks - 1, *PIN_STRAP)
+    strap_ck  = gate_strap(cv, clk, clocks, 2 * clocks - 1, *PIN_STRAP)
+    bar_t2    = gate_bar(cv, rows["mt2"], 0, tails - 1)
+    bar_r     = gate_bar(cv, rows["mr"], 0, tails - 1)
+    bar_t1    = gate_bar(cv, rows["mt1"], 0, tails - 1)
 
-    # S/D nets
-    track_nets = ["Q_N" if k % 2 else "NT" for k in range(npr + 1)] + \
-                 ["Q" if k % 2 else "NT" for k in range(1, npr + 1)]
-    hold_nets  = ["Q_N" if k % 2 else "NH" for k in range(npr + 1)] + \
-                 ["Q" if k % 2 else "NH" for k in range(1, npr + 1)]
-    left_nets  = ["NT" if k % 2 else "TAIL" for k in range(nc + 1)] + \
-                 ["VSS" if k % 2 else "TAIL" for k in range(1, nt + 1)]
-    right_nets = ["VSS" if k % 2 else "TAIL" for k in range(nt + 1)] + \
-                 ["NH" if k % 2 else "TAIL" for k in range(1, nc + 1)]
-    repl_nets  = ["IREF" if k % 2 else "VSS" for k in range(nt + 1)]
+    # pair and clock strips: drains and TAIL up to the top lines, sources onto Metal2
+    xs = {net: [] for net in ("Q_N", "Q", "NT_L", "NT_R", "NH", "NH_R", "TAIL_TOP", "TAIL")}
+    for name in ("md1", "mh1", "mh2", "md2", "clk"):
+        row = rows[name]
+        for k, (strip, net) in enumerate(zip(row.strips, nets[name])):
+            x = row.strip_x(k)
+            if net in ("Q_N", "Q", "TAIL"):
+                cv.rect("Metal1", strip[0], strip[3], strip[2], TOP_LINE[0])
+                xs["TAIL_TOP" if net == "TAIL" else net].append(x)
+            elif (net == "NH") == (name in ("mh1", "mh2")):
+                pad = via1_pad(cv, x, HOLD_LOW_Y if net == "NH" else LOW_Y, SOURCE_PAD)
+                cv.rect("Metal1", strip[0], min(strip[1], pad[1]), strip[2], max(strip[3], pad[3]))
+                xs["NT_L" if name == "md1" else ("NT_R" if net == "NT" else "NH")].append(x)
+            else:
+                pad = via1_pad(cv, x, HIGH_Y, SOURCE_PAD)
+                cv.rect("Metal1", strip[0], min(strip[1], pad[1]), strip[2], max(strip[3], pad[3]))
+                xs["NH_R"].append(x)
 
-    size1 = rules.nm("via1_size")
-    cap1  = rules.nm("via1_metal1_endcap")
-    cap2  = rules.nm("metal2_endcap_via1")
-    m2_w  = size1 + 2 * rules.nm("metal2_enclose_via1")
-    lines = {"TAIL": [], "NT": [], "NH": [], "Q_N": [], "Q": []}
-    line_y = {"TAIL": TAIL_Y, "NT": SRC_Y, "NH": SRC_Y, "Q_N": QN_Y, "Q": Q_Y}
-
-    # core strips: VSS down, IREF up, TAIL on its line, sources dropped on Metal2
-    for row, nets in ((left, left_nets), (right, right_nets), (repl, repl_nets)):
-        for strip, net in zip(row.strips, nets):
-            sx = (strip[0] + strip[2]) // 2
+    # tail rows: VSS down, IREF up to the replica bar, TAIL on its line
+    for name in ("mt2", "mr", "mt1"):
+        row = rows[name]
+        for k, (strip, net) in enumerate(zip(row.strips, nets[name])):
             if net == "VSS":
                 cv.rect("Metal1", strip[0], fr.vss[3] - 10 * grid, strip[2], strip[1])
             elif net == "IREF":
                 cv.rect("Metal1", strip[0], strip[3], strip[2], bar_r[1])
-            elif net == "TAIL":
-                via1(cv, sx, TAIL_Y)
-                lines["TAIL"].append(sx)
             else:
-                vy = strip[3] - cap1 - (size1 - size1 // 2)
-                via1(cv, sx, vy)
-                cv.rect("Metal2", sx - m2_w // 2, vy - size1 // 2 - cap2, sx + m2_w - m2_w // 2, SRC_Y)
-                lines[net].append(sx)
+                via1(cv, row.strip_x(k), TAIL_Y)
+                xs["TAIL"].append(row.strip_x(k))
 
-    # pair strips: Metal1 up to their lines
-    for row, nets in ((track, track_nets), (hold, hold_nets)):
-        for strip, net in zip(row.strips, nets):
-            sx = (strip[0] + strip[2]) // 2
-            y  = line_y[net]
-            cv.rect("Metal1", strip[0], strip[1], strip[2], y + size1 - size1 // 2 + cap1)
-            via1(cv, sx, y)
-            lines[net].append(sx)
-
-    # cross-coupled gates: risers beside the hold island
-    risers = {"Q": (x_riser, bar_h1), "Q_N": (x_outer, bar_h2)}
-    for net, (x0, bar) in risers.items():
-        y = line_y[net]
-        cv.rect("Metal1", min(x0, bar[0]), bar[1], max(x0 + riser_w, bar[2]), bar[3])
-        cv.rect("Metal1", x0, bar[1], x0 + riser_w, y + size1 - size1 // 2 + cap1)
-        via1(cv, x0 + riser_w // 2, y)
-        lines[net].append(x0 + riser_w // 2)
-
-    # loads
-    length = load_length(rules, rules.template["swing_mv"], entry.tail_na, sizes.load_w)
-    head   = rules.nm("rppd_salblock_cont") + rules.nm("cont_size") + rules.nm("cont_poly_enclose")
-    gap    = 150
-    r1 = rppd(cv, xc - gap - head - length, RES_Y0, sizes.load_w, length)
-    r2 = rppd(cv, xc + gap + head, RES_Y0, sizes.load_w, length)
-    for pad in (r1.heads[0], r2.heads[1]):
+    # loads: VDD heads at the centre, outputs at the outer heads
+    r_qn   = rppd(cv, centre - LOAD_GAP - head - length, LOAD_Y0, sizes.load_width, length)
+    r_q    = rppd(cv, centre + LOAD_GAP + head, LOAD_Y0, sizes.load_width, length)
+    for pad in (r_qn.heads[1], r_q.heads[0]):
         cv.rect("Metal1", pad[0], pad[1], pad[2], fr.vdd[1] + 10 * grid)
-    for pad, net in ((r1.heads[1], "Q_N"), (r2.heads[0], "Q")):
-        px = (pad[0] + pad[2]) // 2
-        y  = line_y[net]
-        bar = cv.rect("Metal1", pad[0], min(pad[1], y - size1 // 2 - cap1),
-                      pad[2], max(pad[3], y + size1 - size1 // 2 + cap1))
-        via1(cv, px, y)
-        lines[net].append(px)
+
+    # top lines: Q_N across the centre to its riser, Q from beyond it, both out to their load heads
+    q_riser, qn_riser = centre - CROSS_X, centre + CROSS_X
+    hop_x  = qn_riser + half1 + space1 + half_pad
+    qn_top = cv.rect("Metal1", min(min(xs["Q_N"]) - half1, r_qn.heads[0][0]), TOP_LINE[0], qn_riser + half1,
+                     TOP_LINE[1])
+    q_top  = cv.rect("Metal1", hop_x - half_pad, TOP_LINE[0], max(max(xs["Q"]) + half1, r_q.heads[1][2]),
+                     TOP_LINE[1])
+    cv.rect("Metal1", min(xs["TAIL_TOP"]) - half1, TOP_LINE[0], max(xs["TAIL_TOP"]) + half1, TOP_LINE[1])
+
+    # cross-coupling: Q_N down to the MH2 strap, Q over the Q_N line on Metal2 and down to the MH1 strap
+    q_cont  = poly_strap(cv, rows["mh1"], *HOLD_STRAP, q_riser, HOLD_CONT)
+    qn_cont = poly_strap(cv, rows["mh2"], *HOLD_STRAP, qn_riser, HOLD_CONT)
+    cv.rect("Metal1", qn_riser - half1, qn_cont[1] - cap1, qn_riser + half1, TOP_LINE[1])
+    cv.rect("Metal1", q_riser - half1, q_cont[1] - cap1, q_riser + half1, RISE_Y)
+    via1_pad(cv, q_riser, RISE_Y)
+    via1_pad(cv, hop_x, HOP_Y)
+    metal2_riser(cv, q_riser, RISE_Y, HOP_Y)
+    metal2_line(cv, HOP_Y, q_riser - width2 // 2, hop_x)
+
+    # Q_N stub on HOP_Y, which balances the Metal2 of the Q hop
+    stub_right = q_riser - width2 // 2 - STUB_GAP
+    via1_pad(cv, stub_right - STUB_LENGTH + half_pad, HOP_Y)
+    metal2_line(cv, HOP_Y, stub_right - STUB_LENGTH, stub_right)
+
+    # NH: HOLD_LOW_Y over the hold pair, HIGH_Y over MD2 to MC2, and a mirror image of that over MD1
+    nh_left, nh_right = min(xs["NH"]), max(xs["NH"])
+    metal2_line(cv, HOLD_LOW_Y, nh_left - half_pad, nh_right + half_pad)
+    metal2_riser(cv, nh_right, HOLD_LOW_Y, HIGH_Y)
+    metal2_line(cv, HIGH_Y, nh_right - width2 // 2, max(xs["NH_R"]) + half_pad)
+    metal2_riser(cv, nh_left, HOLD_LOW_Y, HIGH_Y)
+    metal2_line(cv, HIGH_Y, 2 * centre - (x_md2 + row_width(rules, track)), nh_left + width2 // 2)
+
+    # NT: LOW_Y over the track islands and MC1, UNDER_Y below the hold pair
+    left, right = xs["NT_L"], xs["NT_R"]
+    metal2_line(cv, LOW_Y, min(left) - half_pad, max(left) + half_pad)
+    metal2_line(cv, LOW_Y, min(right) - half_pad, max(right) + half_pad)
+    metal2_riser(cv, max(left), UNDER_Y - width2 // 2, LOW_Y)
+    metal2_riser(cv, min(right), UNDER_Y - width2 // 2, LOW_Y)
+    metal2_line(cv, UNDER_Y, max(left) - width2 // 2, min(right) + width2 // 2)
+
+    # TAIL: the clock row's last strip down to the TAIL line over the tails
+    # The via and its metals stand upright here, so that they keep M1.b from the last NT pad.
+    link, strip = clk.strip_x(2 * clocks), clk.strips[-1]
+    size1  = rules.nm("via1_size")
+    end1   = size1 // 2 + rules.nm("via1_metal1_endcap")
+    link_y = PIN_STRAP[1] + space1 + end1
+    via1(cv, link, link_y)
+    cv.rect("Metal1", link - half1, link_y - end1, link + half1, strip[1])
+    metal2_riser(cv, link, TAIL_Y, link_y + size1 // 2 + rules.nm("metal2_endcap_via1"))
+    metal2_line(cv, TAIL_Y, link - width2 // 2, max(xs["TAIL"]) + half_pad)
+
+    # outputs: riser as wide as the outer head from the top line, pin bar on its inner side
+    for pad, net, top, inward in ((r_qn.heads[0], "Q_N", qn_top, 1), (r_q.heads[1], "Q", q_top, -1)):
+        riser = cv.rect("Metal1", pad[0], top[3], pad[2], pad[1])
+        span  = (-PIN_REACH, 0) if inward < 0 else (0, PIN_REACH)
+        bar   = cv.rect("Metal1", pad[0] + span[0], PIN_Y[0], pad[2] + span[1], PIN_Y[1])
+        cv.rect("Metal1_pin", riser[0], riser[1], riser[2], pad[3])
         cv.pin("Metal1", net, bar)
 
-    # Metal2 lines
-    for net, xs in lines.items():
-        if len(xs) < 2:
-            continue
-        y = line_y[net]
-        cv.rect("Metal2", min(xs) - size1 // 2 - cap2, y - m2_w // 2,
-                max(xs) + size1 - size1 // 2 + cap2, y + m2_w - m2_w // 2)
+    # inputs on their straps
+    cv.pin("Metal1", "D", strap_d)
+    cv.pin("Metal1", "D_N", strap_dn)
+    cv.pin("Metal1", "CK", strap_ck)
+    cv.pin("Metal1", "CK_N", strap_ckn)
 
-    # inputs on the gate bars
-    cv.pin("Metal1", "D", bar_d)
-    cv.pin("Metal1", "D_N", bar_dn)
-    cv.pin("Metal1", "CK", bar_c1)
-    cv.pin("Metal1", "CK_N", bar_c2)
-
-    # IREF: stacks on the three gate bars, Metal3 pin along its track
-    iref = iref_track(cv, width, (bar_t1, bar_r, bar_t2))
+    # IREF: stacks on the three tail bars, Metal3 pin along its track
+    iref = iref_track(cv, fr.width, (bar_t2, bar_r, bar_t1))
     cv.pin("Metal3", "IREF", iref)
     return cv

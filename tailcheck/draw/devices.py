@@ -34,12 +34,18 @@ def row_width(rules, lengths):
     return 2 * end_sd + sum(lengths) + (len(lengths) - 1) * inner_sd
 
 
-def _column(rules, y0, y1):
-    """Contact rows that fit between y0 and y1 (contact edges), spread to the ends."""
+def _column(rules, y0, y1, pack=None, limit=None):
+    """Contact rows that fit between y0 and y1 (contact edges), spread to the ends or packed at one."""
     size, space = rules.nm("cont_size"), rules.nm("cont_space")
     count = (y1 - y0 + space) // (size + space)
+    if limit is not None:
+        count = min(count, limit)
     if count < 1:
         return []
+    if pack == "top":
+        return [y1 - size - k * (size + space) for k in reversed(range(count))]
+    if pack == "bottom":
+        return [y0 + k * (size + space) for k in range(count)]
     if count == 1:
         grid = rules.grid
         mid = (y0 + y1 - size) // 2 // grid * grid
@@ -48,12 +54,22 @@ def _column(rules, y0, y1):
     return [y0 + k * step for k in range(count)]
 
 
-def finger_row(cv, x0, y0, w_finger, lengths, kind="nmos", strip_width=None):
-    """Gates of the given lengths on one Activ island, contacted S/D between them."""
+def finger_row(cv, x0, y0, w_finger, lengths, kind="nmos", strip_width=None, pack=None, contacts=None):
+    """Gates of the given lengths on one Activ island, contacted S/D between them.
+
+    The S/D contacts spread over the finger width, or pack at its "top" or "bottom" edge; pack may
+    also list one edge a S/D region, and contacts caps the contacts of each region. Packing drains
+    and sources at opposite edges keeps their Metal1 strips from facing each other.
+    """
     rules = cv.rules
     cv.on_grid(x0, y0, w_finger, *lengths)
     if not lengths:
         raise DrawError(f"{cv.name}: a finger row needs at least one gate")
+    packs = list(pack) if isinstance(pack, (list, tuple)) else [pack] * (len(lengths) + 1)
+    if len(packs) != len(lengths) + 1:
+        raise DrawError(f"{cv.name}: {len(lengths)} gates need {len(lengths) + 1} contact packs, not {len(packs)}")
+    if any(one not in (None, "top", "bottom") for one in packs):
+        raise DrawError(f"{cv.name}: contacts pack at the top or bottom, not {pack}")
     for length in lengths:
         cv.at_least("gate length", length, "poly_width")
     cv.at_least("finger width", w_finger, "activ_width")
@@ -68,8 +84,8 @@ def finger_row(cv, x0, y0, w_finger, lengths, kind="nmos", strip_width=None):
     inner_sd = to_gate + cont + to_gate
     cv.at_least("S/D extension", end_sd, "activ_sd_extension")
 
-    rows = _column(rules, y0 + enclose, y0 + w_finger - enclose)
-    if not rows:
+    columns = [_column(rules, y0 + enclose, y0 + w_finger - enclose, one, contacts) for one in packs]
+    if not all(columns):
         raise DrawError(f"{cv.name}: finger width {w_finger} nm holds no contact")
 
     # gates
@@ -86,7 +102,7 @@ def finger_row(cv, x0, y0, w_finger, lengths, kind="nmos", strip_width=None):
     centres = [x0 + enclose + cont // 2] + [gx1 + to_gate + cont // 2 for _, gx1 in gates[:-1]] + \
               [gates[-1][1] + to_gate + cont // 2]
     strips, conts = [], []
-    for xc in centres:
+    for xc, rows in zip(centres, columns):
         for yc in rows:
             conts.append(cv.rect("Cont", xc - cont // 2, yc, xc + cont // 2, yc + cont))
         strips.append(cv.rect("Metal1", xc - strip_w // 2, rows[0] - m1_cap,

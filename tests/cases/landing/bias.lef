@@ -1,0 +1,51 @@
+# ==============================================================================
+# bias.lef : Metal1 pin with two landings and a Metal3 bias pin
+# ==============================================================================
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO land_bias
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN land_bias 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.575 1.105 1.785 ;
+    END
+  END A
+  PIN IREF
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.12 1.58 1.8 1.78 ;
+    END
+  END IREF
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+END land_bias
+
+END LIBRARY
