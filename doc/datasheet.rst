@@ -66,7 +66,9 @@ The cells are signed off at the two corners below on the netlists that ``signoff
      - 1.08 V
      - 125 C
 
-The output levels are given below vdd, so one limit serves both corners.
+The targets are given below. The output levels are given below vdd, so one limit serves both corners.
+Level and tail benches drive inputs high at vdd - 0.03 V, the worst legal level, and switching benches
+drive a 0.25 V input swing.
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +77,17 @@ The output levels are given below vdd, so one limit serves both corners.
    * - Figure
      - Limit
    * - High output level below vdd
-     - at most 0.06 V (the specification now asks for 0.03 V, not yet judged)
+     - at most 0.03 V
    * - Low output level below vdd
      - at least 0.25 V
    * - Single-ended swing
-     - 0.25 V to 0.40 V, 0.30 V nominal
+     - 0.25 V to 0.40 V; 0.30 V nominal for the buffer, 0.36 V for the latch
    * - Buffer delay, fanout of one with 2 fF of wiring
-     - at most 25 ps at tt
+     - at most 25 ps at tt; stretch 20 ps at tt; reported at ss
+   * - Divide-by-two of two cml_dlat_1, input frequency
+     - at least 4 GHz at tt and 3 GHz at ss; stretch 6 GHz at tt
+   * - Extracted wiring on each signal output
+     - at most 1 fF for the buffer, 3 fF for the latch
 
 2 cml_buf_1
 ===========
@@ -120,9 +126,10 @@ listed below.
 2.2 Devices
 -----------
 
-The devices of the cell are given below. The replica sits between the two tail devices. The gate
-centres of MT1 and MT2 are 6.26 um from that of MR, against the QA limit d_replica of 10 um, as measured
-with klayout.db on the GDS of the run of section 6.
+The devices of the cell are given below. The sizes live in ``tailcheck/cells/cml_buf.py`` (BUF_1), which
+the CDL, the benches' sense devices and this table follow. The replica sits between the two tail devices,
+whose gate centres are 9.31 um from that of MR against the QA limit d_replica of 10 um, measured with
+klayout.db on the GDS of the run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -135,27 +142,36 @@ with klayout.db on the GDS of the run of section 6.
      - Role
    * - MM1, MM2
      - sg13_lv_nmos
-     - 3.6 um / 0.13 um
+     - 2.1 um / 0.13 um
      - 4
-     - input pair
+     - input pair, outer islands
    * - MT1, MT2
      - sg13_lv_nmos
-     - 3.6 um / 0.5 um
-     - 4
+     - 9.0 um / 0.5 um
+     - 10
      - tail
    * - MR
      - sg13_lv_nmos
-     - 3.6 um / 0.5 um
-     - 4
+     - 9.0 um / 0.5 um
+     - 10
      - diode-connected replica, drain on IREF
    * - RR1, RR2
      - rppd
-     - 0.5 um / 5.565 um
+     - 0.5 um / 5.665 um
      - 1
-     - loads, over the NWell
+     - loads, over the NWell, inner heads over the drains
+
+The pair is sized for speed: device capacitance sets the delay floor, so the pair is made narrow and its
+drains sit under the loads' inner heads with no wiring between. The width was chosen with the schematic
+probe ``benches/probes/buf_sizing.sp``, one size point a run with the sizes at the top of the deck; its
+figures are not recorded here. With 2.1 um pairs the extracted delay is 24.89 ps at tt against the 25 ps
+limit (section 6), a margin of 0.1 ps. The tail is 9.0 um / 0.5 um so that it stays saturated at ss with
+the input high at vdd - 0.03 V, with a margin of 0.071 V there.
 
 The load length follows from the rule table. With a sheet resistance of 260 ohm/sq, an effective width
-6 nm above drawn and 35 ohm um at each head, 5.565 um gives 3.0 kohm, so 100 uA gives the 0.30 V nominal swing.
+6 nm above drawn and 35 ohm um at each head, 5.665 um gives 3051 ohm, so 100 uA gives 0.305 V. The loads
+are sized for 0.305 V rather than the 0.30 V nominal, so that the swing with the worst legal input (0.25 V,
+high at vdd - 0.03 V) stays above 0.25 V at ss, where it is 0.253 V.
 
 2.3 Size
 --------
@@ -172,23 +188,26 @@ figures of the run in section 6.
      - Width x height
      - Area
    * - cml_buf_1
-     - 35
-     - 16.80 um x 3.78 um
-     - 63.504 um2
+     - 69
+     - 33.12 um x 3.78 um
+     - 125.19 um2
    * - sg13g2_buf_1 (kit)
      - 4
      - 1.92 um x 3.78 um
      - 7.258 um2
 
-The static supply current of cml_buf_1 is its tail and its reference, 150 uA by design (180 uW at
-1.20 V). The kit's CMOS buffer draws no static current apart from leakage.
+The cell is wider than before its redraw (35 sites), because the 9 um tail devices and replica sit in a
+row of their own fingers and the pair devices stand at the cell ends, where their drains meet the loads'
+inner heads with no wiring between. The static supply current of cml_buf_1 is its tail and its
+reference, 150 uA by design (180 uW at 1.20 V). The kit's CMOS buffer draws no static current apart from
+leakage.
 
 2.4 Stack budget
 ----------------
 
-The stack budget is given below with the pair fully switched (A at vdd, A_N at vdd - 0.30 V) and the
-reference taken from cml_ibias_4. The figures come from the tail testbench (``benches/tail.sp``) in the
-run of section 6, and the output level from the swing testbench of the same run.
+The stack budget is given below with the input high at vdd - 0.03 V and the reference taken from
+cml_ibias_4. The figures come from the tail testbench (``benches/tail.sp``) in the run of section 6, and
+the low output from the swing testbench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -201,29 +220,30 @@ run of section 6, and the output level from the swing testbench of the same run.
      - 1.200 V
      - 1.080 V
    * - Low output, the conducting drain
-     - 0.908 V
-     - 0.776 V
+     - 0.921 V
+     - 0.798 V
    * - Tail node (V_DS of MT1 and MT2)
-     - 0.487 V
-     - 0.371 V
+     - 0.397 V
+     - 0.276 V
    * - V_dsat of the tail (model vdss)
-     - 0.208 V
-     - 0.264 V
+     - 0.161 V
+     - 0.205 V
    * - Saturation margin, V_DS less V_dsat
-     - 0.280 V
-     - 0.107 V
+     - 0.236 V
+     - 0.071 V
    * - IREF (V_GS of MR and the tail)
-     - 0.498 V
-     - 0.534 V
+     - 0.413 V
+     - 0.425 V
    * - Reference from cml_ibias_4
-     - 50.33 uA
-     - 49.44 uA
+     - 50.68 uA
+     - 49.98 uA
    * - Tail current
-     - 100.25 uA
-     - 93.19 uA
+     - 100.45 uA
+     - 92.07 uA
 
-At ss the conducting pair device keeps 0.41 V from drain to source, and the tail keeps 0.107 V above its
-V_dsat. The tail is 6.8 % low at ss, of which 1.1 % comes from cml_ibias_4.
+The tail is 7.9 % low at ss, within the 10 % budget of a one-level cell. The reference contributes
+-0.04 %; the rest is the tail's V_DS of 0.276 V against the replica's 0.425 V, which equation 3 of the
+paper puts at -5.9 % (section 6.1).
 
 3 cml_dlat_1
 ============
@@ -267,10 +287,11 @@ pair, driven by D, or to the cross-coupled hold pair. Its ports are listed below
 3.2 Devices
 -----------
 
-The devices of the cell are given below. The track and hold pairs are contacted from below, which
-leaves room above them for the source, output and cross-coupling lines. The gate centres of MT1 and MT2
-are 8.71 um from that of MR, measured with klayout.db on the GDS of the run in section 6
-(``tests/test_dlat.py`` holds them within d_replica).
+The devices of the cell are given below. The sizes live in ``tailcheck/cells/cml_dlat.py`` (DLAT_1). The
+track and hold islands are mirrored about the cell's centre, with the clock pair and the tails beside
+them, so Q and Q_N see the same wiring. The gate centres of MT1 and MT2 are 8.71 um from that of MR,
+measured with klayout.db on the GDS of the run in section 6 (``tests/test_dlat.py`` holds them within
+d_replica).
 
 .. list-table::
    :header-rows: 1
@@ -283,19 +304,19 @@ are 8.71 um from that of MR, measured with klayout.db on the GDS of the run in s
      - Role
    * - MD1, MD2
      - sg13_lv_nmos
-     - 7.2 um / 0.13 um
-     - 12
+     - 3.6 um / 0.13 um
+     - 6
      - track pair
    * - MH1, MH2
      - sg13_lv_nmos
-     - 7.2 um / 0.13 um
-     - 12
+     - 5.4 um / 0.13 um
+     - 6
      - hold pair, cross-coupled
    * - MC1, MC2
      - sg13_lv_nmos
-     - 9.0 um / 0.13 um
-     - 10
-     - clock pair
+     - 8.4 um / 0.13 um
+     - 14
+     - clock pair, one island
    * - MT1, MT2
      - sg13_lv_nmos
      - 10.8 um / 0.3 um
@@ -308,12 +329,17 @@ are 8.71 um from that of MR, measured with klayout.db on the GDS of the run in s
      - diode-connected replica, drain on IREF
    * - RR1, RR2
      - rppd
-     - 0.5 um / 5.565 um
+     - 0.5 um / 6.735 um
      - 1
-     - loads, over the NWell
+     - loads, over the NWell, 3.6 kohm
 
-The track and hold pairs are 7.2 um because a draft with 3.6 um pairs lost its stored value at ss when D
-turned against it (design review record, finding B1).
+The latch swings 0.36 V, the most the specification allows a latch, because the hold loop needs the
+extra gain at ss: with 0.30 V and 3.6 um pairs it lost its state there (design review record, finding
+B1). The hold pair is larger than the track pair, which holds best in the specification's study. The
+sizes were chosen with the schematic probes ``benches/probes/dlat_sizing.sp`` and
+``benches/probes/div2_sizing.sp``, one size point a run; their figures are not recorded here. They differ
+from the sizes of the specification's study (4.8 um pairs and a 9 um clock pair); the extracted divider
+with these sizes meets its rows (section 3.5).
 
 3.3 Size
 --------
@@ -330,9 +356,9 @@ figure of the run in section 6.
      - Width x height
      - Area
    * - cml_dlat_1
-     - 131
-     - 62.88 um x 3.78 um
-     - 237.69 um2
+     - 121
+     - 58.08 um x 3.78 um
+     - 219.54 um2
    * - sg13g2_dlhq_1 (kit)
      - 17
      - 8.16 um x 3.78 um
@@ -343,9 +369,9 @@ The static supply current of cml_dlat_1 is 150 uA by design, as for cml_buf_1.
 3.4 Stack budget
 ----------------
 
-The stack budget of the transparent latch (CK and D high) is given below with the reference taken from
-cml_ibias_4. The figures come from the tail testbench in the run of section 6. The holding latch differs
-by less than 2 mV at ss.
+The stack budget of the transparent latch (CK and D high at vdd - 0.03 V) is given below with the
+reference taken from cml_ibias_4. The figures come from the tail testbench in the run of section 6, and
+the low output from the latch level testbench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -357,18 +383,18 @@ by less than 2 mV at ss.
    * - Supply
      - 1.200 V
      - 1.080 V
-   * - Low output (vdd less the transparent low drop of section 6)
-     - 0.888 V
-     - 0.763 V
+   * - Low output, transparent
+     - 0.852 V
+     - 0.731 V
    * - Tail node (V_DS of MT1 and MT2)
-     - 0.481 V
-     - 0.368 V
+     - 0.414 V
+     - 0.299 V
    * - V_dsat of the tail (model vdss)
      - 0.143 V
      - 0.178 V
    * - Saturation margin, V_DS less V_dsat
-     - 0.338 V
-     - 0.189 V
+     - 0.271 V
+     - 0.121 V
    * - Overdrive of the tail, V_GS - V_th
      - 0.077 V
      - 0.088 V
@@ -376,16 +402,46 @@ by less than 2 mV at ss.
      - 0.409 V
      - 0.409 V
    * - Tail current
-     - 106.96 uA
-     - 96.95 uA
+     - 101.73 uA
+     - 91.60 uA
 
-The tail is sized for an overdrive V_GS - V_th of at most 0.12 V at ss, which is a sizing target of the
-specification. Saturation is judged by the model's vdss in the saturation row. The vdss of this tail is
-0.178 V at ss and does not fall below about 0.157 V at any width of the probe
-``benches/probes/vdsat_sweep.sp``, so an earlier ceiling of 0.12 V on V_dsat could not be met at any
-size. That ceiling now applies to the overdrive, and its pending row is removed. The tail current is
-7.0 % high at tt, because the tail's V_DS is above the replica's and the 0.3 um tail has a short
-channel.
+The holding latch keeps a higher tail node (0.338 V at ss, margin 0.160 V) and is 5.3 % low at ss. The
+tail is sized for an overdrive V_GS - V_th of at most 0.12 V at ss, which is a sizing target of the
+specification. Saturation is judged by the model's vdss in the saturation row. The vdss of this tail
+does not fall below about 0.157 V at ss at any width of the probe ``benches/probes/vdsat_sweep.sp``
+(section 8), so a ceiling of 0.12 V on V_dsat could not be met at any size, and the ceiling applies to the
+overdrive.
+
+3.5 Speed
+---------
+
+Two extracted cml_dlat_1 make a divide-by-two in ``benches/div2.sp``: master and slave, the slave's output
+fed back inverted, clocked by an ideal differential sine at the library's levels (0.25 V swing, high at
+vdd - 0.03 V). A frequency passes when the output toggles at exactly half the clock over the last 16 of
+40 periods with at least 0.25 V single-ended swing; fmax is found by bisection in 8 steps between 1 and 40
+GHz on a log scale, so the bracket ends 1.5 % apart. The same bench is run once on the kit's
+sg13g2_dfrbp_1 with QN fed to D and a rail-to-rail clock (``benches/probes/div2_dfrbp.sp``), on its
+netlist from ``signoff extract``. The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Divider
+     - tt
+     - ss
+     - Run
+   * - Two cml_dlat_1
+     - 4.046 GHz
+     - 3.453 GHz
+     - sign-off, section 6
+   * - sg13g2_dfrbp_1 (kit), QN to D
+     - 3.213 GHz
+     - 1.940 GHz
+     - probe, section 8
+
+The divider meets its rows of 4 GHz at tt and 3 GHz at ss, with 1.2 % and 15 % to spare, and misses the
+6 GHz stretch row. It runs 26 % faster than the kit's flip-flop at tt and 78 % faster at ss.
 
 4 cml_ibias_4
 =============
@@ -471,9 +527,13 @@ replica of a cml_buf_1 (``benches/ibias.sp``) in the run of section 6 are given 
      - 0.420 V
      - at least 0.35 V at ss
    * - Output current against 50 uA, each of four
-     - +0.65 %
-     - -1.13 %
+     - +1.37 %
+     - -0.04 %
      - within 5 %
+
+The error follows the load. Each copy's V_SD is vdd less the buffer replica's V_GS (0.413 V at tt, 0.425 V
+at ss since the redraw of cml_buf_1), against the PMOS replica's own V_SG of 0.633 V and 0.660 V, so by
+equation 3 the copies source 1.36 % more than the reference at tt and nearly the same at ss.
 
 The spread of the four outputs is not a sign-off row. The testbench simulates no mismatch, so a spread
 could show only that the extracted copies are equal. It waits for the Monte Carlo run of phase 2 and is
@@ -505,9 +565,10 @@ cml_tap is matched only by the sign-off's lvs. This is listed in ``signoff/pendi
 6 Sign-off figures
 ==================
 
-The figures of this section come from one run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
-of commit 4ba3951 on 2026-12-22, with two cores. Every testbench runs on the netlists that
-``signoff extract`` writes. The output levels of cml_buf_1 (``benches/swing.sp``) are given below.
+The figures of this section come from one run of ``CI=true bash .ci/run`` on a clean clone of commit
+3c4aee1 on 2026-12-22, on the 8-core machine while other runs shared it. Every testbench runs on the
+netlists that ``signoff extract`` writes. The output levels of cml_buf_1 (``benches/swing.sp``, input
+swing 0.25 V, high at vdd - 0.03 V) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -518,20 +579,20 @@ of commit 4ba3951 on 2026-12-22, with two cores. Every testbench runs on the net
      - ss
      - Limit
    * - High output level below vdd
-     - 0.0032 V
-     - 0.0068 V
-     - at most 0.06 V
+     - 0.0211 V
+     - 0.0289 V
+     - at most 0.03 V
    * - Low output level below vdd
-     - 0.2923 V
-     - 0.3039 V
+     - 0.2791 V
+     - 0.2815 V
      - at least 0.25 V
    * - Swing, least of Y and Y_N
-     - 0.2891 V
-     - 0.2970 V
+     - 0.2580 V
+     - 0.2527 V
      - 0.25 V to 0.40 V
 
-The output levels of cml_dlat_1 (``benches/dlat_levels.sp``) are given below. The hold state is read
-after D has turned against the stored value with CK low.
+The output levels of cml_dlat_1 (``benches/dlat_levels.sp``, inputs as above) are given below. The hold
+state is read after D has turned against the stored value with CK low.
 
 .. list-table::
    :header-rows: 1
@@ -542,31 +603,34 @@ after D has turned against the stored value with CK low.
      - ss
      - Limit
    * - High output level below vdd, transparent
-     - 0.0012 V
-     - 0.0028 V
-     - at most 0.06 V
+     - 0.0117 V
+     - 0.0165 V
+     - at most 0.03 V
    * - Low output level below vdd, transparent
-     - 0.3121 V
-     - 0.3168 V
+     - 0.3481 V
+     - 0.3494 V
      - at least 0.25 V
    * - Swing, transparent
-     - 0.3109 V
-     - 0.3140 V
+     - 0.3365 V
+     - 0.3330 V
      - 0.25 V to 0.40 V
    * - High output level below vdd, holding
-     - 0.0058 V
-     - 0.0131 V
-     - at most 0.06 V
+     - 0.0160 V
+     - 0.0286 V
+     - at most 0.03 V
    * - Low output level below vdd, holding
-     - 0.3070 V
-     - 0.3052 V
+     - 0.3515 V
+     - 0.3446 V
      - at least 0.25 V
    * - Swing, holding
-     - 0.3013 V
-     - 0.2921 V
+     - 0.3356 V
+     - 0.3159 V
      - 0.25 V to 0.40 V
 
-The tail figures with the pairs fully switched and the references taken from cml_ibias_4
+The high output levels at ss sit close to their limit: 0.0289 V for the buffer and 0.0286 V for the
+holding latch, against 0.03 V.
+
+The tail figures with the inputs high at vdd - 0.03 V and the references taken from cml_ibias_4
 (``benches/tail.sp``) are given below. The saturation margin is V_DS less the model's vdss, read from a
 sense device at the tail's gate and drain voltages.
 
@@ -579,27 +643,41 @@ sense device at the tail's gate and drain voltages.
      - ss
      - Limit
    * - Tail current of cml_buf_1 against 100 uA
-     - +0.25 %
-     - -6.81 %
+     - +0.45 %
+     - -7.93 %
      - within 10 %
-   * - Tail current of cml_dlat_1 against 100 uA, worse of both states
-     - +6.95 %
-     - -3.13 %
+   * - Tail current of cml_dlat_1 against 100 uA, both states
+     - +1.73 % to +4.79 %
+     - -8.40 % to -5.33 %
      - within 20 %
    * - Saturation margin of the cml_buf_1 tail
-     - 0.280 V
-     - 0.107 V
+     - 0.236 V
+     - 0.071 V
      - at least 0.05 V
    * - Saturation margin of the cml_dlat_1 tail, least of both states
-     - 0.338 V
-     - 0.188 V
+     - 0.271 V
+     - 0.121 V
      - at least 0.05 V
    * - Overdrive of the cml_dlat_1 tail
      -
      - 0.088 V
      - at most 0.12 V at ss
+   * - Q less Q_N of the holding latch in the tail bench
+     - 0.372 V
+     - 0.374 V
+     - at least 0.25 V
+   * - IREF above VSS in cml_ibias_4
+     -
+     - 0.420 V
+     - at least 0.35 V at ss
+   * - Output current of cml_ibias_4 against 50 uA, each of four
+     - +1.37 %
+     - -0.04 %
+     - within 5 %
 
-The delay and the extracted wiring of the same run are given below.
+The speed and wiring rows of the same run are given below. The wiring is the sum of the extracted
+capacitors on each output net of the netlist that the sign-off simulates, read by
+``python -m tailcheck.char.wiring``.
 
 .. list-table::
    :header-rows: 1
@@ -609,33 +687,64 @@ The delay and the extracted wiring of the same run are given below.
      - Value
      - Limit
    * - Delay of cml_buf_1, fanout of one with 2 fF of wiring, slower edge, tt (``benches/delay_fo1.sp``)
-     - 35.96 ps
-     - at most 25 ps, not met
-   * - Wiring capacitance of cml_buf_1 (pex)
-     - 13.46 fF
-     -
-   * - Wiring capacitance of cml_dlat_1 (pex)
-     - 75.34 fF
-     -
-   * - Wiring capacitance of cml_ibias_4 (pex)
-     - 16.23 fF
-     -
-   * - Wiring capacitance of cml_tap (pex)
-     - 0.12 fF
-     -
+     - 24.89 ps
+     - at most 25 ps
+   * - The same, stretch row, tt
+     - 24.89 ps
+     - at most 20 ps, missed
+   * - The same at ss
+     - 27.54 ps
+     - reported; the stretch row of 25 ps is missed
+   * - Divide-by-two of two cml_dlat_1, tt (``benches/div2.sp``)
+     - 4.046 GHz
+     - at least 4 GHz
+   * - The same, stretch row, tt
+     - 4.046 GHz
+     - at least 6 GHz, missed
+   * - The same at ss
+     - 3.453 GHz
+     - at least 3 GHz
+   * - Wiring on Y and Y_N of cml_buf_1
+     - 0.646 fF, 0.646 fF
+     - at most 1 fF
+   * - Wiring on Q and Q_N of cml_dlat_1
+     - 2.697 fF, 2.684 fF
+     - at most 3 fF
 
-The delay misses its limit by 11 ps. The pair of cml_buf_1 is sized for the tail's headroom at ss, and the
-trade of pair size against delay is not studied yet. The row is listed in ``signoff/pending``. The kit's
-run_lvs.py matches cml_buf_1, cml_dlat_1 and cml_ibias_4 in the same run.
+The stretch rows report their misses in the sign-off's notes and do not fail it. The wiring capacitance
+of each whole cell in the sign-off's pex check is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Cell
+     - Wiring capacitance
+   * - cml_buf_1
+     - 22.45 fF
+   * - cml_dlat_1
+     - 45.89 fF
+   * - cml_ibias_4
+     - 16.23 fF
+   * - cml_tap
+     - 0.12 fF
+
+The kit's run_lvs.py matches cml_buf_1, cml_dlat_1 and cml_ibias_4 in the same run. Router access and
+Via1 landings are judged by pytest in the same run: OpenROAD routes every signal and bias pin of each row
+cell, alone, in four orientations with no DRT-0073 message and no violation (``tests/test_access.py``),
+and every signal pin keeps at least two Via1 landings that a Metal2 track reaches
+(``tests/test_landing.py``).
 
 6.1 Cross-checks
 ----------------
 
 Each figure above that the sign-off does not simulate a second time is compared once with a hand value or
 a second simulation. The comparisons are given below. They come from one run of ``pytest -s`` on
-``tests/test_benches.py``, ``tests/test_swing.py`` and ``tests/test_delay.py`` in the clone of the run
-above, except where a value is the sign-off's own figure. R_load is 2999.5 ohm for every load of both
-cells, from the drawn W and L in the committed CDL and the rppd data of the rule table.
+``tests/test_benches.py``, ``tests/test_swing.py``, ``tests/test_delay.py``, ``tests/test_div2.py`` and
+``tests/test_wiring.py`` in the clone of the run above. R_load is 3050.9 ohm for cml_buf_1 and 3600.7 ohm
+for cml_dlat_1, from the drawn W and L in the committed CDL and the rppd data of the rule table. The hand
+swing is taken with the inputs fully switched, so the buffer bench runs here with a 0.30 V input swing
+high at vdd.
 
 .. list-table::
    :header-rows: 1
@@ -646,49 +755,57 @@ cells, from the drawn W and L in the committed CDL and the rppd data of the rule
      - Second value
      - Tolerance
    * - Swing of cml_buf_1, least, tt
-     - 0.2891 V
-     - 0.2999 V, 100 uA x R_load
+     - 0.2838 V
+     - 0.3051 V, 100 uA x R_load
      - 15 %
    * - Swing of cml_dlat_1, transparent, least, tt
-     - 0.3109 V
-     - 0.2999 V, 100 uA x R_load
+     - 0.3365 V
+     - 0.3601 V, 100 uA x R_load
      - 15 %
    * - Held Q less Q_N in the tail testbench, tt and ss
-     - 0.3154 V, 0.3157 V
-     - 0.3207 V, 0.2906 V, tail current x R_load
+     - 0.3723 V, 0.3736 V
+     - 0.3773 V, 0.3409 V, tail current x R_load
      - 15 %
    * - Output error of cml_buf_1 tail against n x I_ref, ss
-     - -5.75 %
-     - -4.42 %, equation 3 (lambda 0.316 /V)
+     - -7.89 %
+     - -5.94 %, equation 3 (lambda 0.480 /V)
      - 30 %
-   * - Output error of cml_dlat_1 tail against n x I_ref, holding, ss
-     - -3.22 %
-     - -2.69 %, equation 3 (lambda 0.847 /V)
+   * - Output error of cml_dlat_1 tail against n x I_ref, transparent and holding, ss
+     - -8.49 %, -5.42 %
+     - -6.91 %, -4.48 %, equation 3 (lambda 0.847 /V)
      - 30 %
    * - Output error of cml_ibias_4, each copy, tt and ss
-     - +0.655 %, -1.127 %
-     - +0.609 %, -0.930 %, equation 3 on the PMOS mirror
+     - +1.366 %, -0.041 %
+     - +1.360 %, -0.039 %, equation 3 on the PMOS mirror
      - 30 %
    * - Delay of cml_buf_1, tt
-     - 35.955 ps
-     - 35.958 ps at a 4x finer time step
+     - 24.894 ps
+     - 24.896 ps at a 4x finer time step
      - 1 ps
    * - Delay of cml_buf_1, tt
-     - 35.955 ps
-     - 35.375 ps, 0.69 x R_load x 17.0 fF on Y
+     - 24.894 ps
+     - 22.177 ps, 0.69 x R_load x 10.49 fF on Y
      - 20 %
+   * - Divide-by-two fmax of cml_dlat_1, tt
+     - 4.046 GHz
+     - passes at 0.9 x fmax (3.641 GHz, swing 0.283 V), fails at 1.1 x fmax (4.451 GHz, swing 0.194 V)
+     -
+   * - Wiring on Y of cml_buf_1
+     - 0.646 fF
+     - 1 fF more with one 1 fF capacitor added on Y in a copy of the netlist
+     - 0.0001 fF
    * - Tail V_DS, every tail, tt and ss
      - transient end
-     - operating point of ``benches/tail_op.sp``, within 2 uV
+     - operating point of ``benches/tail_op.sp``, within 6 uV
      - 2 mV
    * - V_th of the cml_dlat_1 tail, tt and ss
      - 0.3322 V, 0.3216 V (model)
-     - 0.3268 V, 0.3172 V, from gm/I_D of a V_GS sweep
+     - 0.3295 V, 0.3220 V, from gm/I_D of a V_GS sweep
      - 15 mV
 
 The capacitance on Y is measured in ``benches/cap_y.sp`` by a small-signal admittance at 100 MHz in the
-circuit of the delay testbench, with the inputs held at their crossing point. Of its 17.0 fF, 2 fF is
-the testbench's wiring and 2.3 fF the extracted wiring on Y and on the next buffer's input; the rest is
+circuit of the delay testbench, with the inputs held at their crossing point. Of its 10.49 fF, 2 fF is
+the testbench's wiring and 1.33 fF the extracted wiring on Y and on the next buffer's input; the rest is
 device capacitance. The threshold of the second value is the V_GS at which gm/I_D has fallen to
 1/(2 ln 2) of its weak-inversion peak, at the tail's own V_DS. Lambda comes from a linear fit of I_D
 against V_DS of the same device at the same corner, from V_dsat + 0.1 V to vdd (``benches/lambda_fit.sp``
@@ -698,15 +815,16 @@ any size.
 
 Each check is shown to fail once on a wrong input in its test file: R_load doubled for the swing and
 held-state checks, the mirror error's sign swapped, C on Y doubled, the replica's V_GS read in place of a
-tail's V_DS, and the overdrive doubled or halved. The time-step check is the exception. No maximum step
-from 0.05 ps to 300 ps moved the delay by more than 0.55 ps, because ngspice shortens its step after every
-source edge, so the check cannot be shown to fail through the step. That test is a listed miss in
-``signoff/pending``.
+tail's V_DS, the overdrive doubled or halved, and the divider's verdict on outputs one crossing short or
+0.248 V in swing. The time-step check is the exception. A maximum step of 15 ps moved the delay by only
+0.09 ps (24.987 against 24.896 ps), because ngspice shortens its step after every source edge, so the
+check cannot be shown to fail through the step. That test is a listed miss in ``signoff/pending``.
 
 7 Run time
 ==========
 
-The wall time of each CI step of the run in section 6 is given below against the budget of the
+The wall time of each CI step of a run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit 4ba3951, before the redraw of cml_buf_1 and cml_dlat_1, is given below against the budget of the
 specification. Characterisation and the block are not built yet.
 
 .. list-table::
@@ -744,8 +862,8 @@ specification. Characterisation and the block are not built yet.
      - 243 s
      - 60 min
 
-The wall time of each check of ``signoff run`` in the same run is given below. Checks not listed took
-under 0.3 s.
+The wall time of each check of ``signoff run`` in the same run of commit 4ba3951 is given below. Checks
+not listed took under 0.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -782,7 +900,7 @@ The checks add up to more than the step, because the sign-off runs some of them 
 ----------------------------------
 
 The QA rules R1 and R2 are timed below against the kit's run_drc.py on the same cells, in one run of
-``taskset -c 0,1 .venv/bin/python -m tailcheck.qa.bench`` in the clone of section 6 (commit 4ba3951) on
+``taskset -c 0,1 .venv/bin/python -m tailcheck.qa.bench`` in a clean clone of commit 4ba3951 on
 2026-12-22, while other simulations ran on the machine. The kit's deck takes one top cell, so the
 benchmark abuts the cells of each set in a row by their prBoundary under one top cell. It runs the deck
 with ``--mp 1 --no_density``, because density is judged over a whole chip and fails any lone row of
@@ -811,10 +929,11 @@ cells, and it fails unless the deck exits 0 with no violation.
 8 Probe runs
 ============
 
-Four probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
+Six probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
 of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` in the clone of
-section 6 (commit 4ba3951), on the extracted netlists where a cell is used, and the figures are given
-below.
+section 6 (commit 3c4aee1) on 2026-12-22, on the extracted netlists where a cell is used. The kit's
+sg13g2_dfrbp_1 was extracted for its probe with ``signoff extract signoff/tailcheck.toml sg13g2_dfrbp_1``
+and given with ``--netlist``. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -826,12 +945,16 @@ below.
      - ss
    * - rload_parallel.sp, cml_buf_1 with a second 3 kohm rppd pair on its outputs
      - swing
-     - 0.146 V
-     - 0.151 V
+     - 0.143 V
+     - 0.143 V
    * - tail_switched.sp, cml_buf_1 alone with the pair fully switched
      - tail current against 100 uA
-     - -0.3 %
-     - -5.8 %
+     - +0.5 %
+     - -6.6 %
+   * - div2_dfrbp.sp, sg13g2_dfrbp_1 with QN to D, rail-to-rail clock
+     - highest clock frequency
+     - 3.213 GHz
+     - 1.940 GHz
    * - ibias_size.sp, PMOS diode at 50 uA, 4 um / 0.5 um
      - IREF above VSS
      - 0.461 V
@@ -845,5 +968,12 @@ below.
      - 0.184 V to 0.125 V
      - 0.227 V to 0.157 V
 
-The parallel load pair halves the swing below the 0.25 V limit, which is why cml_rload_1 must terminate
-only a buffer without internal loads.
+The figures of ibias_size.sp and vdsat_sweep.sp come from the clone of commit 4ba3951; those probes use no
+cell of the library and are unchanged since. The parallel load pair halves the swing below the 0.25 V
+limit, which is why cml_rload_1 must terminate only a buffer without internal loads. The kit's flip-flop
+divider passes the same toggle and interval tests as ``benches/div2.sp``, with a swing of at least 80 % of
+vdd in place of 0.25 V.
+
+The schematic probes ``buf_sizing.sp``, ``dlat_sizing.sp``, ``div2_sizing.sp`` and ``pair_caps.sp`` hold
+the sizing study of the redraw; each runs one size point with the sizes at the top of the deck, and their
+figures are not recorded here.

@@ -9,7 +9,8 @@ The library is a set of MOS current-mode logic cells for IHP SG13G2 at 1.2 V. Ea
 differential NMOS pair with rppd loads and an NMOS tail set by a local replica mirror, fed with a 50 uA
 reference on a Metal3 track. The QA decks R1 and R2 judge the replica of every mirror output and the
 bias port of every cell, which the kit's DRC and LVS decks do not. The built cells are cml_buf_1,
-cml_dlat_1, cml_ibias_4 and cml_tap, each with its LEF abstract, its testbenches and its sign-off rows.
+cml_dlat_1, cml_ibias_4 and cml_tap, each with its LEF abstract, its testbenches and its sign-off rows;
+cml_buf_1 and cml_dlat_1 are redrawn for speed and router access.
 R3, R4, the block form of R2, the later cells, characterisation, Liberty and the block are not built
 yet.
 
@@ -48,8 +49,8 @@ first plan.
        saturation row, and separate one-level and two-level generators (sections 3.3 and 4).
      - The tail testbench (benches/tail.sp) on the extracted cells at tt and ss, in the rows
        dlat_tail_saturation, dlat_tail_vov, dlat_tail_error_min and dlat_tail_error_max, with the latch
-       fed by cml_ibias_4. At ss the latch tail keeps 0.188 V above its V_dsat and is 3.1 % low (datasheet
-       section 6). The clock pair is 9 um and the tail 10.8 um / 0.3 um. The V_dsat ceiling is now an
+       fed by cml_ibias_4. At ss the latch tail keeps 0.121 V above its V_dsat and is at most 8.4 % low
+       (datasheet section 6). The clock pair is 8.4 um and the tail 10.8 um / 0.3 um. The V_dsat ceiling is now an
        overdrive target (finding 31). The generator study (two generators, equation 5) is not covered
        yet (pending row study:equation5).
    * - 3
@@ -242,9 +243,10 @@ The table below gives what the build of the central cells found beyond the two r
        the clock device that should be off still leaks into the track pair. The latch testbench
        (benches/dlat_levels.sp) on the schematic of that draft gave a hold swing of -0.297 V at ss.
      - major
-     - Track and hold pairs of 7.2 um, which raise the tail node to 0.37 V at ss.
-     - The hold rows of the latch testbench on the extracted cml_dlat_1 (0.292 V at ss, datasheet
-       section 6) and the row dlat_tail_held of the tail testbench.
+     - First track and hold pairs of 7.2 um; since the redraw for speed, a 0.36 V swing (3.6 kohm loads)
+       with a 3.6 um track pair and a 5.4 um hold pair, whose extra loop gain holds the state at ss.
+     - The hold rows of the latch testbench on the extracted cml_dlat_1 (hold swing 0.316 V at ss,
+       datasheet section 6) and the row dlat_tail_held of the tail testbench.
    * - B2
      - An operating point of the tail testbench settled the holding latch at its metastable point at tt
        (Q less Q_N of -0.02 V), where a node set was not enough.
@@ -273,7 +275,11 @@ four central cells as they stood at commit 1b4f7e9.
      - critical
      - Two Via1 landings that a Metal2 track can reach on every signal pin, and a block script that fails
        on DRT-0073 (section 7).
-     - Not built yet (pending row row:router_access).
+     - ``tests/test_access.py`` routes each row cell alone with OpenROAD in four orientations and fails
+       on DRT-0073 or a violation; it fails on the cml_buf_1 abstract of commit 1b4f7e9.
+       ``tests/test_landing.py`` counts at least two Via1 landings on every signal pin of each LEF, and
+       ``tests/test_cells.py`` keeps the cells' Metal2 and Metal3 out of the bands of the grid's via
+       stacks on the rails.
    * - 19
      - The flow scripts' hidden steps deleted the latches of a probe block, put kit buffers on CML outputs
        and cut the supplies of dont-touch cells.
@@ -291,14 +297,18 @@ four central cells as they stood at commit 1b4f7e9.
      - critical
      - Latch loads for a 0.36 V swing, pairs of about 4.8 um or a larger hold pair, at most 3 fF of wiring
        on each output, and divider targets of 4 GHz at tt and 3 GHz at ss (sections 3.1 and 3.4).
-     - Not built yet (pending rows row:toggle_rate and row:output_wiring).
+     - The rows div2_fmax_tt (4.046 GHz) and div2_fmax_ss (3.453 GHz) of ``benches/div2.sp`` and the row
+       dlat_output_wiring (2.70 fF on Q, 2.68 fF on Q_N), datasheet sections 3.5 and 6. The stretch row of
+       6 GHz is missed. The maximum toggle rate of every cell is not built yet (pending row
+       row:toggle_rate).
    * - 22
      - cml_buf_1 takes 36.0 ps against 25 ps, with 80 % of the capacitance on Y in its devices.
      - major
      - A pair of about 2.5 um, a wider tail if the margin needs it, short output wiring and a stretch row
        at 20 ps (sections 3.1 and 3.4).
-     - The delay row is unmet (pending row tailcheck:spec:delay_fo1). Its cross-checks, a run with a 4x
-       finer time step and 0.69 x R_load x C on Y, are in ``tests/test_delay.py``.
+     - The row delay_fo1 (24.89 ps at tt with 2.1 um pairs), the stretch row (missed) and the row at ss
+       (27.54 ps), and buf_output_wiring (0.646 fF), datasheet section 6. Its cross-checks, a run with a
+       4x finer time step and 0.69 x R_load x C on Y, are in ``tests/test_delay.py``.
    * - 23
      - CML never uses less energy per bit than sg13g2_buf_1 where both run.
      - minor
@@ -368,13 +378,16 @@ four central cells as they stood at commit 1b4f7e9.
      - major
      - Inputs benched high at vdd - 0.03 V, outputs high at least vdd - 0.03 V, a tail of about 7.2 um and
        about 0.8 fF of wiring a node (sections 3.1 and 3.4).
-     - Not built yet (pending rows row:output_high_003 and tailcheck:spec:delay_fo1).
+     - The level rows at 0.03 V and the tail rows with inputs high at vdd - 0.03 V. The buffer tail is
+       9.0 um / 0.5 um and keeps 0.071 V of margin at ss; its outputs carry 0.646 fF of wiring (datasheet
+       section 6).
    * - 34
      - The platform's make_tracks.tcl swaps the Metal2 and Metal3 pitches, so bias pins fall between
        Metal3 tracks.
      - major
      - Tracks made from the technology LEF's pitches (section 7).
-     - Not built yet (pending rows row:router_access and tailcheck:routed).
+     - ``block/tracks.tcl``, used by the access test and the block, and ``tests/test_access.py``, which
+       checks the tracks it writes against the technology LEF.
    * - 35
      - The decks cannot pass on a block: fillers and the kit flop have no catalogue entry, and R4 has no
        extraction of the routed block.
