@@ -8,11 +8,12 @@ CONFIG   := signoff/tailcheck.toml
 CELLS    := cml_buf_1 cml_dlat_1 cml_ibias_4 cml_tap
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-STEPS    := install all extract qa qa_stdcell kitlvs pytest signoff
+WORKERS  ?= $(shell nproc)    # pytest workers, one a core
+STEPS    := install all extract qa qa_stdcell kitlvs block signoff pytest
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all install gds lef extract views qa cell qa_cell qa_stdcell kitlvs pytest signoff test clean
+.PHONY: all install gds lef extract views block qa cell qa_cell qa_stdcell kitlvs pytest signoff test clean
 
 all: gds lef
 
@@ -53,6 +54,17 @@ views: lef
 	cp $(LEF) lef/
 
 # ------------------------------------------------------------------------------
+# block: placed and routed on the committed LEF, merged onto the built GDS
+# ------------------------------------------------------------------------------
+block: gds
+	mkdir -p build/block
+	openroad -no_init -no_splash -threads 1 -exit block/place_route.tcl > build/block/place_route.log 2>&1 \
+	    || { tail -20 build/block/place_route.log; exit 1; }
+	grep "^place_route: step" build/block/place_route.log
+	$(BIN)/python -m tailcheck.block merge
+	$(BIN)/python -m tailcheck.block check
+
+# ------------------------------------------------------------------------------
 # checks
 # ------------------------------------------------------------------------------
 qa: gds
@@ -71,10 +83,11 @@ qa_stdcell: install
 kitlvs: gds
 	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)
 
-pytest: all extract
-	$(BIN)/pytest -q
+# the divider test reads the sign-off's bisection, so signoff runs first
+pytest: all extract block
+	$(BIN)/pytest -q -n $(WORKERS)
 
-signoff: all extract
+signoff: all extract block
 	signoff run $(CONFIG)
 
 clean:

@@ -11,6 +11,7 @@ from tailcheck.char import hand, runner
 
 DIV2      = ROOT / "benches" / "div2.sp"
 NETLIST   = ROOT / "build" / "extracted" / "cml_dlat_1.spice"
+SIGNOFF   = ROOT / "build" / "signoff" / "tailcheck" / "spec" / "div2" / "tt" / "run.log"
 SINGLE    = ["ghz_single", "rising_single", "spacing_single", "swing_single", "pass_single"]
 
 BELOW     = 0.9                 # of fmax, must pass
@@ -34,10 +35,10 @@ def single(run_dir, f_hz, text=None, netlists=(NETLIST,)):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The bisection at tt, then single runs at 0.9 and 1.1 x its fmax."""
+    """The sign-off's bisection at tt, then single runs at 0.9 and 1.1 x its fmax."""
     base  = tmp_path_factory.mktemp("div2")
-    found = runner.run(DIV2, [NETLIST], runner.corners()["tt"], base / "bisect",
-                       expect=["fmax_ghz", "fmax_fail_ghz"])
+    found = runner.read_log(SIGNOFF, "the sign-off's div2 run at tt (make signoff writes it)",
+                            expect=["fmax_ghz", "fmax_fail_ghz"])
     fmax  = found["fmax_ghz"] * 1e9
     if fmax <= 0:
         return {"bisect": found, "below": None, "above": None}
@@ -88,6 +89,20 @@ def test_above_fmax_fails(runs):
     print(f"{above['ghz_single']:.4f} GHz: {above['rising_single']:g} rising crossings, "
           f"spacing {above['spacing_single']:.3g}, swing {above['swing_single']:.4f} V")
     assert above["pass_single"] == 0
+
+
+@pytest.mark.parametrize("text, expected", [
+    (None, "cannot read"),
+    ("ghz_step0 = 1\npass_step0 = 1\nfmax_fail_ghz = 2\n", "no figure fmax_ghz"),
+    ("fmax_ghz = 1\nfmax_fail_ghz = 2\nError: no such vector sq\n", "no such vector"),
+    ("", "no figure fmax_ghz, fmax_fail_ghz"),
+])
+def test_bad_signoff_log_fails(tmp_path, text, expected):
+    log = tmp_path / "run.log"
+    if text is not None:
+        log.write_text(text)
+    with pytest.raises(runner.RunError, match=expected):
+        runner.read_log(log, "div2", expect=["fmax_ghz", "fmax_fail_ghz"])
 
 
 def test_dead_divider_reports_zero(tmp_path):

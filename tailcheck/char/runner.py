@@ -103,16 +103,29 @@ def run(bench, netlists, corner, run_dir, expect=()):
     (run_dir / "run.out").write_text(log)
     if result.returncode != 0:
         raise RunError(f"bench {bench.name} at {corner.name}: ngspice exit {result.returncode}")
+    return figures(log, result.stdout, f"bench {bench.name} at {corner.name}", expect)
+
+
+def figures(log, printed, what, expect=()):
+    """Figures printed as name = value; an error line or a missing figure fails."""
     bad = [line for line in log.splitlines() if ERRORS.search(line)]
     if bad:
-        raise RunError(f"bench {bench.name} at {corner.name}: {bad[0].strip()}")
-
-    figures = {}
-    for line in result.stdout.splitlines():
+        raise RunError(f"{what}: {bad[0].strip()}")
+    found = {}
+    for line in printed.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in expect if name not in figures]
-    if missing or not figures:
-        raise RunError(f"bench {bench.name} at {corner.name}: no figure {', '.join(missing) or 'at all'}")
-    return figures
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in expect if name not in found]
+    if missing or not found:
+        raise RunError(f"{what}: no figure {', '.join(missing) or 'at all'}")
+    return found
+
+
+def read_log(path, what, expect=()):
+    """Figures of a bench log written by another run, such as the sign-off's."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise RunError(f"{what}: cannot read {path} ({error.strerror})") from None
+    return figures(text, text, what, expect)

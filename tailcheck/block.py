@@ -1,0 +1,520 @@
+# ==============================================================================
+# block.py : GDS merge and DEF checks of the routed block
+# ==============================================================================
+import argparse
+import os
+import re
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tailcheck import ROOT
+
+DESIGN    = "cml_block"
+NETLIST   = ROOT / "block" / f"{DESIGN}.v"
+OUT       = ROOT / "build" / "block"
+LEFS      = ROOT / "lef"
+LAYOUTS   = ROOT / "build" / "gds"
+KIT       = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+PLATFORM  = "platforms/ihp-sg13g2"
+MERGE     = "util/def2stream.py"
+TIMEOUT   = 600                 # hang guard only
+
+# ------------------------------------------------------------------------------
+# Rules of the block
+# ------------------------------------------------------------------------------
+FILLER     = re.compile(r"^sg13g2_fill_\d+$")
+KIT_CELL   = re.compile(r"^sg13g2_")
+ENDCAP     = "cml_tap"
+ENDCAP_TAG = re.compile(r"^ENDCAP_\w+$")    # tapcell -endcap_prefix ENDCAP_
+STRAP      = "TopMetal1"
+RAIL       = "Metal1"
+STACK      = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+CUT_LAYERS = ("Cont", *STACK, "TopVia2")
+MIN_CUTS   = 3
+MAX_PITCH  = 14000              # nm between straps of one net
+MAX_END    = 7000               # nm from a row end to the nearest strap centre
+
+
+class BlockError(Exception):
+    """A block file that is missing, cut off or not understood."""
+
+
+# ------------------------------------------------------------------------------
+# DEF
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Via:
+    name:  str
+    cut:   str                  # cut layer
+    cuts:  int
+
+
+@dataclass(frozen=True)
+class Wire:
+    net:    str
+    layer:  str
+    width:  int
+    shape:  str                 # SHAPE of the path, "" when none
+    points: tuple               # (x, y) in DEF units
+    via:    str                 # via at the last point, "" when none
+
+
+@dataclass
+class Def:
+    path:       Path
+    design:     str
+    units:      int
+    die:        tuple                                   # (x0, y0, x1, y1)
+    rows:       list = field(default_factory=list)      # (x0, x1, y)
+    components: dict = field(default_factory=dict)      # instance: master
+    vias:       dict = field(default_factory=dict)      # name: Via
+    special:    list = field(default_factory=list)      # Wire
+    lengths:    dict = field(default_factory=dict)      # signal wire length by layer, DEF units
+    signal_vias: dict = field(default_factory=dict)     # signal via name: count
+
+
+def _sections(text):
+    """Body of each named DEF section."""
+    found = {}
+    for match in re.finditer(r"^\s*(\w+) \d+ ;(.*?)^\s*END \1\b", text, re.M | re.S):
+        found[match.group(1)] = match.group(2)
+    return found
+
+
+def _statements(body):
+    """Statements of a section, each as its tokens without the leading dash."""
+    statements = []
+    for entry in body.split(";"):
+        tokens = entry.split()
+        if not tokens:
+            continue
+        if tokens[0] != "-":
+            raise BlockError(f"statement '{' '.join(tokens[:4])}' does not start with a dash")
+        statements.append(tokens[1:])
+    return statements
+
+
+def _via(tokens, path):
+    """One VIAS statement: a generated via array or one with fixed shapes."""
+    name, rest = tokens[0], tokens[1:]
+    text = " ".join(rest)
+    for unread in ("PATTERN", "POLYGON"):
+        if f"+ {unread}" in text:
+            raise BlockError(f"{path}: via {name} has a {unread} statement, which is not read")
+    layers = re.search(r"\+ LAYERS (\S+) (\S+) (\S+)", text)
+    rowcol = re.search(r"\+ ROWCOL (\d+) (\d+)", text)
+    if "+ VIARULE" in text:
+        if not layers:
+            raise BlockError(f"{path}: via {name} names no LAYERS")
+        rows, columns = (int(rowcol.group(1)), int(rowcol.group(2))) if rowcol else (1, 1)
+        return Via(name, layers.group(2), rows * columns)
+    rects = re.findall(r"\+ RECT (\S+)", text)
+    cuts  = [layer for layer in rects if layer in CUT_LAYERS]
+    if not rects or len(set(cuts)) != 1:
+        raise BlockError(f"{path}: via {name} has no single cut layer")
+    return Via(name, cuts[0], len(cuts))
+
+
+def _wires(net, tokens, path):
+    """The paths of one special net's routing."""
+    wires = []
+    text  = " ".join(tokens)
+    parts = [part for routing in re.finditer(r"\+ (?:ROUTED|FIXED|COVER) (.*?)(?=\+ (?!SHAPE|STYLE|MASK)\w|$)", text)
+             for part in re.split(r"\bNEW\b", routing.group(1))]
+    for part in parts:
+        words = part.split()
+        if len(words) < 2:
+            raise BlockError(f"{path}: net {net} has a path without layer and width")
+        layer, width, shape, points, via = words[0], words[1], "", [], ""
+        if not width.isdigit():
+            raise BlockError(f"{path}: net {net} has a path of width '{width}'")
+        index = 2
+        while index < len(words):
+            word = words[index]
+            if word == "+" and index + 2 < len(words) and words[index + 1] in ("SHAPE", "STYLE", "MASK"):
+                if words[index + 1] == "SHAPE":
+                    shape = words[index + 2]
+                index += 3
+            elif word == "(" and via:
+                raise BlockError(f"{path}: net {net} continues a path after via {via}, which is not read")
+            elif word == "(":
+                close = words.index(")", index) if ")" in words[index:] else -1
+                pair  = words[index + 1:index + 3] if close > index + 2 else []
+                if len(pair) != 2 or not all(re.fullmatch(r"-?\d+|\*", value) for value in pair):
+                    raise BlockError(f"{path}: net {net} has an unparsed point '{' '.join(words[index:index + 4])}'")
+                last  = points[-1] if points else (None, None)
+                point = tuple(last[axis] if value == "*" else int(value) for axis, value in enumerate(pair))
+                if None in point:
+                    raise BlockError(f"{path}: net {net} repeats a coordinate before the first point")
+                points.append(point)
+                index = close + 1
+            elif re.fullmatch(r"[A-Za-z_][\w\[\]$./-]*", word) and points and not via:
+                via = word
+                index += 1
+            else:
+                raise BlockError(f"{path}: net {net} has an unparsed word '{word}' in its routing")
+        if not points:
+            raise BlockError(f"{path}: net {net} has a path with no point")
+        wires.append(Wire(net, layer, int(width), shape, tuple(points), via))
+    return wires
+
+
+def _signal(net, tokens, block, path):
+    """Wire length by layer and vias of one signal net's routing."""
+    text = " ".join(tokens)
+    if "+ ROUTED" not in text:
+        return
+    routing = re.search(r"\+ ROUTED (.*?)(?=\+ (?!MASK)[A-Z]+\b|$)", text).group(1)
+    for part in re.split(r"\bNEW\b", routing):
+        words = part.replace("(", " ( ").replace(")", " ) ").split()
+        if not words:
+            raise BlockError(f"{path}: net {net} has an empty path")
+        layer, index, points = words[0], 1, []
+        while index < len(words):
+            word = words[index]
+            if word == "(":
+                close = words.index(")", index) if ")" in words[index:] else -1
+                values = words[index + 1:close] if close > index else []
+                if len(values) not in (2, 3) or not all(re.fullmatch(r"-?\d+|\*", v) for v in values[:2]):
+                    raise BlockError(f"{path}: net {net} has an unparsed point '{' '.join(words[index:index + 4])}'")
+                last = points[-1] if points else (None, None)
+                point = tuple(last[axis] if value == "*" else int(value) for axis, value in enumerate(values[:2]))
+                if None in point:
+                    raise BlockError(f"{path}: net {net} repeats a coordinate before the first point")
+                points.append(point)
+                index = close + 1
+            elif word == "RECT":
+                break                                    # a patch, no length
+            elif re.fullmatch(r"[A-Za-z_][\w\[\]$./-]*", word) and points:
+                block.signal_vias[word] = block.signal_vias.get(word, 0) + 1
+                index += 1
+            else:
+                raise BlockError(f"{path}: net {net} has an unparsed word '{word}' in its routing")
+        length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(points, points[1:]))
+        if length:
+            block.lengths[layer] = block.lengths.get(layer, 0) + length
+
+
+def read_def(path):
+    """Rows, components, vias and special routing of a DEF file."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BlockError(f"cannot read DEF {path} ({error.strerror})") from None
+    design = re.search(r"^\s*DESIGN (\S+) ;", text, re.M)
+    units  = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    die    = re.search(r"^\s*DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    if not design or not units or not re.search(r"^\s*END DESIGN\b", text, re.M):
+        raise BlockError(f"{path} is cut off or is not DEF")
+    if not die:
+        raise BlockError(f"{path} has no rectangular DIEAREA")
+    block    = Def(path, design.group(1), int(units.group(1)), tuple(int(value) for value in die.groups()))
+    sections = _sections(text)
+    if "COMPONENTS" not in sections:
+        raise BlockError(f"{path} has no COMPONENTS section")
+
+    # rows
+    for match in re.finditer(r"^\s*ROW (\S+) (\S+) (-?\d+) (-?\d+) (\S+) DO (\d+) BY (\d+) STEP (\d+) (\d+) ;",
+                             text, re.M):
+        x, y, count, step = int(match.group(3)), int(match.group(4)), int(match.group(6)), int(match.group(8))
+        if match.group(7) != "1":
+            raise BlockError(f"{path}: row {match.group(1)} is not one site tall")
+        block.rows.append((x, x + count * step, y))
+
+    # components
+    for tokens in _statements(sections["COMPONENTS"]):
+        if len(tokens) < 2:
+            raise BlockError(f"{path}: component '{' '.join(tokens)}' names no master")
+        if tokens[0] in block.components:
+            raise BlockError(f"{path}: component {tokens[0]} is listed twice")
+        block.components[tokens[0]] = tokens[1]
+
+    # vias and special routing
+    for tokens in _statements(sections.get("VIAS", "")):
+        via = _via(tokens, path)
+        block.vias[via.name] = via
+    for tokens in _statements(sections.get("SPECIALNETS", "")):
+        block.special += _wires(tokens[0], tokens[1:], path)
+    for tokens in _statements(sections.get("NETS", "")):
+        _signal(tokens[0], tokens[1:], block, path)
+    return block
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
+
+
+def read_netlist(path, module=DESIGN):
+    """Instances of one structural Verilog module, instance: master."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BlockError(f"cannot read netlist {path} ({error.strerror})") from None
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    body = re.search(rf"\bmodule\s+{module}\b.*?;(.*?)\bendmodule\b", text, re.S)
+    if not body:
+        raise BlockError(f"{path} has no module {module}")
+    instances = {}
+    for statement in body.group(1).split(";"):
+        words = re.match(r"\s*(\w+)\s+(\w+)\s*\(", statement)
+        if not statement.strip() or statement.split()[0] in KEYWORDS:
+            continue
+        if not words:
+            raise BlockError(f"{path}: unparsed statement '{' '.join(statement.split())[:60]}'")
+        master, name = words.groups()
+        if name in instances:
+            raise BlockError(f"{path}: instance {name} is declared twice")
+        instances[name] = master
+    if not instances:
+        raise BlockError(f"{path}: module {module} has no instance")
+    return instances
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+def instance_faults(block, netlist):
+    """Instances the netlist does not name, and kit cells other than fillers."""
+    faults = []
+    for name, master in sorted(block.components.items()):
+        if FILLER.match(master):
+            continue
+        if KIT_CELL.match(master):
+            faults.append(f"instance {name} is the kit cell {master}, and only fillers may be added")
+        elif master == ENDCAP and ENDCAP_TAG.match(name):
+            continue
+        elif name not in netlist:
+            faults.append(f"instance {name} ({master}) is not in the netlist")
+        elif netlist[name] != master:
+            faults.append(f"instance {name} is {master}, where the netlist has {netlist[name]}")
+    for name, master in sorted(netlist.items()):
+        if name not in block.components:
+            faults.append(f"netlist instance {name} ({master}) is not in the block")
+    return faults
+
+
+@dataclass(frozen=True)
+class Crossing:
+    net:  str
+    x:    int                   # strap centre
+    y:    int                   # rail centre
+    cuts: dict                  # cut layer: cuts
+
+
+def _straps(block):
+    return [wire for wire in block.special
+            if wire.layer == STRAP and not wire.via and len(wire.points) == 2 and wire.points[0][0] == wire.points[1][0]]
+
+
+def _rails(block):
+    return [wire for wire in block.special
+            if wire.layer == RAIL and not wire.via and wire.shape == "FOLLOWPIN" and len(wire.points) == 2
+            and wire.points[0][1] == wire.points[1][1]]
+
+
+def crossings(block):
+    """Every crossing of a strap with a rail of its net, with the cuts of each via level there."""
+    vias = []
+    for wire in block.special:
+        if wire.via:
+            if wire.via not in block.vias:
+                raise BlockError(f"{block.path}: via {wire.via} of net {wire.net} is not defined in the DEF")
+            vias.append((wire.net, wire.points[-1], block.vias[wire.via]))
+    found = []
+    for strap in _straps(block):
+        x = strap.points[0][0]
+        y_low, y_high = sorted(point[1] for point in strap.points)
+        for rail in (r for r in _rails(block) if r.net == strap.net):
+            y = rail.points[0][1]
+            x_low, x_high = sorted(point[0] for point in rail.points)
+            if not (x_low <= x <= x_high and y_low <= y <= y_high):
+                continue
+            box  = (x - strap.width // 2, y - rail.width // 2, x + strap.width // 2, y + rail.width // 2)
+            cuts = Counter()
+            for net, (vx, vy), via in vias:
+                if net == strap.net and box[0] <= vx <= box[2] and box[1] <= vy <= box[3]:
+                    cuts[via.cut] += via.cuts
+            found.append(Crossing(strap.net, x, y, {layer: cuts[layer] for layer in STACK}))
+    return found
+
+
+def cut_faults(block, minimum=MIN_CUTS):
+    """Via levels with too few cuts at a strap crossing, least count first."""
+    found = crossings(block)
+    if not found:
+        return [f"{block.path}: no {STRAP} strap crosses a {RAIL} rail of its net"]
+    faults = []
+    for crossing in sorted(found, key=lambda c: (min(c.cuts.values()), c.net, c.x, c.y)):
+        for layer, cuts in crossing.cuts.items():
+            if cuts < minimum:
+                faults.append(f"{crossing.net} strap at x = {crossing.x / block.units:.3f} um, rail at "
+                              f"y = {crossing.y / block.units:.3f} um: {cuts} {layer} cuts, fewer than {minimum}")
+    return faults
+
+
+def strap_faults(block, max_pitch=MAX_PITCH, max_end=MAX_END):
+    """Straps of each supply net too far apart or too far from a row end."""
+    scale  = block.units / 1000
+    faults = []
+    if not block.rows:
+        return [f"{block.path} has no rows"]
+    nets = sorted({rail.net for rail in _rails(block)})
+    if not nets:
+        return [f"{block.path} has no {RAIL} rails"]
+    left, right = min(row[0] for row in block.rows), max(row[1] for row in block.rows)
+    for net in nets:
+        centres = sorted({strap.points[0][0] for strap in _straps(block) if strap.net == net})
+        if not centres:
+            faults.append(f"net {net} has no {STRAP} strap")
+            continue
+        ends = {"left": centres[0] - left, "right": right - centres[-1]}
+        for side, distance in ends.items():
+            if distance > max_end * scale:
+                faults.append(f"net {net}: the {side} row end is {distance / block.units:.3f} um from a strap, "
+                              f"more than {max_end / 1000:g} um")
+        gaps = [later - earlier for earlier, later in zip(centres, centres[1:])]
+        if gaps and max(gaps) > max_pitch * scale:
+            faults.append(f"net {net}: straps {max(gaps) / block.units:.3f} um apart, more than {max_pitch / 1000:g} um")
+    return faults
+
+
+def files_faults(out=OUT, design=DESIGN):
+    """The block's ODB and DEF, each present and not empty."""
+    faults = []
+    for suffix in ("odb", "def"):
+        path = Path(out) / f"{design}.{suffix}"
+        if not path.is_file():
+            faults.append(f"no {suffix.upper()} {path}: run make block")
+        elif path.stat().st_size == 0:
+            faults.append(f"{suffix.upper()} {path} is empty")
+    return faults
+
+
+# ------------------------------------------------------------------------------
+# GDS merge
+# ------------------------------------------------------------------------------
+def _kit_paths():
+    pdk, flow = os.environ.get("PDK_ROOT"), os.environ.get("FLOW_HOME")
+    if not pdk:
+        raise BlockError("PDK_ROOT is not set")
+    if not flow:
+        raise BlockError("FLOW_HOME is not set")
+    paths = {"tech_lef": Path(pdk) / KIT / "lef" / "sg13g2_tech.lef",
+             "cell_lef": Path(pdk) / KIT / "lef" / "sg13g2_stdcell.lef",
+             "cell_gds": Path(pdk) / KIT / "gds" / "sg13g2_stdcell.gds",
+             "lyt":      Path(flow) / PLATFORM / "sg13g2.lyt",
+             "map":      Path(flow) / PLATFORM / "sg13g2.map",
+             "merge":    Path(flow) / MERGE}
+    for name, path in paths.items():
+        if not path.is_file():
+            raise BlockError(f"no {name.replace('_', ' ')} {path}")
+    return paths
+
+
+def technology_text(text, source, lefs, layer_map):
+    """A KLayout technology with the LEF files and layer map named in full."""
+    if text.count("<lef-files>") != 1 or not re.search(r"<map-file>.*?</map-file>|<map-file/>", text):
+        raise BlockError(f"{source} has no single <lef-files> element or no <map-file>")
+    text = re.sub(r"<lef-files>.*?</lef-files>", "".join(f"<lef-files>{lef}</lef-files>" for lef in lefs), text)
+    return re.sub(r"<map-file>.*?</map-file>|<map-file/>", f"<map-file>{layer_map}</map-file>", text)
+
+
+def merge(out=OUT, design=DESIGN, lefs=LEFS, layouts=LAYOUTS):
+    """The block's GDS from its DEF, the cells' GDS and the kit's fillers; returns the log lines."""
+    out, kit = Path(out), _kit_paths()
+    block_def = out / f"{design}.def"
+    if not block_def.is_file():
+        raise BlockError(f"no DEF {block_def}: run block/place_route.tcl first")
+    own_lefs = sorted(Path(lefs).glob("*.lef"))
+    own_gds  = sorted(Path(layouts).glob("*.gds"))
+    if not own_lefs or not own_gds:
+        raise BlockError(f"no LEF in {lefs} or no GDS in {layouts}")
+
+    lyt = out / "klayout.lyt"
+    lefs = [kit["tech_lef"], kit["cell_lef"], *(path.resolve() for path in own_lefs)]
+    lyt.write_text(technology_text(kit["lyt"].read_text(), kit["lyt"], lefs, kit["map"]))
+    final, partial = out / f"{design}.gds", out / f"{design}.partial.gds"
+    final.unlink(missing_ok=True)
+    partial.unlink(missing_ok=True)
+    layouts = " ".join(str(path.resolve()) for path in [*own_gds, kit["cell_gds"]])
+    command = ["klayout", "-zz", "-rd", f"design_name={design}", "-rd", f"in_def={block_def.resolve()}",
+               "-rd", f"in_files={layouts}", "-rd", "seal_file=", "-rd", f"out_file={partial.resolve()}",
+               "-rd", f"tech_file={lyt.resolve()}", "-rd", f"layer_map={kit['map']}", "-r", str(kit["merge"])]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise BlockError("klayout is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"def2stream.py did not end within {TIMEOUT} s") from None
+    lines  = (run.stdout + run.stderr).splitlines()
+    errors = [line for line in lines if "ERROR" in line]
+    if run.returncode != 0 or errors or not partial.is_file():
+        partial.unlink(missing_ok=True)
+        raise BlockError(f"def2stream.py exit {run.returncode}: {'; '.join(errors[:4]) or 'no GDS written'}")
+    partial.rename(final)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def summary(block):
+    """Lines of figures: die, instances, signal wiring, cuts per level at the straps."""
+    x0, y0, x1, y1 = (value / block.units for value in block.die)
+    lines  = [f"block: {block.design} die {x1 - x0:.3f} x {y1 - y0:.3f} um, {len(block.rows)} rows"]
+    counts = Counter(block.components.values())
+    lines += [f"block: instances {master} {count}" for master, count in sorted(counts.items())]
+    for layer, length in sorted(block.lengths.items()):
+        lines.append(f"block: signal wire {layer} {length / block.units:.2f} um")
+    for name, count in sorted(block.signal_vias.items()):
+        lines.append(f"block: signal via {name} {count}")
+    found  = crossings(block)
+    for layer in STACK:
+        cuts = sorted({crossing.cuts[layer] for crossing in found})
+        lines.append(f"block: {layer} cuts at {len(found)} crossings: {' '.join(map(str, cuts)) or 'none'}")
+    return lines
+
+
+def check(out=OUT, design=DESIGN, netlist=NETLIST):
+    """Faults of the block's files, instances, straps and via stacks."""
+    faults = files_faults(out, design)
+    if faults:
+        return faults, []
+    block = read_def(Path(out) / f"{design}.def")
+    if block.design != design:
+        return [f"{block.path} holds design {block.design}, not {design}"], []
+    faults = instance_faults(block, read_netlist(netlist, design)) + strap_faults(block) + cut_faults(block)
+    return faults, summary(block)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tailcheck.block", description="GDS merge and checks of the block")
+    parser.add_argument("step", choices=["merge", "check"])
+    parser.add_argument("--out", default=str(OUT), help="folder of the block's ODB, DEF and GDS")
+    args = parser.parse_args(argv)
+    try:
+        if args.step == "merge":
+            merge(args.out)
+            print(f"block: merged {Path(args.out) / (DESIGN + '.gds')}")
+            return 0
+        faults, lines = check(args.out)
+    except BlockError as error:
+        print(f"block: error: {error}")
+        return 1
+    for line in lines:
+        print(line)
+    for fault in faults:
+        print(f"block: fault: {fault}")
+    print("block: clean" if not faults else f"block: {len(faults)} faults")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

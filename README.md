@@ -15,6 +15,7 @@ and the review record doc/design_review.rst. Everything not built yet, and every
     make          # install into .venv, draw every built cell, write views under build/
     make test     # everything CI runs, each step timed, ending with signoff run
     make views    # copy build/lef into the committed lef/
+    make block    # place and route the block, build/block/cml_block.{odb,def,gds}
     make qa       # QA rules R1 and R2 on every built cell, build/qa/summary.txt
 
 The QA decks also run on their own, from the package or from KLayout:
@@ -27,8 +28,10 @@ They exit 0 when clean, 1 on any finding and 2 when they cannot run. Each cell g
 sg13g2_stdcell with `--any` and the bias table cells/sg13g2_stdcell.toml.
 
 `make test` runs, in this order: install, drawing and LEF, extraction (`signoff extract`), the QA decks
-(`make qa`), the kit's own KLayout LVS deck on each cell (`make kitlvs`), pytest, and
-`signoff run signoff/tailcheck.toml`.
+(`make qa`, `make qa_stdcell`), the kit's own KLayout LVS deck on each cell (`make kitlvs`), the block
+(`make block`: block/cml_block.v placed and routed by block/place_route.tcl in OpenROAD, merged to GDS
+and checked), `signoff run signoff/tailcheck.toml`, and pytest with one worker a core (`WORKERS=N` sets
+the count). pytest comes last because the divider test confirms the sign-off's bisection.
 
 ## Tools
 
