@@ -83,11 +83,12 @@ qa_stdcell: install
 kitlvs: gds
 	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)
 
-# the divider test reads the sign-off's bisection, so signoff runs first
-pytest: all extract block
+# after make block and make signoff: the divider test reads the sign-off's bisection
+pytest: all extract
 	$(BIN)/pytest -q -n $(WORKERS)
 
-signoff: all extract block
+# after make block, whose GDS the routed check reads
+signoff: all extract
 	signoff run $(CONFIG)
 
 clean:
