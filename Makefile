@@ -9,11 +9,11 @@ CELLS    := cml_buf_1 cml_dlat_1 cml_ibias_4 cml_tap
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 WORKERS  ?= $(shell nproc)    # pytest workers, one a core
-STEPS    := install all extract qa qa_stdcell kitlvs block signoff pytest
+STEPS    := install all extract qa qa_stdcell kitlvs block qa_block signoff pytest
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all install gds lef extract views block qa cell qa_cell qa_stdcell kitlvs pytest signoff test clean
+.PHONY: all install gds lef extract views block qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs pytest signoff test clean
 
 all: gds lef
 
@@ -79,6 +79,13 @@ qa_cell:
 
 qa_stdcell: install
 	$(BIN)/tailcheck qa --run_dir build/qa/sg13g2_stdcell --any --bias_table cells/sg13g2_stdcell.toml $(STDCELL)
+
+# the routed block's GDS from make block, then its netlist for the block form of R2
+qa_block: qa_netlist
+	$(BIN)/tailcheck qa --run_dir build/qa/cml_block build/block/cml_block.gds
+
+qa_netlist: install
+	$(BIN)/python -m tailcheck.cli qa --run_dir build/qa/netlist --netlist block/cml_block.v
 
 kitlvs: gds
 	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)

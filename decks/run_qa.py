@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLAGS = ("cell", "run_dir", "bias_table", "rules", "catalog")
+FLAGS = ("cell", "run_dir", "bias_table", "rules", "catalog", "netlist", "bias_ports")
 
 
 def _networkx():
@@ -48,8 +48,8 @@ def _main():
         print(f"run_qa: cannot load the deck ({type(error).__name__}: {error})", file=sys.stderr)
         return 2
     values = {name: globals().get(name) for name in ("path", "any") + FLAGS}
-    if not values["path"]:
-        print("run_qa: no GDS given; pass -rd path=GDS", file=sys.stderr)
+    if not values["path"] and not values["netlist"]:
+        print("run_qa: no GDS or netlist given; pass -rd path=GDS or -rd netlist=FILE", file=sys.stderr)
         return 2
     try:
         args = run.parser().parse_args(_argv(values))

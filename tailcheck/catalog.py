@@ -10,7 +10,11 @@ from tailcheck import ROOT
 DEFAULT_CATALOG = ROOT / "cells" / "catalog.toml"
 SUPPLIES        = ("VDD", "VSS")
 KEYS            = {"ports": list, "inputs": list, "outputs": list, "pairs": list, "bias_inputs": list,
-                   "current_outputs": list, "tail_na": int, "n": int, "i_ref_na": int}
+                   "current_outputs": list, "bias_current": dict, "tail_na": int, "n": int,
+                   "i_ref_na": int}
+SINK            = "sink"                # the pin takes current from its net into the cell
+SOURCE          = "source"              # the pin drives current from the cell onto its net
+DIRECTIONS      = (SINK, SOURCE)
 
 
 class CatalogError(Exception):
@@ -29,6 +33,11 @@ class Entry:
     tail_na:         int
     n:               int
     i_ref_na:        int
+    bias_current:    tuple = ()         # (pin, sink or source) of every bias pin
+
+    def direction(self, pin):
+        """sink or source for a bias pin, else None."""
+        return dict(self.bias_current).get(pin)
 
 
 class Catalog:
@@ -72,13 +81,26 @@ def _check(path, name, data):
     for pair in data["pairs"]:
         if not (isinstance(pair, list) and len(pair) == 2 and all(p in ports for p in pair)):
             raise CatalogError(f"{where}: pair {pair} is not two ports")
+    pins = list(data["bias_inputs"]) + list(data["current_outputs"])
+    if len(set(pins)) != len(pins):
+        raise CatalogError(f"{where}: a port is both a bias input and a current output, or listed twice")
+    for pin, direction in data["bias_current"].items():
+        if pin not in pins:
+            raise CatalogError(f"{where}: bias_current names '{pin}', which is no bias input or current output")
+        if direction not in DIRECTIONS:
+            raise CatalogError(f"{where}: bias_current of '{pin}' is '{direction}', not {' or '.join(DIRECTIONS)}")
+    unset = [pin for pin in pins if pin not in data["bias_current"]]
+    if unset:
+        raise CatalogError(f"{where}: bias_current lacks {', '.join(unset)}")
     for key in ("tail_na", "n", "i_ref_na"):
         if data[key] < 0:
             raise CatalogError(f"{where}: '{key}' is negative")
     if data["tail_na"] != data["n"] * data["i_ref_na"]:
         raise CatalogError(f"{where}: tail_na {data['tail_na']} is not n x i_ref_na")
-    return Entry(name=name, **{key: tuple(tuple(v) if isinstance(v, list) else v for v in data[key])
-                               if isinstance(data[key], list) else data[key] for key in KEYS})
+    values = {key: tuple(tuple(v) if isinstance(v, list) else v for v in data[key])
+              if isinstance(data[key], list) else data[key] for key in KEYS}
+    values["bias_current"] = tuple((pin, data["bias_current"][pin]) for pin in pins)
+    return Entry(name=name, **values)
 
 
 def load(path=None):

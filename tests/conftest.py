@@ -1,6 +1,11 @@
 # ==============================================================================
 # conftest.py : shared fixtures and the listed misses
 # ==============================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
@@ -52,6 +57,93 @@ def measure(tmp_path, rules):
         path = canvas.write(tmp_path / f"{canvas.name}.gds")
         return Measured(path, canvas.name, rules)
     return read
+
+
+# ------------------------------------------------------------------------------
+# QA cases made by their generators, once a run
+# ------------------------------------------------------------------------------
+QA_CASES = ROOT / "tests" / "cases" / "qa"
+
+
+class Generated:
+    """GDS files one generator run writes into a folder."""
+
+    def __init__(self, script, folder, command, env=None, error=None):
+        self.script  = script
+        self.folder  = folder
+        self.error   = error
+        self.process = None
+        if error is None:
+            try:
+                self.process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE,
+                                                stderr=subprocess.PIPE, text=True)
+            except OSError as caught:
+                self.error = f"{type(caught).__name__}: {caught}"
+
+    def wait(self):
+        """The finished run; a failure is kept for every case of it."""
+        if self.process is not None:
+            process, self.process = self.process, None
+            try:
+                _, stderr = process.communicate(timeout=600)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.communicate()
+                self.error = "no exit within 600 s"
+            else:
+                if process.returncode:
+                    self.error = f"exit {process.returncode}: {stderr.strip()}"
+        return self
+
+    def stop(self):
+        """A run no test waited for is ended, not awaited."""
+        if self.process is not None:
+            self.process.kill()
+            self.process.communicate()
+            self.process = None
+
+    def __call__(self, name):
+        """Path of one case; the test fails if the generator failed or did not write it."""
+        path = self.wait().folder / f"{name}.gds"
+        if self.error:
+            pytest.fail(f"{self.script.name} failed, so {path.name} is missing ({self.error})", pytrace=False)
+        if not path.is_file():
+            pytest.fail(f"{self.script.name} ran but wrote no {path.name} into {self.folder}", pytrace=False)
+        return path
+
+
+@pytest.fixture(scope="session")
+def generators(request, tmp_path_factory):
+    """Generators the selected tests need, started together so that the KLayout run overlaps the tests."""
+    wanted = {name for item in request.session.items for name in getattr(item, "fixturenames", ())}
+    made   = {}
+    if "qa_cases" in wanted:
+        script = QA_CASES / "make_cases.py"
+        folder = tmp_path_factory.mktemp("qa_cases")
+        made["make_cases"] = Generated(script, folder, [sys.executable, str(script), str(folder)])
+
+    # the kit's PCells need its klayout folder
+    if "pcell_cases" in wanted:
+        script = QA_CASES / "pcell_mirror.py"
+        folder = tmp_path_factory.mktemp("pcell_cases")
+        root   = Path(os.environ.get("PDK_ROOT", ""))
+        env    = dict(os.environ, KLAYOUT_PATH=str(root / "ihp-sg13g2" / "libs.tech" / "klayout"))
+        run    = ["klayout", "-zz", "-r", str(script), "-rd", f"out={folder / 'pcell_mirror.gds'}"]
+        unset  = None if os.environ.get("PDK_ROOT") else "PDK_ROOT is not set"
+        made["pcell_mirror"] = Generated(script, folder, run, env, unset)
+    yield made
+    for generated in made.values():
+        generated.stop()
+
+
+@pytest.fixture(scope="session")
+def qa_cases(generators):
+    return generators["make_cases"].wait()
+
+
+@pytest.fixture(scope="session")
+def pcell_cases(generators):
+    return generators["pcell_mirror"].wait()
 
 
 # ------------------------------------------------------------------------------

@@ -45,6 +45,16 @@ def test_real_entries(catalog):
     ibias = catalog.entry("cml_ibias_4")
     assert ibias.bias_inputs == ("IREF",)
     assert ibias.current_outputs == ("IOUT0", "IOUT1", "IOUT2", "IOUT3")
+    assert ibias.n == 4 and ibias.tail_na == ibias.n * ibias.i_ref_na
+
+
+def test_bias_directions(catalog):
+    assert catalog.entry("cml_buf_1").direction("IREF") == "sink"
+    assert catalog.entry("cml_dlat_1").direction("IREF") == "sink"
+    ibias = catalog.entry("cml_ibias_4")
+    assert [ibias.direction(pin) for pin in ibias.bias_inputs + ibias.current_outputs] == ["source"] * 5
+    assert ibias.direction("VDD") is None
+    assert catalog.entry("cml_tap").bias_current == ()
 
 
 def test_missing_cell(catalog):
@@ -93,3 +103,19 @@ def test_tail_not_n_times_iref(tmp_path):
     fails(edited(tmp_path, "tail_na         = 100000\nn               = 2\ni_ref_na        = 50000\n\n[cml_tap]",
                  "tail_na         = 90000\nn               = 2\ni_ref_na        = 50000\n\n[cml_tap]"),
           "[cml_buf_1]", "tail_na", "n x i_ref_na")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('bias_current    = { IREF = "sink" }\ntail_na         = 100000\nn               = 2\n'
+     'i_ref_na        = 50000\n\n[cml_tap]',
+     'bias_current    = {}\ntail_na         = 100000\nn               = 2\ni_ref_na        = 50000\n\n[cml_tap]',
+     ("[cml_buf_1]", "bias_current lacks IREF")),
+    ('bias_current    = { IREF = "sink" }', 'bias_current    = { IREF = "sunk" }', ("'sunk', not sink or source",)),
+    ('bias_current    = { IREF = "sink" }', 'bias_current    = { IREF = "sink", A = "sink" }',
+     ("names 'A', which is no bias input or current output",)),
+    ('bias_current    = { IREF = "sink" }', 'bias_current    = ["IREF"]', ("'bias_current' must be a dict",)),
+    ('bias_current    = { IREF = "sink" }\n', '', ("lacks bias_current",)),
+    ('current_outputs = ["IOUT0", "IOUT1", "IOUT2", "IOUT3"]', 'current_outputs = ["IOUT0", "IOUT1", "IOUT2", "IREF"]',
+     ("both a bias input and a current output",))])
+def test_bad_bias_current(tmp_path, old, new, words):
+    fails(edited(tmp_path, old, new), *words)

@@ -12,12 +12,12 @@ from pathlib import Path
 import pytest
 
 from tailcheck.qa.bench import drc_command, violations
-from test_twins import FAULTS, TWINS, project_copy
+from test_twins import CELL_TWINS, FAULTS, on_block, project_copy
 
 CELL    = "cml_buf_1"
 JOBS    = 2                     # two patches at a time, one core each
 TIMEOUT = 900                   # hang guard only
-PATCHES = [("twin", p) for p in TWINS] + [("fault", p) for p in FAULTS]
+PATCHES = [("twin", p) for p in CELL_TWINS] + [("fault", p) for p in FAULTS if not on_block(p)]
 
 
 @dataclass(frozen=True)
@@ -74,7 +74,7 @@ def runs(tmp_path_factory):
 # Every twin and fault
 # ------------------------------------------------------------------------------
 def test_every_patch_is_checked():
-    assert len(PATCHES) == 2 * len(FAULTS) and FAULTS
+    assert len(PATCHES) == 2 * len(CELL_TWINS) and CELL_TWINS
 
 
 @pytest.mark.parametrize("kind, patch", PATCHES, ids=[f"{kind}-{p.stem}" for kind, p in PATCHES])

@@ -110,7 +110,7 @@ class Probe:
 @pytest.fixture
 def probe(rules, tmp_path):
     table = tmp_path / "probe.toml"
-    table.write_text('[bias_inputs]\n"probe" = []\n')
+    table.write_text('[bias_inputs]\n"probe" = []\n\n[n]\n"probe" = 1\n')
 
     def run(build):
         cell = Probe(rules)
@@ -269,19 +269,21 @@ def test_r2_off_track(library, rules, tmp_path, dy, dx0, code):
         assert "pin is 115 nm from the left side, under bias_pin_side 120 nm" in findings[0]
 
 
-@pytest.mark.parametrize("other, code", [(True, 1), (False, 0)])
-def test_r2_shared_track(library, rules, tmp_path, other, code):
+@pytest.mark.parametrize("dy, text", [(0, "on"), (100, "on"), (200, "touching"), (205, None),
+                                      (-200, "touching"), (-205, None)])
+def test_r2_shared_track(library, rules, tmp_path, dy, text):
     track = rules.template["iref_track"]
 
+    # another net's Metal3 left of the IREF line, from just off the band to on it
     def edit(ly, cell, layer):
-        for name in ("Metal3", "Metal3_pin"):
-            for shape in cell.shapes(layer(name)).each():
-                shape.box = kdb.Box(12000, shape.box.bottom, 21000, shape.box.top)
-        if other:
-            cell.shapes(layer("Metal3")).insert(kdb.Box(400, track - 100, 5000, track + 100))
-    code_found, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
-    assert code_found == code and len(findings) == code
-    assert all("Metal3 on the track of bias input IREF (y 1580 to 1780 nm)" in f for f in findings)
+        line = min((s.box for s in cell.shapes(layer("Metal3")).each()
+                    if s.box.bottom < track < s.box.top), key=lambda box: box.left)
+        left = cell.bbox().left
+        assert line.left - left > 300, "no room beside the IREF line"
+        cell.shapes(layer("Metal3")).insert(kdb.Box(left, track - 100 + dy, line.left - 210, track + 100 + dy))
+    code, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
+    assert code == (1 if text else 0) and len(findings) == (1 if text else 0), findings
+    assert all(f"Metal3 {text} the track of bias input IREF (y 1580 to 1780 nm)" in f for f in findings)
 
 
 @pytest.mark.parametrize("cut, code", [(True, 1), (False, 0)])
@@ -295,8 +297,14 @@ def test_r2_bias_on_gates_only(library, rules, tmp_path, cut, code):
             if cut and box.top == bar.bottom and bar.left <= box.left and box.right <= bar.right:
                 shapes.erase(shape)
     found, findings = qa(tmp_path, edited(library["cml_buf_1"], rules, tmp_path, edit))
-    assert found == code and len(findings) == code
-    assert all("bias input IREF is the drain of no diode-connected device" in f for f in findings)
+    r1 = [f for f in findings if f.split()[1] == "R1"]
+    r2 = [f for f in findings if f.split()[1] == "R2"]
+    assert found == code and len(r2) == code
+    assert all("bias input IREF is the drain of no diode-connected device" in f for f in r2)
+
+    # the tails are then left with no reference
+    assert len(r1) == 2 * code
+    assert all("tail" in f and "no reference (a diode-connected NMOS device) on its gate net IREF" in f for f in r1)
 
 
 # ------------------------------------------------------------------------------
@@ -396,10 +404,31 @@ def test_garbled_rule_table(library, tmp_path):
     assert code == 2
 
 
-def test_garbled_bias_table(library, tmp_path):
+@pytest.mark.parametrize("text", [
+    '[bias_inputs]\n"sg13g2_*" = "IREF"\n\n[n]\n"sg13g2_*" = 0\n',
+    '[bias_inputs]\n"sg13g2_*" = []\n',
+    '[bias_inputs]\n"sg13g2_*" = []\n\n[n]\n"sg13g2_x*" = 0\n',
+    '[bias_inputs]\n"sg13g2_*" = []\n\n[n]\n"sg13g2_*" = -1\n',
+    '[bias_inputs]\n"sg13g2_*" = []\n\n[n]\n"sg13g2_*" = "0"\n',
+    '[bias_inputs]\n"sg13g2_*" = []\n\n[n]\n"sg13g2_*" = true\n',
+    '[bias_inputs]\n"sg13g2_*" = []\n\n[n]\n"sg13g2_*" = 0\n\n[other]\n'])
+def test_garbled_bias_table(library, tmp_path, text):
     table = tmp_path / "bias.toml"
-    table.write_text('[bias_inputs]\n"sg13g2_*" = "IREF"\n')
+    table.write_text(text)
     assert qa(tmp_path, library["cml_buf_1"], "--bias_table", str(table))[0] == 2
+
+
+def test_bias_table_n_judged(rules, tmp_path):
+    cell = Probe(rules)
+    cell.device(0, 0, 1000, 500, 2, diode=True)
+    cell.device(5000, 0, 1000, 500, 2, diode=False)
+    gds = cell.write(tmp_path / "probe.gds")
+    for n, code in ((0, 1), (1, 0), (2, 1)):
+        table = tmp_path / "probe.toml"
+        table.write_text(f'[bias_inputs]\n"probe" = []\n\n[n]\n"probe" = {n}\n')
+        found, findings = qa(tmp_path, gds, "--bias_table", str(table))
+        assert found == code and len(findings) == code
+        assert all(f"1 device(s) judged against a replica, but the catalogue's n is {n}" in f for f in findings)
 
 
 def test_cell_without_entry(rules, tmp_path, library):
@@ -412,13 +441,15 @@ def test_cell_without_entry(rules, tmp_path, library):
     assert qa(tmp_path, path)[0] == 2
     assert qa(tmp_path, path, "--cell", "foreign_1", "--any")[0] == 2
     assert qa(tmp_path, path, "--any") == (0, [])
+    assert "foreign_1 skipped no catalogue or bias table entry" in (tmp_path / "qa" / "summary.txt").read_text()
+    assert qa(tmp_path, path, "--any") == (0, [])
     assert "foreign_1 skipped" in (tmp_path / "qa" / "summary.txt").read_text()
 
 
 def test_cli_errors(tmp_path, capsys, monkeypatch):
     catalog = tmp_path / "catalog.toml"
     entry   = ('\n[cml_nogen_1]\nports = ["VDD", "VSS"]\ninputs = []\noutputs = []\npairs = []\n'
-               'bias_inputs = []\ncurrent_outputs = []\ntail_na = 0\nn = 0\ni_ref_na = 0\n')
+               'bias_inputs = []\ncurrent_outputs = []\nbias_current = {}\ntail_na = 0\nn = 0\ni_ref_na = 0\n')
     catalog.write_text((ROOT / "cells" / "catalog.toml").read_text() + entry)
 
     # cell and view errors end with exit 2
@@ -443,3 +474,10 @@ def test_klayout_entry(library, tmp_path):
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "cml_buf_1.lyrdb").exists()
+
+    # the block form through the same entry
+    netlist = ROOT / "tests" / "cases" / "qa" / "block" / "shared.v"
+    run = subprocess.run([klayout, "-b", "-r", str(ROOT / "decks" / "run_qa.py"), "-rd", f"netlist={netlist}",
+                          "-rd", f"run_dir={tmp_path / 'block'}"], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1, run.stderr
+    assert "bias net ib1: joins 2 bias inputs" in (tmp_path / "block" / "summary.txt").read_text()

@@ -9,8 +9,18 @@ import pytest
 
 from tailcheck import ROOT
 
-TWINS = sorted((ROOT / "tests" / "cases" / "twins").glob("*.patch"))
+TWINS  = sorted((ROOT / "tests" / "cases" / "twins").glob("*.patch"))
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+BLOCK  = "block/cml_block.v"
+
+
+def on_block(patch):
+    """A patch of the block netlist, not of a cell."""
+    return f"+++ b/{BLOCK}" in patch.read_text()
+
+
+CELL_TWINS  = [p for p in TWINS if not on_block(p)]
+BLOCK_TWINS = [p for p in TWINS if on_block(p)]
 
 
 def project_copy(path):
@@ -31,17 +41,31 @@ def run(copy, *args):
 
 def test_every_fault_has_a_twin():
     assert [p.name for p in TWINS] == [p.name for p in FAULTS]
-    assert len(FAULTS) == 3
+    assert len(FAULTS) == 4 and len(BLOCK_TWINS) == 1
+    assert [on_block(p) for p in TWINS] == [on_block(p) for p in FAULTS]
 
 
-@pytest.mark.parametrize("twin", TWINS, ids=lambda p: p.stem)
-def test_twin_passes(tmp_path, twin):
+def patched(tmp_path, patch):
     copy = project_copy(tmp_path / "copy")
-    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(twin)], cwd=copy, capture_output=True, text=True)
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
+    return copy
+
+
+@pytest.mark.parametrize("twin", CELL_TWINS, ids=lambda p: p.stem)
+def test_twin_passes(tmp_path, twin):
+    copy  = patched(tmp_path, twin)
     drawn = run(copy, "draw", "--out", "build/gds", "cml_buf_1")
     assert drawn.returncode == 0, drawn.stderr
     checked = run(copy, "qa", "--run_dir", "build/qa", "--cell", "cml_buf_1", "build/gds/cml_buf_1.gds")
+    assert checked.returncode == 0, checked.stdout + checked.stderr
+    assert "0 finding(s)" in checked.stdout
+
+
+@pytest.mark.parametrize("twin", BLOCK_TWINS, ids=lambda p: p.stem)
+def test_block_twin_passes(tmp_path, twin):
+    copy    = patched(tmp_path, twin)
+    checked = run(copy, "qa", "--run_dir", "build/qa", "--netlist", BLOCK)
     assert checked.returncode == 0, checked.stdout + checked.stderr
     assert "0 finding(s)" in checked.stdout
 

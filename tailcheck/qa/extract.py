@@ -165,13 +165,22 @@ def _layers(l2n, layout, cell, rules):
 # ------------------------------------------------------------------------------
 # Labels, nets and devices
 # ------------------------------------------------------------------------------
+def _probe(l2n, layer, x, y):
+    """Net under a label; a label on the edge of its metal takes the one net beside it."""
+    net = l2n.probe_net(layer, kdb.Point(x, y))
+    if net is not None:
+        return net.cluster_id
+    beside = {net.cluster_id for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1))
+              for net in [l2n.probe_net(layer, kdb.Point(x + dx, y + dy))] if net is not None}
+    return beside.pop() if len(beside) == 1 else None
+
+
 def _labels(l2n, layout, cell, rules, layers):
     """Every Metal1 and Metal3 label with the net under it."""
     labels = []
     for layer in ("Metal1_txt", "Metal3_txt"):
         for text in kdb.Texts(cell.begin_shapes_rec(layout.layer(*rules.layer(layer)))).each():
-            net = l2n.probe_net(layers[layer], kdb.Point(text.x, text.y))
-            labels.append(Label(text.string, layer, text.x, text.y, net.cluster_id if net else None))
+            labels.append(Label(text.string, layer, text.x, text.y, _probe(l2n, layers[layer], text.x, text.y)))
     return labels
 
 
@@ -193,10 +202,11 @@ def _nets(l2n, circuit, labels, layers):
 
 
 def _fingers(l2n, circuit, name, layers):
-    """Each extracted gate with its island, nets, size and direction."""
+    """Each extracted gate with its island, nets, size and direction, and all gate shapes."""
     islands = list(layers["activ"].merged().each())
     sd      = layers["sd"].edges()
     groups  = {}
+    covered = kdb.Region()
     for device in circuit.each_device():
         kind  = device.device_class().name
         terms = {t.name: t.id() for t in device.device_class().terminal_definitions()}
@@ -211,6 +221,7 @@ def _fingers(l2n, circuit, name, layers):
         shape = shape.merged() & layers["tgate"]
         if shape.is_empty():
             raise QaError(f"cell '{name}': a {kind} finger has no gate shape")
+        covered  += shape
         box       = shape.bbox()
         island    = next((k for k, polygon in enumerate(islands) if polygon.inside(box.center())), -1)
         direction = _direction(shape.edges() & sd)
@@ -218,7 +229,7 @@ def _fingers(l2n, circuit, name, layers):
         l         = round(device.parameter("L") / DBU)
         key       = (kind, island, nets["G"].cluster_id, pair, nets["B"].cluster_id, l, direction)
         groups.setdefault(key, []).append((round(device.parameter("W") / DBU), box))
-    return groups
+    return groups, covered
 
 
 def _devices(groups):
@@ -240,27 +251,81 @@ def _devices(groups):
 
 
 # ------------------------------------------------------------------------------
-# Extraction
+# Flat copies
 # ------------------------------------------------------------------------------
-def extract(layout, name, rules):
-    """Devices, nets, labels and pins of one cell, flattened."""
+def flatten(layout, name, clip=None, trans=None):
+    """One cell with the shapes of its whole hierarchy, optionally clipped, in a layout of its own."""
     cell = layout.cell(name)
     if cell is None:
         raise QaError(f"GDS has no cell '{name}'")
-    l2n    = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = _layers(l2n, layout, cell, rules)
+    trans  = trans or kdb.Trans()
+    target = kdb.Layout()
+    target.dbu = layout.dbu
+    out    = target.create_cell(name)
+    window = kdb.Region(clip) if clip is not None else None
+    for index in layout.layer_indexes():
+        if clip is None:
+            shapes = cell.begin_shapes_rec(index)
+        else:
+            shapes = cell.begin_shapes_rec_touching(index, clip)
+        polygons = kdb.Region(shapes)
+        texts    = kdb.Texts(shapes)
+        if window is not None:
+            polygons = polygons & window
+            texts    = kdb.Texts([text for text in texts.each() if clip.contains(text.position())])
+        layer = target.layer(layout.get_info(index))
+        out.shapes(layer).insert(polygons.transformed(trans))
+        out.shapes(layer).insert(texts.transformed(trans))
+    return target
+
+
+def gates(layout, cell, rules):
+    """Gate area (Activ under GatPoly outside PolyRes) of a cell's whole hierarchy."""
+    def region(name):
+        index = layout.find_layer(*rules.layer(name))
+        return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
+    return region("Activ") & (region("GatPoly") - region("PolyRes"))
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+def extract(layout, name, rules, clip=None, trans=None, label=None):
+    """Devices, nets, labels and pins of one cell, flattened into its own frame."""
+    label   = label or name
+    flat    = flatten(layout, name, clip, trans)
+    cell    = flat.cell(name)
+    l2n     = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, cell, []))
+    layers  = _layers(l2n, flat, cell, rules)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(name)
     if circuit is None:
-        raise QaError(f"cell '{name}': extraction gave no circuit")
+        raise QaError(f"cell '{label}': extraction gave no circuit")
 
-    labels       = _labels(l2n, layout, cell, rules, layers)
-    nets, metal3 = _nets(l2n, circuit, labels, layers)
-    devices      = _devices(_fingers(l2n, circuit, name, layers))
-    pins  = list(kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal3_pin")))).merged().each())
-    frame = kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("prBoundary"))))
-    return Extraction(cell=name, bbox=cell.bbox(), boundary=None if frame.is_empty() else frame.bbox(),
+    labels        = _labels(l2n, flat, cell, rules, layers)
+    nets, metal3  = _nets(l2n, circuit, labels, layers)
+    groups, shape = _fingers(l2n, circuit, label, layers)
+    devices       = _devices(groups)
+    _covered(label, gates(flat, cell, rules), shape, devices)
+    pins  = list(kdb.Region(cell.begin_shapes_rec(flat.layer(*rules.layer("Metal3_pin")))).merged().each())
+    frame = kdb.Region(cell.begin_shapes_rec(flat.layer(*rules.layer("prBoundary"))))
+    return Extraction(cell=label, bbox=cell.bbox(), boundary=None if frame.is_empty() else frame.bbox(),
                       devices=devices, nets=nets, labels=labels, pins=pins, metal3=metal3)
+
+
+def _covered(label, drawn, fingers, devices):
+    """Every drawn gate must be a device; a cell of gates and no device cannot be judged."""
+    if drawn.is_empty():
+        return
+    if not devices:
+        box = drawn.bbox()
+        raise QaError(f"cell '{label}': the layout holds {drawn.merged().count()} gate area(s) within "
+                      f"({box.left}, {box.bottom}; {box.right}, {box.top}) nm but no MOS device was extracted")
+    loose = drawn - fingers
+    if not loose.is_empty():
+        box = loose.bbox()
+        raise QaError(f"cell '{label}': {loose.merged().count()} gate area(s) form no MOS device (within "
+                      f"({box.left}, {box.bottom}; {box.right}, {box.top}) nm), so the device list is incomplete")
 
 
 def describe(device):

@@ -1,0 +1,5 @@
+# ==============================================================================
+# clean.bias.toml : bias port directions of clean.v
+# ==============================================================================
+[ports]
+IREF_SINK = "sink"

@@ -1,0 +1,19 @@
+// =============================================================================
+// facing_twin.v : clean case of the block form of R2
+// =============================================================================
+// The second cml_ibias_4 draws its IREF out through a port of its own.
+module facing_twin (D, D_N, CK, CK_N, Y, Y_N, IREF_SINK, IREF_SINK2, VDD, VSS);
+  input  D, D_N, CK, CK_N;
+  output Y, Y_N;
+  inout  IREF_SINK;
+  inout  IREF_SINK2;
+  inout  VDD, VSS;
+  wire   q, q_n, y0, y0_n;
+  wire   ib0, ib1, jb0;
+
+  cml_ibias_4 u_bias (.IREF(IREF_SINK), .IOUT0(ib0), .IOUT1(ib1), .IOUT2(), .IOUT3(), .VDD(VDD), .VSS(VSS));
+  cml_ibias_4 u_bias2 (.IREF(IREF_SINK2), .IOUT0(jb0), .IOUT1(), .IOUT2(), .IOUT3(), .VDD(VDD), .VSS(VSS));
+  cml_dlat_1  u_lat  (.D(D), .D_N(D_N), .CK(CK), .CK_N(CK_N), .Q(q), .Q_N(q_n), .IREF(ib0), .VDD(VDD), .VSS(VSS));
+  cml_buf_1   u_buf0 (.A(q), .A_N(q_n), .Y(y0), .Y_N(y0_n), .IREF(ib1), .VDD(VDD), .VSS(VSS));
+  cml_buf_1   u_buf1 (.A(y0), .A_N(y0_n), .Y(Y), .Y_N(Y_N), .IREF(jb0), .VDD(VDD), .VSS(VSS));
+endmodule

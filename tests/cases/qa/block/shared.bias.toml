@@ -1,0 +1,5 @@
+# ==============================================================================
+# shared.bias.toml : bias port directions of shared.v
+# ==============================================================================
+[ports]
+IREF_SINK = "sink"

@@ -1,0 +1,18 @@
+// =============================================================================
+// two_supplies.v : fault case of the block form of R2
+// =============================================================================
+// The latch's IREF joins IOUT0 and a source port.
+module two_supplies (D, D_N, CK, CK_N, Y, Y_N, IREF_SINK, IREF_IN, VDD, VSS);
+  input  D, D_N, CK, CK_N;
+  output Y, Y_N;
+  inout  IREF_SINK;
+  inout  IREF_IN;
+  inout  VDD, VSS;
+  wire   q, q_n, y0, y0_n;
+  wire   ib1, ib2;
+
+  cml_ibias_4 u_bias (.IREF(IREF_SINK), .IOUT0(IREF_IN), .IOUT1(ib1), .IOUT2(ib2), .IOUT3(), .VDD(VDD), .VSS(VSS));
+  cml_dlat_1  u_lat  (.D(D), .D_N(D_N), .CK(CK), .CK_N(CK_N), .Q(q), .Q_N(q_n), .IREF(IREF_IN), .VDD(VDD), .VSS(VSS));
+  cml_buf_1   u_buf0 (.A(q), .A_N(q_n), .Y(y0), .Y_N(y0_n), .IREF(ib1), .VDD(VDD), .VSS(VSS));
+  cml_buf_1   u_buf1 (.A(y0), .A_N(y0_n), .Y(Y), .Y_N(Y_N), .IREF(ib2), .VDD(VDD), .VSS(VSS));
+endmodule
