@@ -823,9 +823,10 @@ check cannot be shown to fail through the step. That test is a listed miss in ``
 7 Run time
 ==========
 
-The wall time of each CI step of a run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit 4ba3951, before the redraw of cml_buf_1 and cml_dlat_1, is given below against the budget of the
-specification. Characterisation and the block are not built yet.
+The wall time of each CI step in one run of ``CI=true taskset -c 6,7 bash .ci/run`` on a clean clone of
+commit b401ef7 on 2026-12-22, on two cores while other runs shared the machine, is given below against
+the budget of the specification. pytest ran with two workers, one a core. Characterisation is not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -835,13 +836,13 @@ specification. Characterisation and the block are not built yet.
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 14.2 s
+     - 13.3 s
      - 2 min
    * - draw and LEF
-     - 1.0 s
+     - 0.9 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 1.6 s
+     - 1.7 s
      - (as above)
    * - QA rules R1 and R2, library
      - 1.1 s
@@ -850,20 +851,23 @@ specification. Characterisation and the block are not built yet.
      - 2.4 s
      - (as above)
    * - kit LVS, four cells
-     - 12.6 s
+     - 13.6 s
      - (as above)
-   * - pytest, 321 tests and one listed miss
-     - 153.7 s
-     - 4 min
+   * - block, place and route, merge and check
+     - 90.3 s
+     - 6 min
    * - signoff run, three faults included
-     - 56.4 s
+     - 153.6 s
      - 20 min
+   * - pytest, 543 tests and one listed miss, two workers
+     - 228.1 s
+     - 4 min
    * - make test in all
-     - 243 s
+     - 505 s
      - 60 min
 
-The wall time of each check of ``signoff run`` in the same run of commit 4ba3951 is given below. Checks
-not listed took under 0.3 s.
+The wall time of each check of ``signoff run`` in the same run is given below. Checks not listed took
+under 0.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -873,28 +877,33 @@ not listed took under 0.3 s.
      - Wall time
      - Items
    * - spec
-     - 48.3 s
-     - 24 rows, nine testbench runs
+     - 143.6 s
+     - 28 rows, twelve testbench runs and four wiring reads
    * - abutment
-     - 23.4 s
+     - 39.3 s
      - side-by-side junctions in 7 rows
+   * - routed
+     - 31.2 s
+     - DRC and LVS of the block
    * - logic
-     - 8.3 s
+     - 20.9 s
      - open, no Liberty yet
    * - drc
-     - 16.4 s
+     - 16.8 s
      - four cells
    * - faults
-     - 5.7 s
+     - 7.0 s
      - three faults, each remaking cml_buf_1 in a copy
    * - lvs
-     - 1.5 s
+     - 1.8 s
      - four cells
    * - pex
-     - 1.5 s
+     - 1.8 s
      - four cells
 
-The checks add up to more than the step, because the sign-off runs some of them side by side.
+The checks add up to more than the step, because the sign-off runs some of them side by side. pytest
+takes 3.8 min of its 4 min budget on two cores; the slowest test is the router access of cml_dlat_1
+(about 110 s, OpenROAD's pin access in four orientations).
 
 7.1 QA decks against the kit's DRC
 ----------------------------------
@@ -977,3 +986,134 @@ vdd in place of 0.25 V.
 The schematic probes ``buf_sizing.sp``, ``dlat_sizing.sp``, ``div2_sizing.sp`` and ``pair_caps.sp`` hold
 the sizing study of the redraw; each runs one size point with the sizes at the top of the deck, and their
 figures are not recorded here.
+
+9 Block
+=======
+
+9.1 Netlist
+-----------
+
+The first routed block, ``block/cml_block.v``, is a hand-written structural netlist of the central
+cells: one cml_ibias_4 feeds two cml_buf_1 in a chain and two cml_dlat_1 wired as a divide-by-two, and
+every output reaches a block port. Its instances are given below. The place and route adds cml_tap end
+cells at both ends of every row and the kit's sg13g2_fill_1 and sg13g2_fill_2 fillers, and nothing else
+(``tests/test_block.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 35 35
+
+   * - Instance
+     - Cell
+     - Inputs
+     - Outputs
+   * - u_bias
+     - cml_ibias_4
+     - IREF (block port, 50 uA drawn out of it)
+     - IOUT0 to IOUT3 on the IREF pins of u_buf0, u_buf1, u_master and u_slave
+   * - u_buf0
+     - cml_buf_1
+     - A, A_N (block ports)
+     - mid, mid_n
+   * - u_buf1
+     - cml_buf_1
+     - mid, mid_n
+     - Y, Y_N (block ports)
+   * - u_master
+     - cml_dlat_1
+     - D = Q_N, D_N = Q, CK, CK_N (block ports)
+     - master_q, master_q_n
+   * - u_slave
+     - cml_dlat_1
+     - D = master_q, D_N = master_q_n, CK = CK_N, CK_N = CK
+     - Q, Q_N (block ports)
+
+9.2 Place and route
+-------------------
+
+``make block`` runs ``block/place_route.tcl`` in OpenROAD with one thread: the kit's technology LEF and
+sg13g2_stdcell LEF, the committed cell LEFs, the netlist, a floorplan of four CoreSite rows, the tracks
+of ``block/tracks.tcl`` (Metal2 and Metal4 at 0.48 um on the site grid, Metal1, Metal3 and Metal5 at 0.42
+um from the row origin), cml_tap end cells, the grid of ``block/grid.tcl``, pin placement, global and
+detailed placement, fillers, and routing on Metal2 to Metal5. It fails on any error, any DRT-0073
+message, any violation that detailed routing leaves and any unrouted net. ``python -m tailcheck.block
+merge`` then writes the GDS from the DEF with the flow's def2stream.py, the cells' GDS under build/gds
+and the kit's GDS for the fillers, and ``python -m tailcheck.block check`` reads the DEF back. The
+sign-off's routed check runs DRC and LVS on the merged GDS.
+
+9.3 Size and wiring
+-------------------
+
+The block's figures are given below, from ``python -m tailcheck.block check`` in the run of section 9.5.
+The block is built the same way in every run, so they do not change from run to run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Die
+     - 104.64 um x 22.68 um, 2373.2 um2
+   * - Rows
+     - 4 rows of 198 sites (95.04 um), plain and flipped in turn
+   * - Instances
+     - 5 of the netlist, 8 cml_tap end cells, 172 sg13g2_fill_2, 3 sg13g2_fill_1
+   * - Signal wire on Metal2
+     - 47.27 um
+   * - Signal wire on Metal3
+     - 208.26 um
+   * - Signal wire on Metal4
+     - 97.86 um
+   * - Signal vias
+     - 21 Via1, 30 Via2, 28 Via3
+
+9.4 Grid
+--------
+
+``block/grid.tcl`` draws 0.44 um Metal1 followpins on the rails and pairs of TopMetal1 straps, 3.1 um
+wide, VDD and VSS 2 um apart edge to edge, at a pitch of 12.4 um for each net. The first VDD strap is
+1.55 um from the left row end and the last VSS strap 1.59 um from the right one, and each net has a strap
+within 6.7 um of either end, against 7 um. Every strap meets every rail of its net through a stack of
+Via1 to TopVia1. The cuts at the 40 crossings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Via level
+     - Cuts at every crossing
+     - Least required
+   * - Via1, Via2, Via3, Via4
+     - 7
+     - 3
+   * - TopVia1
+     - 3
+     - 3
+
+9.5 Checks and run time
+-----------------------
+
+The block passes the sign-off's routed check: the merged GDS is clean in the kit's KLayout DRC and its
+layout matches the netlist in LVS (41 devices), and every row cell in it is the cell as now drawn. The
+QA decks judge each placed master of the block's GDS once and find nothing, and the block form of R2
+finds each of the five bias nets joined to one IREF input and one supply (doc/qa_rules.rst, section 9).
+The wall time of each step of ``make block`` in one run of ``CI=true taskset -c 6,7 bash .ci/run`` on a
+clean clone of commit b401ef7 on 2026-12-22 is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step
+     - Wall time
+     - Budget
+   * - Place and route, ``block/place_route.tcl``, one thread
+     - 87.7 s
+     -
+   * - ``make block`` in all, with the GDS merge and the DEF check
+     - 90.3 s
+     - 6 min
+
+Nearly all of the place and route time is detailed routing, most of it the router's pin access
+analysis of the four masters.

@@ -11,8 +11,9 @@ reference on a Metal3 track. The QA decks R1 and R2 judge the replica of every m
 bias port of every cell, which the kit's DRC and LVS decks do not. The built cells are cml_buf_1,
 cml_dlat_1, cml_ibias_4 and cml_tap, each with its LEF abstract, its testbenches and its sign-off rows;
 cml_buf_1 and cml_dlat_1 are redrawn for speed and router access.
-R3, R4, the block form of R2, the later cells, characterisation, Liberty and the block are not built
-yet.
+The first routed block of these cells passes the sign-off's routed check, and the decks judge placed
+and flattened cells and the block's netlist. R3, R4, the later cells, characterisation and Liberty are
+not built yet.
 
 This record holds every finding of Design review of the architecture, each case of a second review of
 the plan, the findings of the build and the findings of the review of the first cells. For each it gives
@@ -185,8 +186,9 @@ The table below gives the five cases of the second review of the plan. The fix o
      - major
      - Each bias pin has a source or sink direction in the catalogue. The block check fails a bias net
        unless it joins one IREF input to one current output of the matching direction.
-     - Not covered yet, because the block form of R2 is not built (pending row rule:R2:block).
-       cml_ibias_4 is built, and its IREF needs a sink where cml_buf_1 and cml_dlat_1 need a source.
+     - The block form of R2 with the catalogue's directions (the IREF of cml_buf_1 and cml_dlat_1 a
+       sink, the IREF and outputs of cml_ibias_4 sources): the block cases facing, no_supply, port_sink,
+       two_supplies and open_iref fail and their twins pass (``tests/test_qa_block.py``).
    * - 2
      - R4 reads only the cell netlists, so unequal block routing on Y and Y_N passes every deck.
      - major
@@ -285,12 +287,17 @@ four central cells as they stood at commit 1b4f7e9.
        and cut the supplies of dont-touch cells.
      - major
      - One OpenROAD Tcl script with no synthesis and no Liberty (section 7).
-     - Not built yet (pending rows tailcheck:routed and study:block).
+     - ``make block`` runs ``block/place_route.tcl`` and fails on any error, DRT-0073 message, violation
+       or unrouted net; the sign-off's routed check passes DRC and LVS on the merged GDS, and
+       ``tests/test_block.py`` fails on any kit cell other than a filler or any instance the netlist does
+       not name. The serialiser slice of the study is not built (pending row study:block).
    * - 20
      - A 2.2 um TopMetal1 strap leaves TopVia1 two cuts against three required.
      - minor
      - Straps about 3.1 um wide (section 7).
-     - Not built yet (pending row study:block).
+     - ``block/grid.tcl`` draws 3.1 um straps; ``python -m tailcheck.block check`` in ``make block`` and
+       ``tests/test_block.py`` count at least three cuts on every via level at every strap crossing
+       (seven on Via1 to Via4 and three on TopVia1 in the block), with a two-cut case that fails.
    * - 21
      - A divider of two extracted cml_dlat_1 toggles at 1.46 GHz at tt and 1.15 GHz at ss, below the kit's
        sg13g2_dfrbp_1, and each latch output carries 22 to 30 fF of wiring.
@@ -319,19 +326,21 @@ four central cells as they stood at commit 1b4f7e9.
      - major
      - Tail devices found from the circuit, with source net and count judged against the catalogue's n
        (section 5).
-     - Not built yet (pending rows rule:R1:source_cut and rule:R1:supply_gated).
+     - The cases qa_source_cut and qa_tail_gated with their twins (``tests/test_qa_cases.py``,
+       doc/qa_rules.rst section 8).
    * - 25
      - R2 never judges bias outputs, so an IOUT of cml_ibias_4 wired to a gate passes.
      - major
      - A bias output is the drain of a mirror output and reaches no gate (section 5).
-     - Not built yet (pending row rule:R2:bias_outputs).
+     - The cases qa_output_gate and qa_output_diode with their twin (``tests/test_qa_cases.py``).
    * - 26
      - A cell placed as an instance makes the decks exit 2, and a flattened flipped cell puts IREF off its
        track in the top's frame.
      - major
      - Each placed master judged once in its own frame, and flat layouts split by prBoundary (sections 5
        and 7).
-     - Not built yet (pending rows qa:placed_instance and qa:flipped_flat).
+     - The cases placed_fault and flat_fault, cml_buf_1 in eight orientations as instances and flattened,
+       with their clean twins (``tests/test_qa_placed.py``).
    * - 27
      - Thick-oxide gates were dropped with a note, and a test passed a mirror output 5 nm past d_replica
        under ThickGateOx.
@@ -371,7 +380,9 @@ four central cells as they stood at commit 1b4f7e9.
        generator's Mp unjudged and shows false tails in kit cells.
      - major
      - Mirror outputs and circuit tails both judged, and their count held to the catalogue's n (section 5).
-     - Not built yet (pending row rule:R1:no_reference).
+     - The R1 device list of doc/qa_rules.rst section 3, run on every library cell, on the block and on
+       every cell of sg13g2_stdcell (``make qa_stdcell``), with the count held to the catalogue's n.
+       Loop-set references of the generators are not read yet (pending row rule:R1:loop_set).
    * - 33
      - With its input high at vdd - 0.06 V the 3.6 um buffer tail keeps 0.014 V of margin at ss, and the
        2.5 um buffer takes 32.4 ps with 3.7 fF of wiring a node.
@@ -394,12 +405,17 @@ four central cells as they stood at commit 1b4f7e9.
      - major
      - Only catalogued masters judged and the others listed, and R4's block form on the project's own
        extraction (sections 5 and 7).
-     - Not built yet (pending rows qa:block and rule:R4).
+     - ``make qa_block`` runs the decks on the routed block's GDS, which judges each placed master once
+       and lists fillers and via cells, and the block form of R2 on its netlist; both are clean, and the
+       fault shared_bias_net fails the latter through the sign-off's faults check. R4 is not built
+       (pending row rule:R4).
    * - 36
      - A 15 um strap pitch puts 450 uA on a 0.44 um rail rated 440 uA even when fed from both ends.
      - major
      - A pitch of at most 14 um, end segments of at most 7 um, and R3 with two-ended feed (section 7).
-     - Not built yet (pending rows rule:R3 and study:block).
+     - The block's straps are 12.4 um apart and ``python -m tailcheck.block check`` fails a pitch over
+       14 um or a row end over 7 um from a strap (``tests/test_block.py``). R3 is not built (pending
+       rows rule:R3 and study:block).
    * - 37
      - One set of Liberty thresholds a file mistimes cml_tocmos_1's full-swing output, and a 0.36 V output
        switches its receiver about 30 mV below the threshold.

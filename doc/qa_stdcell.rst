@@ -6,20 +6,25 @@ QA rules R1 and R2 on the kit's sg13g2_stdcell
 ========
 
 Rules R1 and R2 of the QA decks run on every cell of the kit's sg13g2_stdcell GDS, read in place under
-PDK_ROOT. R1 finds the references of a cell (diode-connected devices) and its mirror outputs (devices of
-the same polarity with a reference's gate and source nets), and holds every mirror output to a replica of
-equal W, L, nf, gate direction and oxide within d_replica (10 um). Devices under ThickGateOx are extracted
-as sg13_hv_nmos and sg13_hv_pmos and are judged like thin-oxide devices. R2 holds every bias input of a
-cell to the drain of a diode-connected device, on its own bias track.
+PDK_ROOT. The rules are described in the QA rules document of the library. R1 finds the references of a
+cell (diode-connected devices), its mirror outputs (devices of a reference's polarity on its gate net) and
+its tails (NMOS devices from VSS to the common source of a catalogued pair). It holds each mirror output
+and tail to a replica of equal W, L, nf, gate direction, oxide and source net within d_replica (10 um),
+and it holds their count to n. Devices under ThickGateOx are extracted as sg13_hv_nmos and sg13_hv_pmos
+and are judged like thin-oxide devices. R2 holds every bias input of a cell to the drain of a
+diode-connected device, on its own bias track.
 
-The kit's cells take no bias current, and the bias table ``cells/sg13g2_stdcell.toml`` declares no bias
-input for any of them. R2 therefore has nothing to judge on the kit's cells and reports nothing. Its
-empty result does not show that the cells' wiring would pass R2.
+The kit's cells take no bias current and hold no current mirror. The bias table
+``cells/sg13g2_stdcell.toml`` therefore declares no bias input and n = 0 for every cell, and no
+catalogued pair, so R1 seeks no tail in them. Any mirror output found in a kit cell would fail the count.
+R2 has nothing to judge on the kit's cells and reports nothing. Its empty result does not show that the
+cells' wiring would pass R2.
 
-The results below come from one run of ``make qa_stdcell`` on 2026-12-22 at commit 1b4f7e9 with
-uncommitted changes to the decks (thick-oxide extraction and the oxide in R1). The target runs
-``tailcheck qa --any --bias_table cells/sg13g2_stdcell.toml`` on the kit's GDS and writes
-``build/qa/sg13g2_stdcell/summary.txt`` and ``cells.txt``. CI runs the same step.
+The results below come from one run on 2026-12-22 at commit 48062d4 of the command that ``make
+qa_stdcell`` runs, ``tailcheck qa --run_dir build/qa/sg13g2_stdcell --any --bias_table
+cells/sg13g2_stdcell.toml`` on the kit's GDS, called as ``python -m tailcheck.cli``. It wrote
+``build/qa/sg13g2_stdcell/summary.txt`` (empty) and ``cells.txt``, and it ended with exit 0. CI runs
+the same step.
 
 2 Results
 =========
@@ -33,13 +38,19 @@ The counts per rule over the 84 cells of the GDS are given below.
    * - Figure
      - Cells
      - Findings
-   * - Cells read, none skipped
+   * - Cells read, none skipped or listed
      - 84
      -
    * - R1, cells with a reference
      - 2
      - 0
    * - R1, cells with a mirror output
+     - 0
+     - 0
+   * - R1, cells with a tail
+     - 0
+     - 0
+   * - R1, cells whose count of judged devices differs from n = 0
      - 0
      - 0
    * - R2, cells with a bias input or a bias pin
@@ -63,6 +74,13 @@ kit's CDL.
      - MP0, a diode-connected sg13_lv_pmos of 0.30 um / 0.13 um
      - besides itself, its gate net drives only the NMOS MN0, of the other polarity
 
+The same 84 cells were also placed side by side under one top cell, as the QA benchmark gathers them
+(``tailcheck.qa.bench``), and the decks were run on that row with the same bias table, at the same commit.
+Each master was judged once in its own frame, ``summary.txt`` gave one line for each of the 84
+placements, and the run ended with 0 findings and exit 0. Without the bias table the kit cells of the row
+are kit cells and are not judged, so nothing is checked and the run exits 2, also with ``--any``, which
+skips the top and lists the 84 kit cells.
+
 No cell of sg13g2_stdcell draws Metal3 or ThickGateOx, and every device extracted from the kit's cells is
 a thin-oxide sg13_lv_nmos or sg13_lv_pmos.
 
@@ -77,9 +95,11 @@ length on the same gate, source, drain and bulk nets are merged as the deck merg
 their widths and finger counts summed. The test fails when a cell's lists differ, when a cell is in one
 file only, when either file is missing, and when a line of the CDL cannot be parsed.
 
-The test passed in one run of ``.venv/bin/pytest -q tests/test_qa.py tests/test_stdcell.py`` on
-2026-12-22 at the same commit and changes as section 1. The counts below were taken on the same day with
-the test's own CDL reader, merge and comparison, called from a separate Python session.
+The test passed in one run of ``pytest -q`` over the QA test files, ``tests/test_stdcell.py`` among
+them, on 2026-12-22 at the same commit as section 1. The counts below were taken on the same day at the
+same commit with the test's own CDL reader, merge and comparison, called from a separate Python session.
+The decks' extraction now copies each cell with its whole hierarchy into a frame of its own and stops on
+any gate area that forms no device. Neither changed a count.
 
 .. list-table::
    :header-rows: 1
