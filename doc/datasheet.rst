@@ -245,6 +245,35 @@ The tail is 7.9 % low at ss, within the 10 % budget of a one-level cell. The ref
 -0.04 %; the rest is the tail's V_DS of 0.276 V against the replica's 0.425 V, which equation 3 of the
 paper puts at -5.9 % (section 6.1).
 
+2.5 Speed
+---------
+
+The delay of cml_buf_1 on ``benches/delay_fo1.sp`` (a driver of the same cell, the cell under test,
+one more as its load and 2 fF of wiring on each output, 0.25 V input swing) is given below beside the
+kit's sg13g2_buf_1 on the same arrangement (``benches/probes/delay_buf_kit.sp``, rail-to-rail input,
+delay at vdd / 2), each on its netlist from ``signoff extract``. The CML figures come from the sign-off
+run of section 6, the kit's from the probe run of section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Buffer, fanout of one with 2 fF
+     - tt
+     - ss
+     - Limit
+   * - cml_buf_1, slower edge
+     - 24.89 ps
+     - 27.54 ps
+     - at most 25 ps at tt
+   * - sg13g2_buf_1 (kit), slower edge
+     - 60.11 ps
+     - 97.07 ps
+     -
+
+cml_buf_1 is 2.4 times as fast as the kit's buffer at tt and 3.5 times at ss, for 150 uA of static
+current and 17 times the area.
+
 3 cml_dlat_1
 ============
 
@@ -938,11 +967,12 @@ cells, and it fails unless the deck exits 0 with no violation.
 8 Probe runs
 ============
 
-Six probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
+Seven probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
 of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` in the clone of
 section 6 (commit 3c4aee1) on 2026-12-22, on the extracted netlists where a cell is used. The kit's
-sg13g2_dfrbp_1 was extracted for its probe with ``signoff extract signoff/tailcheck.toml sg13g2_dfrbp_1``
-and given with ``--netlist``. The figures are given below.
+sg13g2_dfrbp_1 and sg13g2_buf_1 were extracted for their probes with ``signoff extract
+signoff/tailcheck.toml CELL`` and given with ``--netlist``; delay_buf_kit.sp was run the same way on
+the same day in the working tree of commit c78fb5a, where it was added. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -964,6 +994,10 @@ and given with ``--netlist``. The figures are given below.
      - highest clock frequency
      - 3.213 GHz
      - 1.940 GHz
+   * - delay_buf_kit.sp, sg13g2_buf_1, fanout of one with 2 fF, slower edge
+     - delay
+     - 60.11 ps
+     - 97.07 ps
    * - ibias_size.sp, PMOS diode at 50 uA, 4 um / 0.5 um
      - IREF above VSS
      - 0.461 V
