@@ -967,12 +967,12 @@ cells, and it fails unless the deck exits 0 with no violation.
 8 Probe runs
 ============
 
-Seven probe testbenches under ``benches/probes/`` measure single points for design decisions and for cases
-of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` in the clone of
+Seven probe testbenches under ``benches/probes/`` measure single points for design decisions and for
+cases of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` in the clone of
 section 6 (commit 3c4aee1) on 2026-12-22, on the extracted netlists where a cell is used. The kit's
 sg13g2_dfrbp_1 and sg13g2_buf_1 were extracted for their probes with ``signoff extract
 signoff/tailcheck.toml CELL`` and given with ``--netlist``; delay_buf_kit.sp was run the same way on
-the same day in the working tree of commit c78fb5a, where it was added. The figures are given below.
+the same day with the deck that commit 2e06b49 adds. The figures are given below.
 
 .. list-table::
    :header-rows: 1
