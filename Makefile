@@ -7,13 +7,16 @@ BIN      := $(VENV)/bin
 CONFIG   := signoff/tailcheck.toml
 CELLS    := cml_buf_1 cml_dlat_1 cml_ibias_4 cml_tap
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+WORKERS  ?= $(shell nproc)    # characterisation and pytest workers, one a core
 
-WORKERS  ?= $(shell nproc)    # pytest workers, one a core
-STEPS    := install all extract qa qa_stdcell kitlvs block qa_block signoff pytest
+STEPS    := install all extract qa qa_stdcell kitlvs block qa_block char models signoff pytest
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
+LIBS     := build/lib/cml_tt.lib build/lib/cml_ss.lib
+MODELS   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all install gds lef extract views block qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs pytest signoff test clean
+.PHONY: all install gds lef extract char models views block qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs \
+        pytest signoff test clean
 
 all: gds lef
 
@@ -50,8 +53,17 @@ lef: gds
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
-views: lef
+# one ngspice run a worker, one thread a run
+char: lef extract
+	$(BIN)/tailcheck char --workers $(WORKERS) --tables build/tables --lib build/lib --lef build/lef
+
+models: install
+	$(BIN)/tailcheck verilog --lib build/lib/cml_tt.lib --out build/verilog $(CELLS)
+
+views: lef char models
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
 
 # ------------------------------------------------------------------------------
 # block: placed and routed on the committed LEF, merged onto the built GDS

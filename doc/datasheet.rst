@@ -252,7 +252,7 @@ The delay of cml_buf_1 on ``benches/delay_fo1.sp`` (a driver of the same cell, t
 one more as its load and 2 fF of wiring on each output, 0.25 V input swing) is given below beside the
 kit's sg13g2_buf_1 on the same arrangement (``benches/probes/delay_buf_kit.sp``, rail-to-rail input,
 delay at vdd / 2), each on its netlist from ``signoff extract``. The CML figures come from the sign-off
-run of section 6, the kit's from the probe run of section 8.
+run of section 6, the kit's from the probe run of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +438,7 @@ The holding latch keeps a higher tail node (0.338 V at ss, margin 0.160 V) and i
 tail is sized for an overdrive V_GS - V_th of at most 0.12 V at ss, which is a sizing target of the
 specification. Saturation is judged by the model's vdss in the saturation row. The vdss of this tail
 does not fall below about 0.157 V at ss at any width of the probe ``benches/probes/vdsat_sweep.sp``
-(section 8), so a ceiling of 0.12 V on V_dsat could not be met at any size, and the ceiling applies to the
+(section 9), so a ceiling of 0.12 V on V_dsat could not be met at any size, and the ceiling applies to the
 overdrive.
 
 3.5 Speed
@@ -467,7 +467,7 @@ netlist from ``signoff extract``. The figures are given below.
    * - sg13g2_dfrbp_1 (kit), QN to D
      - 3.213 GHz
      - 1.940 GHz
-     - probe, section 8
+     - probe, section 9
 
 The divider meets its rows of 4 GHz at tt and 3 GHz at ss, with 1.2 % and 15 % to spare, and misses the
 6 GHz stretch row. It runs 26 % faster than the kit's flip-flop at tt and 78 % faster at ss.
@@ -849,7 +849,294 @@ tail's V_DS, the overdrive doubled or halved, and the divider's verdict on outpu
 0.09 ps (24.987 against 24.896 ps), because ngspice shortens its step after every source edge, so the
 check cannot be shown to fail through the step. That test is a listed miss in ``signoff/pending``.
 
-7 Run time
+7 Characterisation
+==================
+
+The Liberty files ``lib/cml_tt.lib`` and ``lib/cml_ss.lib`` are written by ``make char``
+(``tailcheck char``) from the project's own ngspice runs on the netlists that ``signoff extract`` writes,
+and copied into ``lib/`` by ``make views``. The Verilog models in ``verilog/`` are the hand-written models
+of ``cells/`` with a specify block that ``make models`` (``tailcheck verilog``) takes from the typical
+Liberty. Each generated file names its generator in its first line. The figures of this section come from
+one run of ``taskset -c 0,1 make char WORKERS=2`` at commit e04df08 on 2026-12-22, whose Liberty files
+are equal to the committed ones, and the cross-checks from ``pytest -s tests/test_char_runs.py`` at the
+same commit.
+
+7.1 Method
+----------
+
+Each Liberty file sets its thresholds once, as a share of its own vdd. The delay threshold is the middle
+of the nominal levels and the slew thresholds are at 20 % and 80 % of the nominal swing of 0.30 V, as
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Threshold
+     - Level
+     - tt, 1.20 V
+     - ss, 1.08 V
+   * - Delay
+     - vdd - 0.15 V
+     - 1.05 V, 87.5 %
+     - 0.93 V, 86.11 %
+   * - Slew, lower
+     - vdd - 0.24 V
+     - 0.96 V, 80 %
+     - 0.84 V, 77.78 %
+   * - Slew, upper
+     - vdd - 0.06 V
+     - 1.14 V, 95 %
+     - 1.02 V, 94.44 %
+
+Outputs are measured at these voltages. Inputs are driven by the sign-off's straight ramp, which runs
+between the configured input levels (vdd - 0.28 V and vdd - 0.03 V) and reads the thresholds as shares
+of that 0.25 V swing. A ramp of slew s therefore lasts s / 0.15 at tt and s / 0.1667 at ss, and the
+complementary pin ramps the other way so that the pair crosses at the delay share of the ramp
+(vdd - 0.061 V at tt, vdd - 0.065 V at ss). That crossing is the input's reference for delays and
+constraints. A straight edge that passes vdd - 0.24 V and vdd - 0.06 V in s passes the same 0.25 V in
+about 1.4 s, so at tt the driver is about 4.8 times slower than such an edge. A timing run that carries
+the output slews of these tables into the next input therefore reads the tables at a slower edge than
+the cell sees, and is pessimistic. At tt a 100 ps input slew gives cml_buf_1 a 607 ps output slew at
+8 fF, so such a run leaves the table after one cell. The test that a slew at the top of the table does
+not grow is a listed miss in ``signoff/pending``.
+
+The outputs of cml_dlat_1 swing 0.36 V, so the middle of their levels lies 30 mV below the delay
+threshold. A receiver of such an output switches at that middle, which moves its switching time by about
+a sixth of the slew from the delay that the tables give (earlier on a rising output, later on a falling
+one).
+
+The tables hold three input slews (10, 30 and 100 ps) by three loads (2, 8 and 24 fF), and both outputs
+of a pair carry the load. Every transient is run with a step and maximum step of one 500th of its length
+and ``method=gear``, with one thread and its own run folder, in a pool of ``WORKERS`` processes (one a
+core by default). The other figures are defined as follows.
+
+- Pin capacitance is the charge into the pin over its 0.25 V swing at 30 ps and 8 fF, the mean of the
+  rising and falling edge. A_N, D_N and CK_N are inputs with a capacitance of their own and no arc. The
+  functions are Y = A and Y_N = !A, and the latch is a latch group with enable CK and data_in D.
+- The leakage power of each state is the static supply power, vdd times the current from VDD. For CML
+  this is the tail current and the 50 uA reference of the fixture, not leakage.
+- The energy of a transition is the supply energy beyond the static power of the state before the input
+  crossing and of the state after it, less C_L x vdd^2 of the load on the output that rises. Because the
+  supply current of a CML cell hardly moves, this internal energy is close to -C_L x vdd^2. The sign-off
+  compares each output pin with the whole transition, so both pins of a pair carry the same energy, and a
+  power analysis that adds both pins counts it twice. For a cycle of cml_buf_1 at 30 ps and 8 fF at tt
+  such an analysis gives -20.8 fJ where the supply gives 1.1 fJ. That test is a listed miss as well.
+- Hold is the least offset of the data edge after the closing clock edge at which both outputs stay
+  within half the span of their levels (0.11 V). Setup is the least offset before the closing edge at
+  which the new value is stored and the outputs cross within three clock-to-output delays (opening edge,
+  no load) of the clock. Both are found by bisection from -400 ps to 400 ps in 12 steps (0.2 ps), at
+  the middle slew of 30 ps for data and clock.
+
+7.2 cml_buf_1
+-------------
+
+The delay and slew of cml_buf_1 at the middle point of the tables (30 ps, 8 fF) are given below. Y and
+Y_N give the same figures to 0.1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - Delay A to Y, rising output
+     - 37.1 ps
+     - 44.5 ps
+   * - Delay A to Y, falling output
+     - 21.4 ps
+     - 20.4 ps
+   * - Slew of Y, rising
+     - 181.9 ps
+     - 169.2 ps
+   * - Slew of Y, falling
+     - 210.2 ps
+     - 198.1 ps
+
+The capacitance, static power and energy of cml_buf_1 are given below. The energies are those of one
+transition at 30 ps and 8 fF, which rises one output and lowers the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - Capacitance of A and of A_N
+     - 4.37 fF
+     - 4.22 fF
+   * - Static power as leakage, either state
+     - 179.4 uW (149.5 uA)
+     - 153.9 uW (142.5 uA)
+   * - Supply energy of a transition beyond static
+     - 0.55 fJ
+     - 0.50 fJ
+   * - Internal energy in Liberty, rise or fall
+     - -10.97 fJ
+     - -8.83 fJ
+
+7.3 cml_dlat_1
+--------------
+
+The delay and slew of cml_dlat_1 at the middle point of the tables (30 ps, 8 fF) are given below. D to
+Q is taken with CK high, and CK to Q from the opening clock edge with D already at the new value. Q and
+Q_N give the same figures to 0.2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - Delay D to Q, rising output
+     - 114.1 ps
+     - 126.9 ps
+   * - Delay D to Q, falling output
+     - 51.4 ps
+     - 58.2 ps
+   * - Delay CK to Q, rising output
+     - 128.1 ps
+     - 144.1 ps
+   * - Delay CK to Q, falling output
+     - 99.9 ps
+     - 103.3 ps
+   * - Slew of Q from D, rising and falling
+     - 183.2 ps, 180.8 ps
+     - 197.8 ps, 182.1 ps
+   * - Slew of Q from CK, rising and falling
+     - 179.4 ps, 145.4 ps
+     - 200.6 ps, 162.0 ps
+
+The capacitances, static power, energy and constraints of cml_dlat_1 are given below. The static power
+is higher with CK low than with CK high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - Capacitance of D and of D_N
+     - 8.08 fF
+     - 7.82 fF
+   * - Capacitance of CK
+     - 18.97 fF
+     - 17.97 fF
+   * - Capacitance of CK_N
+     - 15.54 fF
+     - 15.16 fF
+   * - Static power as leakage, CK high
+     - 181.3 uW (151.1 uA)
+     - 153.6 uW (142.3 uA)
+   * - Static power as leakage, CK low
+     - 183.9 to 184.4 uW
+     - 155.6 to 156.4 uW
+   * - Internal energy in Liberty, from D, rise or fall
+     - -11.11 fJ
+     - -8.98 fJ
+   * - Internal energy in Liberty, from CK, rise or fall
+     - -14.53 fJ
+     - -11.44 fJ
+   * - Setup of D, rising and falling
+     - -21.9 ps, -21.9 ps
+     - -21.3 ps, -21.5 ps
+   * - Hold of D, rising and falling
+     - 43.0 ps, 43.2 ps
+     - 41.2 ps, 41.4 ps
+
+The setup is negative, so a data edge up to about 21 ps after the clock pair has crossed is still
+stored. The clock ramp of 200 ps at tt leaves part of the tail on the track pair after the crossing.
+Setup and hold together leave an aperture of about 21 ps at tt and 20 ps at ss.
+
+7.4 Cross-checks
+----------------
+
+One grid point of each cell is compared with a second run or a hand value, at tt, and each comparison
+is shown to fail on a wrong input in ``tests/test_char_runs.py``. The comparisons are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 28 16
+
+   * - Figure
+     - Table or testbench
+     - Second value
+     - Tolerance
+   * - Delays and slews of both outputs at 10 ps and 8 fF, both cells, greatest difference
+     - table
+     - within 0.06 ps of a run with 4x the steps
+     - 1 ps
+   * - Delay added to Y of cml_buf_1 from 8 to 24 fF, 10 ps
+     - 32.00 ps
+     - 33.88 ps, 0.69 x 3050.9 ohm x 16.01 fF
+     - 20 %
+   * - Delay added to Q of cml_dlat_1 from 8 to 24 fF, 10 ps
+     - 50.68 ps
+     - 51.21 ps, 0.889 x 3600.7 ohm x 16.00 fF
+     - 20 %
+   * - Capacitance of A, D and CK
+     - 4.37, 8.08, 18.97 fF
+     - 4.39, 9.36, 18.30 fF, small-signal
+     - 30 %
+   * - Supply energy of a rise of Y, 24 fF on Y alone
+     - 7.60 fJ
+     - 7.43 fJ, 24 fF x 0.258 V x 1.2 V
+     - 20 %
+   * - Supply energy of a rise of Q, 24 fF on Q alone
+     - 9.82 fJ
+     - 9.69 fJ, 24 fF x 0.336 V x 1.2 V
+     - 20 %
+
+The single pole is held against the delay that a load adds, because the whole delay also holds the time
+the pair takes to switch. The whole delay of Y at 10 ps and 24 fF is 64.9 ps against 0.69 x R_load x
+26.3 fF = 55.7 ps. The factor is -ln(1 - f), where f is the share of the output's swing at which it
+crosses the delay threshold. This is 0.69 for the buffer, whose threshold is at the middle of its swing,
+and 0.889 for the latch, whose 0.36 V swing puts the threshold at 59 % of it. The capacitances on the
+output are small-signal capacitances of the extracted netlist with the load. The second value of a pin
+capacitance is the small-signal capacitance of the extracted netlist on that net, taken at the ends and
+the middle of the swing and averaged by Simpson's rule, because the extracted capacitors alone (0.69 fF
+on A, 1.37 fF on D and 3.41 fF on CK) hold only the wiring and not the gates.
+
+7.5 Run time
+------------
+
+The characterisation of both cells at both corners took 85.8 s on 2 workers (89.0 s for ``make char``
+with drawing and extraction), with 2 min 50 s of processor time. It made 240 ngspice runs: 108 arc
+transients, 16 operating points and 116 transients of the setup and hold searches. The specification
+gives the whole library's characterisation 20 minutes on 2 cores, so these two cells take 7 % of it.
+
+The steps that the characterisation added to CI are timed below, from one run of
+``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit bc3963b on 2026-12-22, which ended
+with exit 0 after 705 s. The sign-off checks ran side by side within the signoff step of 159 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step or check
+     - Wall time
+     - Items
+   * - make char, two cells at two corners
+     - 83.3 s
+     - 240 ngspice runs
+   * - make models
+     - 0.5 s
+     - four models
+   * - signoff logic
+     - 40 s
+     - 18 items
+   * - signoff liberty
+     - 1 s
+     - 42 items
+   * - signoff arcs
+     - 63 s
+     - 234 items
+
+8 Run time
 ==========
 
 The wall time of each CI step in one run of ``CI=true taskset -c 6,7 bash .ci/run`` on a clean clone of
@@ -934,7 +1221,7 @@ The checks add up to more than the step, because the sign-off runs some of them 
 takes 3.8 min of its 4 min budget on two cores; the slowest test is the router access of cml_dlat_1
 (about 110 s, OpenROAD's pin access in four orientations).
 
-7.1 QA decks against the kit's DRC
+8.1 QA decks against the kit's DRC
 ----------------------------------
 
 The QA rules R1 and R2 are timed below against the kit's run_drc.py on the same cells, in one run of
@@ -964,7 +1251,7 @@ cells, and it fails unless the deck exits 0 with no violation.
      - 36.74 s
      - 13.1
 
-8 Probe runs
+9 Probe runs
 ============
 
 Seven probe testbenches under ``benches/probes/`` measure single points for design decisions and for
@@ -1021,11 +1308,11 @@ The schematic probes ``buf_sizing.sp``, ``dlat_sizing.sp``, ``div2_sizing.sp`` a
 the sizing study of the redraw; each runs one size point with the sizes at the top of the deck, and their
 figures are not recorded here.
 
-9 Block
-=======
+10 Block
+========
 
-9.1 Netlist
------------
+10.1 Netlist
+------------
 
 The first routed block, ``block/cml_block.v``, is a hand-written structural netlist of the central
 cells: one cml_ibias_4 feeds two cml_buf_1 in a chain and two cml_dlat_1 wired as a divide-by-two, and
@@ -1062,8 +1349,8 @@ cells at both ends of every row and the kit's sg13g2_fill_1 and sg13g2_fill_2 fi
      - D = master_q, D_N = master_q_n, CK = CK_N, CK_N = CK
      - Q, Q_N (block ports)
 
-9.2 Place and route
--------------------
+10.2 Place and route
+--------------------
 
 ``make block`` runs ``block/place_route.tcl`` in OpenROAD with one thread: the kit's technology LEF and
 sg13g2_stdcell LEF, the committed cell LEFs, the netlist, a floorplan of four CoreSite rows, the tracks
@@ -1075,10 +1362,10 @@ merge`` then writes the GDS from the DEF with the flow's def2stream.py, the cell
 and the kit's GDS for the fillers, and ``python -m tailcheck.block check`` reads the DEF back. The
 sign-off's routed check runs DRC and LVS on the merged GDS.
 
-9.3 Size and wiring
--------------------
+10.3 Size and wiring
+--------------------
 
-The block's figures are given below, from ``python -m tailcheck.block check`` in the run of section 9.5.
+The block's figures are given below, from ``python -m tailcheck.block check`` in the run of section 10.5.
 The block is built the same way in every run, so they do not change from run to run.
 
 .. list-table::
@@ -1102,8 +1389,8 @@ The block is built the same way in every run, so they do not change from run to 
    * - Signal vias
      - 21 Via1, 30 Via2, 28 Via3
 
-9.4 Grid
---------
+10.4 Grid
+---------
 
 ``block/grid.tcl`` draws 0.44 um Metal1 followpins on the rails and pairs of TopMetal1 straps, 3.1 um
 wide, VDD and VSS 2 um apart edge to edge, at a pitch of 12.4 um for each net. The first VDD strap is
@@ -1125,8 +1412,8 @@ Via1 to TopVia1. The cuts at the 40 crossings are given below.
      - 3
      - 3
 
-9.5 Checks and run time
------------------------
+10.5 Checks and run time
+------------------------
 
 The block passes the sign-off's routed check: the merged GDS is clean in the kit's KLayout DRC and its
 layout matches the netlist in LVS (41 devices), and every row cell in it is the cell as now drawn. The

@@ -1,3 +1,3 @@
 # ==============================================================================
-# char : ngspice runner for the library's own benches
+# char : ngspice benches and characterisation of the cells
 # ==============================================================================

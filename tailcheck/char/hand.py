@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from tailcheck import ROOT
+from tailcheck import ROOT, read_text
 
 CELLS   = ROOT / "cells"
 LOAD    = "rppd"
@@ -61,12 +61,7 @@ def _device(line, where):
 def read_cdl(path, cell):
     """The devices of one subcircuit of a CDL schematic, by instance name."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise HandError(f"schematic {path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise HandError(f"schematic {path}: cannot read ({error})") from None
+    text = read_text(path, HandError, "schematic")
 
     # continuation lines joined
     lines = []
@@ -242,18 +237,20 @@ def vth_gm_over_id(points):
 # ------------------------------------------------------------------------------
 def rc_delay(r, c):
     """50 % delay of a single pole, ln 2 x R x C."""
-    return LN2 * r * c
+    return pole_delay(r, c, 0.5)
+
+
+def pole_delay(r, c, share):
+    """Time a single pole takes to cover a share of its step, -ln(1 - share) x R x C."""
+    if not 0 < share < 1:
+        raise HandError(f"single pole: share {share:.4f} of the step is not between 0 and 1")
+    return -math.log(1 - share) * r * c
 
 
 def wiring_capacitance(netlist, net):
     """Sum of the capacitors with one terminal on a net, in F."""
     path = Path(netlist)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise HandError(f"netlist {path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise HandError(f"netlist {path}: cannot read ({error})") from None
+    text = read_text(path, HandError, "netlist")
 
     # an "rc" extraction names the net's other pieces NET__*
     def on_net(node):

@@ -70,14 +70,11 @@ def header(corner):
     ])
 
 
-def run(bench, netlists, corner, run_dir, expect=()):
-    """Run a bench deck with the given subcircuit netlists; return its figures."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise RunError(f"bench {bench}: file not found")
+def simulate(title, body, netlists, corner, run_dir, name="bench"):
+    """Run a deck of a title and body lines on the netlists in a fresh folder; return ngspice's output."""
     for netlist in netlists:
         if not Path(netlist).is_file():
-            raise RunError(f"bench {bench.name}: netlist {netlist} not found")
+            raise RunError(f"{name}: netlist {netlist} not found")
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
 
@@ -88,9 +85,7 @@ def run(bench, netlists, corner, run_dir, expect=()):
     run_dir.mkdir(parents=True)
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
 
-    lines = bench.read_text().splitlines()
-    title, body = lines[0], lines[1:]
-    deck = [title, header(corner)] + [f".include {Path(n).resolve()}" for n in netlists] + body
+    deck = [title, header(corner)] + [f".include {Path(n).resolve()}" for n in netlists] + list(body)
     (run_dir / "run.sp").write_text("\n".join(deck) + "\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -98,27 +93,42 @@ def run(bench, netlists, corner, run_dir, expect=()):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, env=env, capture_output=True,
                                 text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise RunError(f"bench {bench.name} at {corner.name}: ngspice did not finish in {TIMEOUT} s") from None
+        raise RunError(f"{name} at {corner.name}: ngspice did not finish in {TIMEOUT} s") from None
     log = result.stdout + result.stderr
     (run_dir / "run.out").write_text(log)
     if result.returncode != 0:
-        raise RunError(f"bench {bench.name} at {corner.name}: ngspice exit {result.returncode}")
-    return figures(log, result.stdout, f"bench {bench.name} at {corner.name}", expect)
+        raise RunError(f"{name} at {corner.name}: ngspice exit {result.returncode}")
+    errors(log, f"{name} at {corner.name}")
+    return result.stdout
 
 
-def figures(log, printed, what, expect=()):
-    """Figures printed as name = value; an error line or a missing figure fails."""
+def errors(log, where):
+    """The first error line of an ngspice log, raised."""
     bad = [line for line in log.splitlines() if ERRORS.search(line)]
     if bad:
-        raise RunError(f"{what}: {bad[0].strip()}")
+        raise RunError(f"{where}: {bad[0].strip()}")
+
+
+def run(bench, netlists, corner, run_dir, expect=()):
+    """Run a bench deck with the given subcircuit netlists; return its figures."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise RunError(f"bench {bench}: file not found")
+    lines  = bench.read_text().splitlines()
+    stdout = simulate(lines[0], lines[1:], netlists, corner, run_dir, name=f"bench {bench.name}")
+    return figures(stdout, expect, f"bench {bench.name} at {corner.name}")
+
+
+def figures(stdout, expect, where):
+    """The 'name = number' figures that ngspice printed, all of expect among them."""
     found = {}
-    for line in printed.splitlines():
+    for line in stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     missing = [name for name in expect if name not in found]
     if missing or not found:
-        raise RunError(f"{what}: no figure {', '.join(missing) or 'at all'}")
+        raise RunError(f"{where}: no figure {', '.join(missing) or 'at all'}")
     return found
 
 
@@ -128,4 +138,5 @@ def read_log(path, what, expect=()):
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise RunError(f"{what}: cannot read {path} ({error.strerror})") from None
-    return figures(text, text, what, expect)
+    errors(text, what)
+    return figures(text, expect, what)

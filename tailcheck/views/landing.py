@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from tailcheck import read_text
+
 TECH_LEF    = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 NEEDED      = 2                 # landings a signal pin keeps
 LOWER       = "Metal1"          # signal pin layer, tracks along the rows
@@ -190,12 +192,7 @@ def _area(rect):
 
 def _text(path, what):
     """Text of a LEF file, or a LandingError naming it."""
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise LandingError(f"{what} {path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LandingError(f"{what} {path}: cannot read ({error})") from None
+    return read_text(path, LandingError, what)
 
 
 def read_tech(path):

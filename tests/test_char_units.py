@@ -1,0 +1,323 @@
+# ==============================================================================
+# test_char_units.py : thresholds, ramps, waveforms and measures
+# ==============================================================================
+import math
+
+import pytest
+
+from tailcheck import ROOT
+from tailcheck.char import arcs, edges, library, plan, runner, waves
+
+CASES = ROOT / "tests" / "cases" / "char"
+TT    = edges.thresholds(1.2, 0.3)
+SS    = edges.thresholds(1.08, 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Thresholds and levels
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("limits, vdd", [(TT, 1.2), (SS, 1.08)], ids=["tt", "ss"])
+def test_thresholds_at_nominal_levels(limits, vdd):
+    assert limits.delay * vdd == pytest.approx(vdd - 0.15)
+    assert limits.lower * vdd == pytest.approx(vdd - 0.24)
+    assert limits.upper * vdd == pytest.approx(vdd - 0.06)
+
+
+@pytest.mark.parametrize("swing", [0.0, -0.1, 1.2])
+def test_thresholds_refuse_swing(swing):
+    with pytest.raises(edges.EdgeError):
+        edges.thresholds(1.2, swing)
+
+
+@pytest.mark.parametrize("text, value", [("vdd - 0.28", 0.92), ("vdd-0.03", 1.17), ("vdd", 1.2),
+                                         ("vdd + 0.1", 1.3), ("0.5", 0.5), (0.7, 0.7)])
+def test_level(text, value):
+    assert edges.level(text, 1.2) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["vdd * 0.9", "", "vss - 0.1", "0.9 V", "vdd - "])
+def test_garbled_level_fails(text):
+    with pytest.raises(edges.EdgeError):
+        edges.level(text, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Driver ramps
+# ------------------------------------------------------------------------------
+def value_at(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_ramp_spans_slew_over_threshold_share():
+    assert edges.ramp_time(10e-12, TT) == pytest.approx(10e-12 / 0.15)
+    assert edges.ramp_time(10e-12, SS) == pytest.approx(10e-12 / (1 / 6))
+    with pytest.raises(edges.EdgeError):
+        edges.ramp_time(0.0, TT)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_pair_crosses_at_delay_share(rising):
+    edge = edges.Edge("A", rising, 300e-12, 30e-12)
+    true, comp = edges.waveforms([edge], not rising, 0.92, 1.17, TT)
+    at = 0.92 + TT.delay * 0.25
+    assert value_at(true, 300e-12) == pytest.approx(at)
+    assert value_at(comp, 300e-12) == pytest.approx(at)
+    length = edges.ramp_time(30e-12, TT)
+    slope = (value_at(true, 300e-12 + 1e-12) - value_at(true, 300e-12)) / 1e-12
+    assert abs(slope) == pytest.approx(0.25 / length)
+
+
+def test_edge_that_does_not_flip_fails():
+    with pytest.raises(edges.EdgeError, match="rising edge"):
+        edges.waveforms([edges.Edge("A", True, 300e-12, 30e-12)], 1, 0.92, 1.17, TT)
+
+
+def test_overlapping_ramps_fail():
+    first  = edges.Edge("A", True, 300e-12, 30e-12)
+    second = edges.Edge("A", False, 350e-12, 30e-12)
+    with pytest.raises(edges.EdgeError, match="starts before"):
+        edges.waveforms([first, second], 0, 0.92, 1.17, TT)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["early_first", "late_first"])
+def test_first_start_and_last_end_in_both_orders(order):
+    early = edges.Edge("A", True, 100e-12, 10e-12)
+    late  = edges.Edge("CK", False, 500e-12, 30e-12)
+    found = [early, late][::order]
+    assert edges.first_start(found, TT) == pytest.approx(min(edges.pair_ramps(early, TT)[:2]))
+    up, down, length = edges.pair_ramps(late, TT)
+    assert edges.last_end(found, TT) == pytest.approx(max(up, down) + length)
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+def write(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_columns(tmp_path):
+    path = write(tmp_path, " time v(a) i(vvdd)\n 0 1.0 -1e-4\n 1e-12 1.1 -1.2e-4\n")
+    columns = waves.read(path, ["v(a)", "i(vvdd)"])
+    assert columns["v(a)"] == [1.0, 1.1]
+    assert columns["time"] == [0.0, 1e-12]
+
+
+def test_garbled_line_fails():
+    with pytest.raises(waves.MeasureError, match="line 3"):
+        waves.read(CASES / "waves_garbled.txt", ["v(a)", "i(vvdd)"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(b) i(vvdd)\n 0 1 1\n 1e-12 1 1\n", "columns"),
+    (" time v(a) i(vvdd)\n 0 1 1\n 0 1 1\n", "does not rise"),
+    (" time v(a) i(vvdd)\n 0 1 1\n 1e-12 nan 1\n", "cannot read"),
+    (" time v(a) i(vvdd)\n 0 1 1\n 1e-12 1\n", "cannot read"),
+    ("", "empty"),
+])
+def test_bad_waveforms_fail(tmp_path, text, message):
+    with pytest.raises(waves.MeasureError, match=message):
+        waves.read(write(tmp_path, text), ["v(a)", "i(vvdd)"])
+
+
+def test_missing_waveforms_fail(tmp_path):
+    with pytest.raises(waves.MeasureError, match="not found"):
+        waves.read(tmp_path / "none.txt", ["v(a)"])
+
+
+# ------------------------------------------------------------------------------
+# Measures
+# ------------------------------------------------------------------------------
+TIME = [k * 1e-12 for k in range(11)]
+RAMP = [0.9 + 0.03 * k for k in range(11)]
+
+
+def test_crossing_interpolates():
+    assert waves.crossing(TIME, RAMP, 1.05, True) == pytest.approx(5e-12)
+    assert waves.crossing(TIME, RAMP[::-1], 1.05, False) == pytest.approx(5e-12)
+    assert waves.crossing(TIME, RAMP, 1.11, True, after=5e-12) == pytest.approx(7e-12)
+
+
+@pytest.mark.parametrize("level, rising", [(1.25, True), (1.05, False)])
+def test_failed_crossing_fails(level, rising):
+    with pytest.raises(waves.MeasureError, match="never"):
+        waves.crossing(TIME, RAMP, level, rising)
+
+
+def test_integral():
+    assert waves.integral(TIME, [1.0] * 11) == pytest.approx(10e-12)
+    assert waves.integral(TIME, RAMP, 2.5e-12, 4.5e-12) == pytest.approx(2e-12 * (0.9 + 0.03 * 3.5))
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.2, -0.05, 0.0], [0.0, -0.2, 0.05, 0.0]], ids=["up", "down"])
+def test_excursion_greatest_in_both_senses(values):
+    assert waves.excursion(values) == pytest.approx(0.2)
+
+
+def trace(**columns):
+    return {"time": TIME[:len(next(iter(columns.values())))], **columns}
+
+
+def test_output_edge():
+    found = trace(**{"v(y)": RAMP})
+    delay, slew = arcs.output_edge(found, "Y", True, 1e-12, 1.2, TT, "case")
+    assert delay == pytest.approx(4e-12)
+    assert slew == pytest.approx((1.14 - 0.96) / 0.03 * 1e-12)
+
+
+def test_output_edge_that_stops_short_fails():
+    found = trace(**{"v(y)": [min(v, 1.1) for v in RAMP]})
+    with pytest.raises(waves.MeasureError, match="never rises"):
+        arcs.output_edge(found, "Y", True, 0.0, 1.2, TT, "case")
+
+
+def test_supply_energy_takes_each_state_static():
+    # 100 uA before the switch at 5 ps, 110 uA after, a 30 uA peak at the switch
+    current = [-100e-6] * 5 + [-130e-6] + [-110e-6] * 5
+    found = trace(**{"i(vvdd)": current})
+    assert arcs.supply_energy(found, 1.2, 5e-12) == pytest.approx(1.2 * (15e-18 + 10e-18))
+
+
+def test_pin_capacitance_is_charge_over_swing():
+    current = [0.0] * 11
+    current[3:6] = [-1e-6] * 3                  # 1 uA into the pin for 3 ps
+    found = trace(**{"i(va)": current})
+    assert arcs.pin_capacitance(found, "A", 0.25) == pytest.approx(3e-18 / 0.25)
+
+
+# ------------------------------------------------------------------------------
+# Latch criteria
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("q, qn, holds", [
+    (0.109, 0.02, True), (0.111, 0.02, False), (0.02, 0.111, False), (0.02, 0.109, True)])
+def test_outputs_stand_within_allowed_either_output(q, qn, holds):
+    found = trace(**{"v(q)": [1.2, 1.2 - q, 1.2], "v(q_n)": [0.84, 0.84 + qn, 0.84]})
+    assert arcs.stands(found, ("Q", "Q_N"), 0.11) is holds
+
+
+@pytest.mark.parametrize("deadline, resolved", [(5.01e-12, True), (4.99e-12, False)])
+def test_resolved_just_past_deadline(deadline, resolved):
+    found = trace(**{"v(q)": [0.8 + 0.05 * k for k in range(11)], "v(q_n)": [1.05] * 11})
+    assert arcs.resolved(found, ("Q", "Q_N"), True, 0.0, deadline) is resolved
+
+
+def test_unresolved_outputs_do_not_work():
+    found = trace(**{"v(q)": [0.8] * 11, "v(q_n)": [1.05] * 11})
+    assert arcs.resolved(found, ("Q", "Q_N"), True, 0.0, 1.0) is False
+
+
+@pytest.mark.parametrize("boundary", [-123.4e-12, 0.0, 37.7e-12, 350e-12])
+def test_bisect_finds_least_working_offset(boundary):
+    found = arcs.bisect(lambda offset: offset >= boundary)
+    step = (arcs.SEARCH_HIGH - arcs.SEARCH_LOW) / 2 ** arcs.SEARCH_CUTS
+    assert boundary <= found <= boundary + step
+
+
+def test_bisect_fails_outside_bracket():
+    with pytest.raises(arcs.CharError, match="fails even"):
+        arcs.bisect(lambda offset: False)
+    with pytest.raises(arcs.CharError, match="works even"):
+        arcs.bisect(lambda offset: True)
+
+
+# ------------------------------------------------------------------------------
+# Plan and configuration
+# ------------------------------------------------------------------------------
+def test_setting_follows_configuration():
+    setting = plan.setting("cml_dlat_1")
+    assert setting.pairs == {"D": "D_N", "CK": "CK_N"}
+    assert setting.outputs == ("Q", "Q_N")
+    assert setting.level("D", 1.2) == pytest.approx((0.92, 1.17))
+    assert setting.fixture == ("iref VDD IREF 50u",)
+
+
+def test_configuration_with_waveform_fails():
+    config = plan.read_config()
+    config["models"] = {"waveform": [[0, 0], [1, 1]]}
+    with pytest.raises(plan.PlanError, match="waveform"):
+        plan.setting("cml_buf_1", config)
+
+
+def test_cell_without_levels_fails():
+    config = plan.read_config()
+    for entry in config["cell"]:
+        if entry["name"] == "cml_buf_1":
+            del entry["levels"]["A_N"]
+    with pytest.raises(plan.PlanError, match="A_N"):
+        plan.setting("cml_buf_1", config)
+
+
+@pytest.mark.parametrize("cell", ["cml_tap", "nokit_inv_1"])
+def test_cell_without_plan_or_entry_fails(cell):
+    with pytest.raises(plan.PlanError):
+        plan.plan(cell)
+
+
+def test_garbled_configuration_fails():
+    with pytest.raises(plan.PlanError, match="cannot read"):
+        plan.read_config(CASES / "config_garbled.toml")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(arcs.CharError, match="not found"):
+        arcs.netlist("cml_buf_1", tmp_path)
+    corner = runner.corners()["tt"]
+    with pytest.raises(runner.RunError, match="not found"):
+        runner.simulate("* case", [".end"], [tmp_path / "none.spice"], corner, tmp_path / "run")
+
+
+@pytest.mark.parametrize("stdout", ["static_w = nan\n", "static_w = 1.2e-4 W\n", "nothing\n"])
+def test_unparsed_figure_fails(stdout):
+    with pytest.raises(runner.RunError, match="no figure"):
+        runner.figures(stdout, ["static_w"], "case")
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def test_when():
+    assert library.when((("D", 0), ("CK", 1), ("Q", 0))) == "!D&CK&!Q"
+
+
+def fake_run(up_true, delays, energy, capacitance):
+    """An arc run whose true output rises when up_true; delays of true and complement."""
+    true_delay, comp_delay = delays
+    return {"outputs": {"Y": {"rising": up_true, "delay": true_delay, "slew": 2 * true_delay},
+                        "Y_N": {"rising": not up_true, "delay": comp_delay, "slew": 2 * comp_delay}},
+            "energy": energy, "capacitance": {"A": capacitance, "A_N": 2 * capacitance}}
+
+
+@pytest.mark.parametrize("inverting", [False, True], ids=["positive", "negative"])
+def test_assemble_places_each_edge(monkeypatch, inverting):
+    monkeypatch.setattr(plan, "SLEWS", (10e-12,))
+    monkeypatch.setattr(plan, "LOADS", (1e-15,))
+    corner = runner.corners()["tt"]
+    setting = plan.setting("cml_buf_1")
+    up   = fake_run(not inverting, (11e-12, 22e-12), 1e-15, 4e-15)
+    down = fake_run(inverting, (33e-12, 44e-12), 3e-15, 6e-15)
+    results = [(library.Task("arc", "cml_buf_1", "tt", (0, 1, 10e-12, 1e-15)), up),
+               (library.Task("arc", "cml_buf_1", "tt", (0, 0, 10e-12, 1e-15)), down),
+               (library.Task("static", "cml_buf_1", "tt", ((("A", 0),),)), 1e-4),
+               (library.Task("static", "cml_buf_1", "tt", ((("A", 1),),)), 2e-4)]
+    monkeypatch.setattr(plan, "PLANS", {"cml_buf_1": plan.Plan(
+        functions=(("Y", "A"), ("Y_N", "!A")), arcs=(plan.Arc("A", plan.COMBINATIONAL),),
+        states=((("A", 0),), (("A", 1),)))})
+    found = library.assemble("cml_buf_1", setting, corner, results)
+    y, y_n = found["timing"]
+    rise_run, fall_run = (down, up) if inverting else (up, down)
+    assert y["sense"] == ("negative_unate" if inverting else "positive_unate")
+    assert y_n["sense"] == ("positive_unate" if inverting else "negative_unate")
+    assert y["cell_rise"] == [[rise_run["outputs"]["Y"]["delay"]]]
+    assert y["cell_fall"] == [[fall_run["outputs"]["Y"]["delay"]]]
+    assert y_n["cell_rise"] == [[fall_run["outputs"]["Y_N"]["delay"]]]
+    assert y_n["fall_transition"] == [[rise_run["outputs"]["Y_N"]["slew"]]]
+    assert y["rise_power"][0][0] == pytest.approx(rise_run["energy"] - 1e-15 * 1.2 ** 2)
+    assert y_n["rise_power"][0][0] == pytest.approx(fall_run["energy"] - 1e-15 * 1.2 ** 2)
+    assert found["capacitance"] == {"A": pytest.approx(5e-15), "A_N": pytest.approx(10e-15)}
+    assert [s["power"] for s in found["leakage"]] == [1e-4, 2e-4]
+    assert math.isclose(sum(s["power"] for s in found["leakage"]) / 2, 1.5e-4)
