@@ -11,9 +11,9 @@ reference on a Metal3 track. The QA decks R1 and R2 judge the replica of every m
 bias port of every cell, which the kit's DRC and LVS decks do not. The built cells are cml_buf_1,
 cml_dlat_1, cml_ibias_4 and cml_tap, each with its LEF abstract, its testbenches and its sign-off rows;
 cml_buf_1 and cml_dlat_1 are redrawn for speed and router access.
-The first routed block of these cells passes the sign-off's routed check, and the decks judge placed
-and flattened cells and the block's netlist. R3, R4, the later cells, characterisation and Liberty are
-not built yet.
+The first routed block of these cells passes the sign-off's routed check, the decks judge placed and
+flattened cells and the block's netlist, and cml_buf_1 and cml_dlat_1 are characterised into Liberty at
+tt and ss. R3, R4 and the later cells are not built yet.
 
 This record holds every finding of Design review of the architecture, each case of a second review of
 the plan, the findings of the build and the findings of the review of the first cells. For each it gives
@@ -422,4 +422,6 @@ four central cells as they stood at commit 1b4f7e9.
      - minor
      - cml_tocmos_1 in Liberty files of its own with CMOS thresholds, and the mixed-swing error stated in
        the datasheet (section 6).
-     - Not built yet (pending rows cell:cml_tocmos_1 and view:liberty).
+     - lib/cml_tt.lib and lib/cml_ss.lib set the thresholds of section 6 once a file, and the datasheet
+       (section 7.1) states the error of a 0.36 V output at its receiver. cml_tocmos_1 and its own Liberty
+       files are not built (pending row cell:cml_tocmos_1).
