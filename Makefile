@@ -7,7 +7,8 @@ BIN      := $(VENV)/bin
 CONFIG   := signoff/tailcheck.toml
 CELLS    := cml_buf_1 cml_dlat_1 cml_ibias_4 cml_tap
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-WORKERS  ?= $(shell nproc)    # characterisation and pytest workers, one a core
+# characterisation and pytest workers, one a core
+WORKERS  ?= $(shell nproc)
 
 STEPS    := install all extract qa qa_stdcell kitlvs block qa_block char models signoff pytest
 GDS      := $(CELLS:%=build/gds/%.gds)

@@ -10,7 +10,9 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tailcheck import ROOT
+from tailcheck import ROOT, read_text
+from tailcheck.qa import QaError
+from tailcheck.qa import block as qa_block
 
 DESIGN    = "cml_block"
 NETLIST   = ROOT / "block" / f"{DESIGN}.v"
@@ -247,34 +249,18 @@ def read_def(path):
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
-
-
 def read_netlist(path, module=DESIGN):
-    """Instances of one structural Verilog module, instance: master."""
-    path = Path(path)
+    """Instances of the block's structural Verilog module, instance: master, read by the QA decks' parser."""
+    text = read_text(path, BlockError, "netlist")
     try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise BlockError(f"cannot read netlist {path} ({error.strerror})") from None
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    body = re.search(rf"\bmodule\s+{module}\b.*?;(.*?)\bendmodule\b", text, re.S)
-    if not body:
+        found = qa_block.parse(text, path)
+    except QaError as error:
+        raise BlockError(str(error)) from None
+    if found.module != module:
         raise BlockError(f"{path} has no module {module}")
-    instances = {}
-    for statement in body.group(1).split(";"):
-        words = re.match(r"\s*(\w+)\s+(\w+)\s*\(", statement)
-        if not statement.strip() or statement.split()[0] in KEYWORDS:
-            continue
-        if not words:
-            raise BlockError(f"{path}: unparsed statement '{' '.join(statement.split())[:60]}'")
-        master, name = words.groups()
-        if name in instances:
-            raise BlockError(f"{path}: instance {name} is declared twice")
-        instances[name] = master
-    if not instances:
+    if not found.instances:
         raise BlockError(f"{path}: module {module} has no instance")
-    return instances
+    return {instance.name: instance.cell for instance in found.instances}
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_block.py : instances, straps and via stacks of the block
 # ==============================================================================
+import importlib.util
 import re
 from pathlib import Path
 
@@ -9,6 +10,11 @@ import pytest
 from tailcheck import block
 
 CASES = Path(__file__).parent / "cases" / "block"
+
+# the DEF cases are made by their generator, not committed
+_spec = importlib.util.spec_from_file_location("block_cases", CASES / "make_cases.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
 
 
 def block_def():
@@ -19,7 +25,7 @@ def block_def():
 
 
 def case(name):
-    return (CASES / name).read_text()
+    return cases.CASES[name]()
 
 
 def written(tmp_path, text, name="case.def"):
@@ -122,9 +128,10 @@ def test_twice_listed_instance_raises(tmp_path):
 @pytest.mark.parametrize("text, expected", [
     ("module other (A);\n    input A;\nendmodule\n", "no module cml_block"),
     ("module cml_block (A);\n    input A;\nendmodule\n", "has no instance"),
-    ("module cml_block (A);\n    input A;\n    cml_buf_1 = 3;\nendmodule\n", "unparsed statement"),
-    ("module cml_block (A);\n    cml_buf_1 u_a (.A(A));\n    cml_buf_1 u_a (.A(A));\nendmodule\n",
-     "u_a is declared twice"),
+    ("module cml_block (A);\n    input A;\n    cml_buf_1 = 3;\nendmodule\n", "bad.v:3"),
+    ("module cml_block (A);\n    input A;\n    cml_buf_1 u_a (.A(A));\n    cml_buf_1 u_a (.A(A));\nendmodule\n",
+     "u_a used twice"),
+    ("module cml_block (A);\n    input A;\n    assign A = 1;\nendmodule\n", "'assign' is not read"),
 ])
 def test_bad_netlist_raises(tmp_path, text, expected):
     (tmp_path / "bad.v").write_text(text)
@@ -133,7 +140,7 @@ def test_bad_netlist_raises(tmp_path, text, expected):
 
 
 def test_missing_netlist_raises(tmp_path):
-    with pytest.raises(block.BlockError, match="cannot read netlist"):
+    with pytest.raises(block.BlockError, match="netlist .*none.v: file not found"):
         block.read_netlist(tmp_path / "none.v")
 
 

@@ -92,7 +92,7 @@ def test_above_fmax_fails(runs):
 
 
 @pytest.mark.parametrize("text, expected", [
-    (None, "cannot read"),
+    (None, "file not found"),
     ("ghz_step0 = 1\npass_step0 = 1\nfmax_fail_ghz = 2\n", "no figure fmax_ghz"),
     ("fmax_ghz = 1\nfmax_fail_ghz = 2\nError: no such vector sq\n", "no such vector"),
     ("", "no figure fmax_ghz, fmax_fail_ghz"),

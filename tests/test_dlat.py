@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_dlat.py : cml_dlat_1 sizes in CDL, generator and GDS
 # ==============================================================================
-import re
 from collections import Counter
 
 import pytest
@@ -10,9 +9,9 @@ from tailcheck import ROOT
 from tailcheck import cells
 from tailcheck.cells import cml_dlat
 from tailcheck.cells.cml_buf import load_length, load_ohm
+from tailcheck.char import hand
 
 CDL    = ROOT / "cells" / "cml_dlat_1.cdl"
-DEVICE = re.compile(r"^([MR]\S+) (\S+ \S+ \S+(?: \S+)?) (sg13_lv_nmos|rppd) (.*)$")
 ROLES  = {"MD1": "track", "MD2": "track", "MH1": "hold", "MH2": "hold", "MC1": "clock", "MC2": "clock",
           "MT1": "tail", "MT2": "tail", "MR": "tail"}
 
@@ -20,25 +19,21 @@ ROLES  = {"MD1": "track", "MD2": "track", "MH1": "hold", "MH2": "hold", "MC1": "
 # ------------------------------------------------------------------------------
 # CDL reading
 # ------------------------------------------------------------------------------
-def cdl_devices(text):
-    """Sizes in nm (and ng) of each device line of a CDL, by instance name."""
+def nm(value):
+    return round(value * 1e9)
+
+
+def cdl_devices(folder=ROOT / "cells"):
+    """Sizes in nm (and ng) of each device of the CDL, by instance name, through the hand reader."""
     found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line or line[0] not in "MR":
-            continue
-        match = DEVICE.match(line)
-        if not match:
-            raise ValueError(f"cml_dlat_1.cdl line {number}: cannot read '{line}'")
-        params = {}
-        for word in match.group(4).split():
-            key, _, value = word.partition("=")
-            if key in ("w", "l"):
-                params[key] = round(float(value.rstrip("u")) * 1000)
-            elif key == "ng":
-                params[key] = int(value)
-            else:
-                raise ValueError(f"cml_dlat_1.cdl line {number}: unknown parameter '{word}'")
-        found[match.group(1)] = params
+    for name, device in hand.cell_devices("cml_dlat_1", folder).items():
+        other = sorted(set(device.params) - {"w", "l", "ng"})
+        if other:
+            raise ValueError(f"cml_dlat_1.cdl {name}: unknown parameter {', '.join(other)}")
+        params = {key: nm(device.params[key]) for key in ("w", "l")}
+        if device.model != hand.LOAD:
+            params["ng"] = hand.sizes(device, "cml_dlat_1")[2]
+        found[name] = params
     return found
 
 
@@ -67,7 +62,7 @@ def load_l(rules, catalog):
 # CDL against the generator
 # ------------------------------------------------------------------------------
 def test_cdl_follows_generator(load_l):
-    devices = cdl_devices(CDL.read_text())
+    devices = cdl_devices()
     assert set(devices) == set(ROLES) | {"RR1", "RR2"}
     assert mismatches(devices, cml_dlat.DLAT_1, load_l) == []
 
@@ -77,18 +72,21 @@ def test_cdl_follows_generator(load_l):
     ("MC1 NT CK TAIL VSS sg13_lv_nmos w=8.4u l=0.13u ng=14", "MC1 NT CK TAIL VSS sg13_lv_nmos w=8.4u l=0.13u ng=12"),
     ("RR2 Q VDD VDD rppd w=0.5u l=6.735u", "RR2 Q VDD VDD rppd w=0.5u l=6.74u"),
 ])
-def test_changed_size_is_found(old, new, load_l):
+def test_changed_size_is_found(old, new, load_l, tmp_path):
     text = CDL.read_text()
     assert old in text
-    wrong = mismatches(cdl_devices(text.replace(old, new)), cml_dlat.DLAT_1, load_l)
+    (tmp_path / CDL.name).write_text(text.replace(old, new))
+    wrong = mismatches(cdl_devices(tmp_path), cml_dlat.DLAT_1, load_l)
     assert len(wrong) == 1 and wrong[0].startswith(new.split()[0])
 
 
-def test_garbled_cdl_line_fails():
-    with pytest.raises(ValueError, match="line 2: cannot read"):
-        cdl_devices("* latch\nMD1 Q_N D NT\n")
-    with pytest.raises(ValueError, match="unknown parameter 'm=2'"):
-        cdl_devices("MD1 Q_N D NT VSS sg13_lv_nmos w=3.6u l=0.13u ng=6 m=2\n")
+def test_unknown_parameter_fails(tmp_path):
+    text = CDL.read_text().replace("MD1 Q_N D NT VSS sg13_lv_nmos w=3.6u l=0.13u ng=6",
+                                   "MD1 Q_N D NT VSS sg13_lv_nmos w=3.6u l=0.13u ng=6 m=2")
+    assert "m=2" in text
+    (tmp_path / CDL.name).write_text(text)
+    with pytest.raises(ValueError, match="MD1: unknown parameter m"):
+        cdl_devices(tmp_path)
 
 
 def test_load_gives_the_swing(rules, catalog, load_l):
@@ -103,7 +101,7 @@ def test_load_gives_the_swing(rules, catalog, load_l):
 def cdl_fingers():
     """Finger count by (finger width, length) in nm from the CDL."""
     counts = Counter()
-    for name, params in cdl_devices(CDL.read_text()).items():
+    for name, params in cdl_devices().items():
         if name.startswith("M"):
             counts[(params["w"] // params["ng"], params["l"])] += params["ng"]
     return counts
@@ -122,7 +120,7 @@ def test_fingers_as_cdl(measure, rules, catalog):
 def test_loads_as_cdl(measure, rules, catalog):
     cell   = measure(cells.build("cml_dlat_1", rules, catalog))
     bodies = sorted((box[3] - box[1], box[2] - box[0]) for box in cell.boxes("PolyRes"))
-    loads  = cdl_devices(CDL.read_text())
+    loads  = cdl_devices()
     assert bodies == sorted((loads[name]["w"], loads[name]["l"]) for name in ("RR1", "RR2"))
 
 

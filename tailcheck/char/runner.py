@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from tailcheck import ROOT
+from tailcheck import ROOT, read_text
 
 LIMITS  = ROOT / "signoff" / "tailcheck.limits.toml"
 MODELS  = "libs.tech/ngspice/models"
@@ -134,9 +134,6 @@ def figures(stdout, expect, where):
 
 def read_log(path, what, expect=()):
     """Figures of a bench log written by another run, such as the sign-off's."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RunError(f"{what}: cannot read {path} ({error.strerror})") from None
+    text = read_text(path, RunError, what)
     errors(text, what)
     return figures(text, expect, what)

@@ -190,15 +190,10 @@ def _area(rect):
     return (rect[2] - rect[0]) * (rect[3] - rect[1])
 
 
-def _text(path, what):
-    """Text of a LEF file, or a LandingError naming it."""
-    return read_text(path, LandingError, what)
-
-
 def read_tech(path):
     """Tracks, spacings and Via1 definitions of a technology LEF."""
     path = Path(path)
-    text = _text(path, "technology LEF")
+    text = read_text(path, LandingError, "technology LEF")
 
     # grid
     grid = re.findall(r"^\s*MANUFACTURINGGRID\s+(\S+)\s*;", text, re.M)
@@ -405,7 +400,7 @@ def _macro(tokens, path, name):
 def read_lef(path):
     """The macros of one cell LEF, in nm."""
     path = Path(path)
-    text = _text(path, "LEF")
+    text = read_text(path, LandingError, "LEF")
 
     tokens, macros = _Tokens(path, text), []
     while tokens.more():
