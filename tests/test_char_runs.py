@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_char_runs.py : characterisation tables against second runs and hand values
 # ==============================================================================
+import dataclasses
 import math
 from concurrent.futures import ThreadPoolExecutor
 
@@ -27,7 +28,7 @@ SHARES   = (0.0, 0.5, 1.0)              # Simpson points over an input's swing
 # ------------------------------------------------------------------------------
 def job(cell, folder):
     corner = runner.corners()[CORNER]
-    return arcs.Job(plan.setting(cell), corner, edges.thresholds(corner.vdd, library.swing()), folder)
+    return arcs.Job(plan.setting(cell), corner, edges.thresholds(), folder)
 
 
 def end_state(arc, value=1):
@@ -49,7 +50,8 @@ def tables():
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Per cell: the first arc at the first slew and middle load with four times the steps, the small-signal
-    capacitances, and a run with the largest load on the true output alone."""
+    capacitances, a run with the largest load on the true output alone, and both edges at the middle slew
+    and load."""
     base  = tmp_path_factory.mktemp("char")
     slew  = plan.SLEWS[0]
     found = {}
@@ -67,6 +69,8 @@ def runs(tmp_path_factory):
                                                     end_state(a), plan.middle(plan.LOADS), share)
                           for a in plan.plan(cell).arcs for pin in [a.related] for share in SHARES},
                 "alone": pool.submit(arcs.arc_run, jobs("alone"), arc, 1, slew, plan.LOADS[-1], alone=True),
+                "cycle": {value: pool.submit(arcs.arc_run, jobs(f"cycle{value}"), arc, value, plan.middle(plan.SLEWS),
+                                             plan.middle(plan.LOADS)) for value in (1, 0)},
             }
         yield found
 
@@ -111,11 +115,8 @@ def pole_check(tables, runs, cell, rules, factor=1.0):
     added small-signal capacitance of the extracted netlist, at the first slew."""
     arc   = plan.plan(cell).arcs[0]
     true  = plan.setting(cell).outputs[0]
-    vdd   = runner.corners()[CORNER].vdd
     rises = table(tables, cell, true, arc.related, "cell_rise")[0]
-    edge  = runs[cell]["finer"][1].result()["outputs"][true]
-    low, high = edge["first"], edge["last"]
-    share = (tables["thresholds"]["delay"] * vdd - low) / (high - low)
+    share = tables["thresholds"]["delay"]
     r_load = hand.load_on(rules, cell, true)
     nodes  = [runs[cell]["node"][load].result() for load in plan.LOADS]
     added  = factor * (nodes[-1] - nodes[len(nodes) // 2])
@@ -158,13 +159,6 @@ def test_delay_against_rc(tables, runs, rules, cell):
     check = rc_check(tables, runs, cell, rules)
     print(check)
     assert check.passed, str(check)
-
-
-def test_buffer_threshold_is_mid_swing(tables, runs):
-    edge = runs["cml_buf_1"]["finer"][1].result()["outputs"]["Y"]
-    share = (tables["thresholds"]["delay"] * runner.corners()[CORNER].vdd - edge["first"]) / \
-        (edge["last"] - edge["first"])
-    assert -math.log(1 - share) == pytest.approx(math.log(2), rel=0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -236,12 +230,11 @@ def test_transition_energy_factor_two_fails(runs, cell):
 # ------------------------------------------------------------------------------
 # Runs that cannot be measured fail
 # ------------------------------------------------------------------------------
-def test_failed_measure_fails_the_run(tmp_path):
-    cell = "cml_buf_1"
-    found = job(cell, tmp_path / "run")
-    above = edges.Thresholds(delay=1.01, lower=found.limits.lower, upper=found.limits.upper)
-    with pytest.raises(arcs.waves.MeasureError, match="never rises"):
-        arcs.arc_run(arcs.Job(found.setting, found.corner, above, found.run_dir), plan.plan(cell).arcs[0], 1,
+def test_outputs_at_the_wrong_value_fail_the_run(tmp_path):
+    found = job("cml_buf_1", tmp_path / "run")
+    swapped = dataclasses.replace(found.setting, outputs=found.setting.outputs[::-1])
+    with pytest.raises(arcs.CharError, match="Y_N does not end at 1"):
+        arcs.arc_run(dataclasses.replace(found, setting=swapped), plan.plan("cml_buf_1").arcs[0], 1,
                      plan.SLEWS[0], plan.LOADS[0])
 
 
@@ -282,15 +275,31 @@ def test_slew_at_top_of_table_does_not_grow(tables):
                         f"{plan.middle(plan.LOADS) * 1e15:g} fF, so a chain of buffers leaves the table")
 
 
-def test_energy_of_a_cycle_with_both_pins(tables):
+def cycle_check(tables, runs, cell, factor=1.0):
+    """Internal energy of both output pins over a rise and a fall at the middle slew and load, plus the
+    switching energy a power run adds (0.5 C_L vdd^2 a net and transition), against the supply energy of
+    the two transitions in a second run; factor scales the pins' internal energy."""
     vdd   = tables["corner"]["vdd"]
     load  = plan.middle(plan.LOADS)
-    found = {t["pin"]: t for t in tables["cells"]["cml_buf_1"]["timing"]}
+    true, comp = plan.setting(cell).outputs
+    found = {t["pin"]: t for t in tables["cells"][cell]["timing"] if t["type"] == plan.COMBINATIONAL}
     entry = lambda pin, kind: found[pin][kind][len(plan.SLEWS) // 2][len(plan.LOADS) // 2]
-    supply = sum(entry("Y", kind) + load * vdd ** 2 for kind in ("rise_power", "fall_power"))
-    tool   = sum(entry(pin, kind) for pin in ("Y", "Y_N") for kind in ("rise_power", "fall_power"))
-    tool  += 2 * load * vdd ** 2
-    check  = hand.relative("cml_buf_1 cycle, internal energy of Y and Y_N plus C x vdd^2 of both nets, "
-                           "against the supply energy", tool * 1e15, supply * 1e15, 0.25, "fJ")
+    internal  = factor * sum(entry(pin, kind) for pin in (true, comp) for kind in ("rise_power", "fall_power"))
+    switching = 2 * 2 * 0.5 * load * vdd ** 2
+    supply    = sum(runs[cell]["cycle"][value].result()["energy"] for value in (1, 0))
+    name = (f"{cell} rise and fall at {plan.middle(plan.SLEWS) * 1e12:g} ps and {load * 1e15:g} fF, internal energy "
+            f"of {true} and {comp} {internal * 1e15:.2f} fJ plus switching {switching * 1e15:.2f} fJ, against the "
+            f"supply energy")
+    return hand.relative(name, (internal + switching) * 1e15, supply * 1e15, E_TOL, "fJ")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_energy_of_a_cycle_with_both_pins(tables, runs, cell):
+    check = cycle_check(tables, runs, cell)
     print(check)
     assert check.passed, str(check)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_energy_counted_twice_fails(tables, runs, cell):
+    assert not cycle_check(tables, runs, cell, factor=2.0).passed

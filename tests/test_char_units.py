@@ -9,24 +9,36 @@ from tailcheck import ROOT
 from tailcheck.char import arcs, edges, library, plan, runner, waves
 
 CASES = ROOT / "tests" / "cases" / "char"
-TT    = edges.thresholds(1.2, 0.3)
-SS    = edges.thresholds(1.08, 0.3)
+TT    = edges.thresholds()
 
 
 # ------------------------------------------------------------------------------
 # Thresholds and levels
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("limits, vdd", [(TT, 1.2), (SS, 1.08)], ids=["tt", "ss"])
-def test_thresholds_at_nominal_levels(limits, vdd):
-    assert limits.delay * vdd == pytest.approx(vdd - 0.15)
-    assert limits.lower * vdd == pytest.approx(vdd - 0.24)
-    assert limits.upper * vdd == pytest.approx(vdd - 0.06)
+def test_thresholds_are_shares_of_the_swing():
+    assert (TT.delay, TT.lower, TT.upper) == (0.5, 0.3, 0.7)
+    assert TT.span == pytest.approx(0.4)
 
 
-@pytest.mark.parametrize("swing", [0.0, -0.1, 1.2])
-def test_thresholds_refuse_swing(swing):
-    with pytest.raises(edges.EdgeError):
-        edges.thresholds(1.2, swing)
+@pytest.mark.parametrize("delay, lower, upper", [
+    (0.5, 0.0, 0.7), (0.5, 0.3, 1.0), (0.3, 0.3, 0.7), (0.7, 0.3, 0.7), (0.2, 0.3, 0.7), (0.8, 0.3, 0.7)],
+    ids=["lower_at_0", "upper_at_1", "delay_at_lower", "delay_at_upper", "delay_below", "delay_above"])
+def test_thresholds_at_each_limit_fail(delay, lower, upper):
+    with pytest.raises(edges.EdgeError, match="expected 0 < lower < delay < upper < 1"):
+        edges.Thresholds(delay=delay, lower=lower, upper=upper)
+
+
+@pytest.mark.parametrize("delay, lower, upper", [
+    (0.5, 0.001, 0.7), (0.5, 0.3, 0.999), (0.301, 0.3, 0.7), (0.699, 0.3, 0.7)],
+    ids=["lower_just_above_0", "upper_just_below_1", "delay_just_above_lower", "delay_just_below_upper"])
+def test_thresholds_just_inside_each_limit(delay, lower, upper):
+    assert edges.Thresholds(delay=delay, lower=lower, upper=upper).span == pytest.approx(upper - lower)
+
+
+@pytest.mark.parametrize("delay", ["half", None, True])
+def test_garbled_threshold_fails(delay):
+    with pytest.raises(edges.EdgeError, match="not all numbers"):
+        edges.Thresholds(delay=delay, lower=0.3, upper=0.7)
 
 
 @pytest.mark.parametrize("text, value", [("vdd - 0.28", 0.92), ("vdd-0.03", 1.17), ("vdd", 1.2),
@@ -52,8 +64,7 @@ def value_at(points, t):
 
 
 def test_ramp_spans_slew_over_threshold_share():
-    assert edges.ramp_time(10e-12, TT) == pytest.approx(10e-12 / 0.15)
-    assert edges.ramp_time(10e-12, SS) == pytest.approx(10e-12 / (1 / 6))
+    assert edges.ramp_time(10e-12, TT) == pytest.approx(25e-12)
     with pytest.raises(edges.EdgeError):
         edges.ramp_time(0.0, TT)
 
@@ -62,7 +73,7 @@ def test_ramp_spans_slew_over_threshold_share():
 def test_pair_crosses_at_delay_share(rising):
     edge = edges.Edge("A", rising, 300e-12, 30e-12)
     true, comp = edges.waveforms([edge], not rising, 0.92, 1.17, TT)
-    at = 0.92 + TT.delay * 0.25
+    at = 0.92 + 0.5 * 0.25
     assert value_at(true, 300e-12) == pytest.approx(at)
     assert value_at(comp, 300e-12) == pytest.approx(at)
     length = edges.ramp_time(30e-12, TT)
@@ -164,16 +175,38 @@ def trace(**columns):
 
 
 def test_output_edge():
+    # 0.90 V to 1.20 V: delay at 1.05 V, slew from 0.99 V to 1.11 V
     found = trace(**{"v(y)": RAMP})
-    delay, slew = arcs.output_edge(found, "Y", True, 1e-12, 1.2, TT, "case")
+    delay, slew = arcs.output_edge(found, "Y", True, 1e-12, TT, "case")
     assert delay == pytest.approx(4e-12)
-    assert slew == pytest.approx((1.14 - 0.96) / 0.03 * 1e-12)
+    assert slew == pytest.approx(4e-12)
 
 
-def test_output_edge_that_stops_short_fails():
-    found = trace(**{"v(y)": [min(v, 1.1) for v in RAMP]})
-    with pytest.raises(waves.MeasureError, match="never rises"):
-        arcs.output_edge(found, "Y", True, 0.0, 1.2, TT, "case")
+def test_output_edge_against_own_levels():
+    # the same edge, 0.27 V from 0.93 V: delay at 1.065 V
+    found = trace(**{"v(y)": [0.93] + RAMP[1:]})
+    delay, slew = arcs.output_edge(found, "Y", True, 0.0, TT, "case")
+    assert delay == pytest.approx(5.5e-12)
+    assert slew == pytest.approx(0.108 / 0.03 * 1e-12)
+
+
+def test_falling_output_edge():
+    found = trace(**{"v(y)": RAMP[::-1]})
+    delay, slew = arcs.output_edge(found, "Y", False, 0.0, TT, "case")
+    assert delay == pytest.approx(5e-12)
+    assert slew == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_edge_in_the_wrong_sense_fails(rising):
+    found = trace(**{"v(y)": RAMP[::-1] if rising else RAMP})
+    with pytest.raises(arcs.CharError, match="not up" if rising else "not down"):
+        arcs.output_edge(found, "Y", rising, 0.0, TT, "case")
+
+
+def test_flat_output_fails():
+    with pytest.raises(arcs.CharError, match="settles from 1.0000 V to 1.0000 V"):
+        arcs.output_edge(trace(**{"v(y)": [1.0] * 11}), "Y", True, 0.0, TT, "case")
 
 
 def test_supply_energy_takes_each_state_static():
@@ -193,22 +226,28 @@ def test_pin_capacitance_is_charge_over_swing():
 # ------------------------------------------------------------------------------
 # Latch criteria
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("q, qn, holds", [
-    (0.109, 0.02, True), (0.111, 0.02, False), (0.02, 0.111, False), (0.02, 0.109, True)])
-def test_outputs_stand_within_allowed_either_output(q, qn, holds):
-    found = trace(**{"v(q)": [1.2, 1.2 - q, 1.2], "v(q_n)": [0.84, 0.84 + qn, 0.84]})
-    assert arcs.stands(found, ("Q", "Q_N"), 0.11) is holds
+@pytest.mark.parametrize("q, qn, worst", [(0.03, 0.01, 0.03), (0.01, 0.03, 0.03)], ids=["q_worse", "q_n_worse"])
+def test_disturbance_and_shift_take_the_worse_output(q, qn, worst):
+    reference = trace(**{"v(q)": [1.2, 1.2, 1.2], "v(q_n)": [0.84, 0.84, 0.84]})
+    found = trace(**{"v(q)": [1.2, 1.2 - q, 1.2 - q / 2], "v(q_n)": [0.84, 0.84 + qn, 0.84 + qn / 2]})
+    assert arcs.disturbance(found, reference, ("Q", "Q_N")) == pytest.approx(worst)
+    assert arcs.shift(found, reference, ("Q", "Q_N")) == pytest.approx(worst / 2)
 
 
-@pytest.mark.parametrize("deadline, resolved", [(5.01e-12, True), (4.99e-12, False)])
-def test_resolved_just_past_deadline(deadline, resolved):
-    found = trace(**{"v(q)": [0.8 + 0.05 * k for k in range(11)], "v(q_n)": [1.05] * 11})
-    assert arcs.resolved(found, ("Q", "Q_N"), True, 0.0, deadline) is resolved
+def test_disturbance_between_samples_of_the_reference():
+    reference = {"time": [0.0, 2e-12], "v(q)": [1.0, 1.2]}
+    found = {"time": [0.0, 1e-12, 2e-12], "v(q)": [1.0, 1.0, 1.2]}
+    assert arcs.disturbance(found, reference, ("Q",)) == pytest.approx(0.1)
 
 
-def test_unresolved_outputs_do_not_work():
-    found = trace(**{"v(q)": [0.8] * 11, "v(q_n)": [1.05] * 11})
-    assert arcs.resolved(found, ("Q", "Q_N"), True, 0.0, 1.0) is False
+def test_swing_of_equal_outputs_fails():
+    with pytest.raises(arcs.CharError, match="end equal"):
+        arcs.swing_of(trace(**{"v(q)": [1.0, 1.1], "v(q_n)": [1.1, 1.1]}), ("Q", "Q_N"))
+
+
+@pytest.mark.parametrize("t, value", [(-1e-12, 1.0), (0.0, 1.0), (0.5e-12, 1.05), (1e-12, 1.1), (5e-12, 1.1)])
+def test_value_at(t, value):
+    assert waves.value_at([0.0, 1e-12], [1.0, 1.1], t) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("boundary", [-123.4e-12, 0.0, 37.7e-12, 350e-12])

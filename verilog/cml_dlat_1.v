@@ -17,12 +17,12 @@ module cml_dlat_1 (D, D_N, CK, CK_N, Q, Q_N, IREF, VDD, VSS);
     assign Q   = state;
     assign Q_N = !state;
     specify
-        (D => Q) = (0.099272, 0.055807);
-        (CK => Q) = (0.12767, 0.11527);
-        (D => Q_N) = (0.099281, 0.055859);
-        (CK => Q_N) = (0.12777, 0.11531);
-        $setuphold(negedge CK, posedge D, -0.021875, 0.042969);
-        $setuphold(negedge CK, negedge D, -0.021875, 0.043164);
+        (D => Q) = (0.074972, 0.072511);
+        (CK => Q) = (0.10389, 0.14186);
+        (D => Q_N) = (0.074994, 0.072586);
+        (CK => Q_N) = (0.10399, 0.14193);
+        $setuphold(negedge CK, posedge D, 0.033008, 0.003125);
+        $setuphold(negedge CK, negedge D, 0.032812, 0.003125);
     endspecify
 endmodule
 `endcelldefine

@@ -19,8 +19,8 @@ OPTIONS  = ".option method=gear reltol=1e-4"
 SEARCH_LOW  = -400e-12
 SEARCH_HIGH = 400e-12
 SEARCH_CUTS = 12                        # bisection steps, 0.2 ps at the end
-HOLD_SHARE  = 0.5                       # of the output levels' span an output may move
-RESOLVE     = 3                         # clock-to-output delays a stored value may take to cross
+PUSH_OUT    = 0.10                      # setup: growth of the data-to-output delay
+DISTURB     = 0.10                      # hold: share of the swing a stored output may move
 
 
 class CharError(Exception):
@@ -110,14 +110,20 @@ def placed(edge_list, limits):
 # ------------------------------------------------------------------------------
 # Measures
 # ------------------------------------------------------------------------------
-def output_edge(trace, pin, rising, reference, vdd, limits, title):
-    """Delay from the reference and slew of one output edge, in s."""
+def output_edge(trace, pin, rising, reference, limits, title):
+    """Delay from the reference and slew of one output edge, in s, at shares of the output's own levels,
+    its first and last value in the run."""
     time, values = trace["time"], trace[f"v({pin.lower()})"]
-    what  = f"{title}: {pin}"
-    delay = waves.crossing(time, values, limits.delay * vdd, rising, what=what) - reference
+    what = f"{title}: {pin}"
+    low, high = sorted((values[0], values[-1]))
+    if (values[-1] > values[0]) != rising or high == low:
+        raise CharError(f"{what} settles from {values[0]:.4f} V to {values[-1]:.4f} V, "
+                        f"not {'up' if rising else 'down'}")
+    at    = lambda share: low + share * (high - low)
+    delay = waves.crossing(time, values, at(limits.delay), rising, what=what) - reference
     first, second = (limits.lower, limits.upper) if rising else (limits.upper, limits.lower)
-    start = waves.crossing(time, values, first * vdd, rising, what=what)
-    end   = waves.crossing(time, values, second * vdd, rising, after=start, what=what)
+    start = waves.crossing(time, values, at(first), rising, what=what)
+    end   = waves.crossing(time, values, at(second), rising, after=start, what=what)
     return delay, end - start
 
 
@@ -187,7 +193,7 @@ def arc_run(job, arc, value, slew, load, steps=STEPS, alone=False):
     true, comp = setting.outputs
     result = {"outputs": {}, "energy": supply_energy(trace, corner.vdd, edge.cross), "capacitance": {}}
     for pin, goes_up in ((true, bool(value)), (comp, not value)):
-        delay, slew_out = output_edge(trace, pin, goes_up, edge.cross, corner.vdd, limits, title)
+        delay, slew_out = output_edge(trace, pin, goes_up, edge.cross, limits, title)
         trail = trace[f"v({pin.lower()})"]
         result["outputs"][pin] = {"rising": goes_up, "delay": delay, "slew": slew_out,
                                   "first": trail[0], "last": trail[-1]}
@@ -200,65 +206,105 @@ def arc_run(job, arc, value, slew, load, steps=STEPS, alone=False):
 # ------------------------------------------------------------------------------
 # Setup and hold
 # ------------------------------------------------------------------------------
-def constraint_run(job, constraint, kind, value, offset, slew, deadline=None):
-    """Whether the latch works with its data edge offset from the closing clock edge.
-
-    setup: data goes to value offset before the clock falls; it must be stored, and the outputs must
-    cross within deadline of the clock. hold: data leaves value offset after the clock falls, and the
-    outputs must stand."""
-    setting, corner, limits = job.setting, job.corner, job.limits
-    start  = value if kind == "hold" else 1 - value
-    values = {constraint.related: 1, constraint.pin: start}
-    for pin in setting.pairs:
-        values.setdefault(pin, 0)
-    clock  = edges.Edge(constraint.related, False, 0.0, slew)
-    sign   = -1 if kind == "setup" else 1
-    data   = edges.Edge(constraint.pin, not start, sign * offset, slew)
-    (clock, data), end = placed([clock, data], limits)
-    title = (f"{setting.name} {kind} {constraint.pin} {'rise' if data.rising else 'fall'} at "
-             f"{offset * 1e12:.3f} ps, slew {slew * 1e12:g} ps, {corner.name}")
-    trace = transient(job, title, values, {clock.pin: [clock], data.pin: [data]}, 0.0, end + SETTLE)
-
-    if start_state(trace, setting) != start:
-        raise CharError(f"{title}: the outputs do not start in state {start}")
-    if kind == "setup":
-        if deadline is None:
-            raise PlanError(f"{title}: a setup run needs a deadline")
-        return final_state(trace, setting, title) == 1 - start and \
-            resolved(trace, setting.outputs, not start, clock.cross, deadline)
-    low, high = setting.level(setting.outputs[0], corner.vdd)
-    return stands(trace, setting.outputs, HOLD_SHARE * (high - low))
-
-
 def output_cross(trace, outputs, rising, after=0.0, what="outputs"):
     """Time at which the true output passes its complement in the given sense."""
     true, comp = (trace[f"v({pin.lower()})"] for pin in outputs)
     return waves.crossing(trace["time"], [a - b for a, b in zip(true, comp)], 0.0, rising, after, what)
 
 
-def resolved(trace, outputs, rising, reference, deadline):
-    """Whether the outputs cross in the given sense no later than deadline after reference."""
-    try:
-        return output_cross(trace, outputs, rising) - reference <= deadline
-    except waves.MeasureError:
-        return False
-
-
-def clock_to_output(job, constraint, slew):
-    """Delay from the opening clock edge to the outputs' crossing with no load, in s."""
+def data_to_output(job, constraint, value, offset, slew, steps=STEPS):
+    """Delay from a data edge to value, offset before the closing clock edge, to the outputs' crossing,
+    in s; None when the latch does not store value."""
     setting, corner, limits = job.setting, job.corner, job.limits
     values = {pin: 0 for pin in setting.pairs}
-    values[constraint.pin] = 1
-    title = f"{setting.name} {constraint.related} opening, slew {slew * 1e12:g} ps, no load, {corner.name}"
-    edge  = edges.Edge(constraint.related, True, 0.0, slew)
-    (edge,), end = placed([edge], limits)
-    trace = transient(job, title, values, {edge.pin: [edge]}, 0.0, end + SETTLE, state=0)
-    return output_cross(trace, setting.outputs, True, what=title) - edge.cross
+    values.update({constraint.related: 1, constraint.pin: 1 - value})
+    clock = edges.Edge(constraint.related, False, 0.0, slew)
+    data  = edges.Edge(constraint.pin, bool(value), -offset, slew)
+    (clock, data), end = placed([clock, data], limits)
+    title = (f"{setting.name} setup {constraint.pin} {'rise' if value else 'fall'} at {offset * 1e12:.3f} ps, "
+             f"slew {slew * 1e12:g} ps, {corner.name}")
+    trace = transient(job, title, values, {clock.pin: [clock], data.pin: [data]}, 0.0, end + SETTLE, steps)
+
+    if start_state(trace, setting) != 1 - value:
+        raise CharError(f"{title}: the outputs do not start in state {1 - value}")
+    if final_state(trace, setting, title) != value:
+        return None
+    return output_cross(trace, setting.outputs, bool(value), what=title) - data.cross
 
 
-def stands(trace, outputs, allowed):
-    """Whether every output stays within allowed of its first value."""
-    return max(waves.excursion(trace[f"v({pin.lower()})"]) for pin in outputs) < allowed
+def setup_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS,
+                 steps=STEPS):
+    """Least offset of a data edge before the closing clock edge at which value is stored and the
+    data-to-output delay has grown at most PUSH_OUT over its value with the edge SEARCH_HIGH early, in s."""
+    what = f"{job.setting.name} setup of {constraint.pin} {'rise' if value else 'fall'} at {job.corner.name}"
+    far  = data_to_output(job, constraint, value, SEARCH_HIGH, slew, steps)
+    if far is None:
+        raise CharError(f"{what}: {value} is not stored with the data edge {SEARCH_HIGH * 1e12:g} ps early")
+
+    def works(offset):
+        delay = data_to_output(job, constraint, value, offset, slew, steps)
+        return delay is not None and delay <= (1 + PUSH_OUT) * far
+    return bisect(works, low, high, cuts, what)
+
+
+def stored_run(job, constraint, value, offset, slew, steps=STEPS):
+    """Outputs storing value through the closing clock edge, the data leaving value offset after that edge
+    (offset None: no data change); returns the waveforms and the clock's crossing."""
+    setting, corner, limits = job.setting, job.corner, job.limits
+    values = {pin: 0 for pin in setting.pairs}
+    values.update({constraint.related: 1, constraint.pin: value})
+
+    # clock at a fixed time, so that every run of a search shares one time base
+    length = edges.ramp_time(slew, limits)
+    clock  = edges.Edge(constraint.related, False, LEAD + length - SEARCH_LOW, slew)
+    found  = {clock.pin: [clock]}
+    if offset is not None:
+        if not SEARCH_LOW <= offset <= SEARCH_HIGH:
+            raise PlanError(f"{setting.name}: hold offset {offset * 1e12:g} ps is outside the search")
+        found[constraint.pin] = [edges.Edge(constraint.pin, not value, clock.cross + offset, slew)]
+    stop  = clock.cross + SEARCH_HIGH + length + SETTLE
+    title = (f"{setting.name} hold {constraint.pin} {'fall' if value else 'rise'} at "
+             f"{'none' if offset is None else f'{offset * 1e12:.3f} ps'}, slew {slew * 1e12:g} ps, {corner.name}")
+    trace = transient(job, title, values, found, 0.0, stop, steps)
+    if start_state(trace, setting) != value:
+        raise CharError(f"{title}: the outputs do not start in state {value}")
+    return trace
+
+
+def disturbance(trace, reference, outputs):
+    """Greatest distance of either output from the reference run at any time of the run, in V."""
+    time  = reference["time"]
+    worst = 0.0
+    for pin in outputs:
+        key   = f"v({pin.lower()})"
+        worst = max(worst, max(abs(v - waves.value_at(time, reference[key], t))
+                               for t, v in zip(trace["time"], trace[key])))
+    return worst
+
+
+def shift(trace, reference, outputs):
+    """Greatest distance of either stored output from the reference run at the end of the run, in V."""
+    return max(abs(trace[f"v({pin.lower()})"][-1] - reference[f"v({pin.lower()})"][-1]) for pin in outputs)
+
+
+def swing_of(trace, outputs):
+    """Distance between the outputs at the end of a run, in V."""
+    true, comp = (trace[f"v({pin.lower()})"][-1] for pin in outputs)
+    if true == comp:
+        raise CharError(f"{' and '.join(outputs)} end equal")
+    return abs(true - comp)
+
+
+def hold_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, steps=STEPS,
+                measure=shift):
+    """Least offset of a data change after the closing clock edge that leaves both stored outputs within
+    DISTURB of their swing of a run with no data change, in s; value is the stored value. The outputs are
+    judged where they settle (shift), or at every moment of the run (disturbance)."""
+    what      = f"{job.setting.name} hold of {constraint.pin} {'fall' if value else 'rise'} at {job.corner.name}"
+    reference = stored_run(job, constraint, value, None, slew, steps)
+    allowed   = DISTURB * swing_of(reference, job.setting.outputs)
+    return bisect(lambda offset: measure(stored_run(job, constraint, value, offset, slew, steps), reference,
+                                         job.setting.outputs) <= allowed, low, high, cuts, what)
 
 
 def bisect(works, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, what="constraint"):
@@ -277,14 +323,12 @@ def bisect(works, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, what="cons
 
 
 def constraint_search(job, constraint, kind, value, slew):
-    """Setup or hold of a data edge to value at the closing clock edge, in s.
-
-    A setup must also let the outputs cross within RESOLVE clock-to-output delays of the clock."""
-    what = f"{job.setting.name} {kind} of {constraint.pin} {'rise' if value else 'fall'} at {job.corner.name}"
-    deadline = RESOLVE * clock_to_output(job, constraint, slew) if kind == "setup" else None
+    """Setup or hold of a data edge to value at the closing clock edge, in s."""
+    if kind == "setup":
+        return setup_search(job, constraint, value, slew)
     if kind == "hold":
-        value = 1 - value
-    return bisect(lambda offset: constraint_run(job, constraint, kind, value, offset, slew, deadline), what=what)
+        return hold_search(job, constraint, 1 - value, slew)
+    raise PlanError(f"{job.setting.name}: constraint kind {kind}")
 
 
 # ------------------------------------------------------------------------------

@@ -5,9 +5,11 @@ import re
 from dataclasses import dataclass
 
 LEVEL     = re.compile(r"^\s*(?:(vdd)\s*(?:([-+])\s*(\d+\.?\d*|\.\d+))?|(\d+\.?\d*|\.\d+))\s*$")
-DELAY_AT  = 0.5                 # of the nominal swing, above the low level
-SLEW_LOW  = 0.2
-SLEW_HIGH = 0.8
+
+# shares of each pin's own swing
+DELAY_AT  = 0.5
+SLEW_LOW  = 0.3
+SLEW_HIGH = 0.7
 
 
 class EdgeError(Exception):
@@ -32,32 +34,34 @@ def level(text, vdd):
 
 @dataclass(frozen=True)
 class Thresholds:
-    delay: float                        # shares of vdd
+    delay: float                        # shares of a pin's own swing, above its low level
     lower: float
     upper: float
+
+    def __post_init__(self):
+        shares = (self.delay, self.lower, self.upper)
+        if not all(isinstance(s, (int, float)) and not isinstance(s, bool) for s in shares):
+            raise EdgeError(f"thresholds {shares} are not all numbers")
+        if not 0 < self.lower < self.delay < self.upper < 1:
+            raise EdgeError(f"thresholds delay {self.delay:g}, slew {self.lower:g} to {self.upper:g}: "
+                            f"expected 0 < lower < delay < upper < 1 of the swing")
 
     @property
     def span(self):
         return self.upper - self.lower
 
 
-def thresholds(vdd, swing):
-    """Delay at the middle of the nominal levels, slews at 20 % and 80 % of the swing, as shares of vdd."""
-    if not 0 < swing < vdd:
-        raise EdgeError(f"nominal swing {swing:g} V at vdd {vdd:g} V")
-    low = vdd - swing
-    return Thresholds(delay=(low + DELAY_AT * swing) / vdd, lower=(low + SLEW_LOW * swing) / vdd,
-                      upper=(low + SLEW_HIGH * swing) / vdd)
+def thresholds():
+    """Delay at 50 % and slews at 30 % and 70 % of each pin's own swing."""
+    return Thresholds(delay=DELAY_AT, lower=SLEW_LOW, upper=SLEW_HIGH)
 
 
 # ------------------------------------------------------------------------------
 # Driver
 # ------------------------------------------------------------------------------
 def ramp_time(slew, limits):
-    """Length of the straight ramp between the input levels for a Liberty slew.
-
-    The sign-off spans its ramp from the low to the high input level and reads the slew thresholds as
-    shares of that swing, so the ramp is the slew over the share between them."""
+    """Length of the straight ramp between the input levels for a Liberty slew, which is the time
+    between the slew thresholds as shares of that swing."""
     if slew <= 0:
         raise EdgeError(f"slew {slew:g} s is not positive")
     return slew / limits.span

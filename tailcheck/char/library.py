@@ -10,7 +10,6 @@ from pathlib import Path
 
 from tailcheck import ROOT, read_text
 from tailcheck import catalog as catalog_module
-from tailcheck import rules as rules_module
 from tailcheck.char import arcs, edges, plan, runner
 
 GENERATOR = "tailcheck.char.library"
@@ -79,10 +78,6 @@ def perform(task, setting, corner, limits, run_dir):
     raise plan.PlanError(f"task kind {task.kind}")
 
 
-def swing():
-    return rules_module.load().template["swing_mv"] * 1e-3
-
-
 def characterise(cells, corner_names, workers, runs=RUNS):
     """Run every task of the cells at the corners in a pool; return the tables by corner."""
     all_corners = runner.corners()
@@ -99,7 +94,7 @@ def characterise(cells, corner_names, workers, runs=RUNS):
     work = []
     for name in corner_names:
         corner = all_corners[name]
-        limits = edges.thresholds(corner.vdd, swing())
+        limits = edges.thresholds()
         for cell in cells:
             for task in tasks(cell, name, plan.plan(cell)):
                 work.append((task, settings[cell], corner, limits, Path(runs) / name / cell / task.name))
@@ -119,7 +114,7 @@ def characterise(cells, corner_names, workers, runs=RUNS):
     tables = {}
     for name in corner_names:
         corner = all_corners[name]
-        limits = edges.thresholds(corner.vdd, swing())
+        limits = edges.thresholds()
         tables[name] = {
             "generator":  GENERATOR,
             "corner":     {"name": name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
@@ -149,6 +144,12 @@ def grid(measured, pick):
     return [[pick(measured[(slew, load)]) for load in plan.LOADS] for slew in plan.SLEWS]
 
 
+def internal(runs, vdd):
+    """Internal energy of each pin of a pair: half the supply energy of the transition less C_L x vdd^2,
+    the switching energy of the two loads that a power run adds, 0.5 C_L vdd^2 on each net."""
+    return [[(runs[(s, c)]["energy"] - c * vdd ** 2) / 2 for c in plan.LOADS] for s in plan.SLEWS]
+
+
 def assemble(cell, setting, corner, results):
     """Tables, capacitances, leakage and constraints of one cell at one corner."""
     cell_plan = plan.plan(cell)
@@ -175,8 +176,8 @@ def assemble(cell, setting, corner, results):
                 "cell_fall":       grid(falls, lambda r: r["outputs"][pin]["delay"]),
                 "rise_transition": grid(rises, lambda r: r["outputs"][pin]["slew"]),
                 "fall_transition": grid(falls, lambda r: r["outputs"][pin]["slew"]),
-                "rise_power": [[rises[(s, c)]["energy"] - c * vdd ** 2 for c in plan.LOADS] for s in plan.SLEWS],
-                "fall_power": [[falls[(s, c)]["energy"] - c * vdd ** 2 for c in plan.LOADS] for s in plan.SLEWS],
+                "rise_power":      internal(rises, vdd),
+                "fall_power":      internal(falls, vdd),
             })
 
     capacitance = {}

@@ -1,6 +1,7 @@
 # ==============================================================================
 # waves.py : ngspice waveform files and the measures on them
 # ==============================================================================
+import bisect
 import math
 from pathlib import Path
 
@@ -57,6 +58,16 @@ def crossing(time, values, level, rising, after=0.0, what="signal"):
             return time[k - 1] + (level - a) * (time[k] - time[k - 1]) / (b - a)
     sense = "rises" if rising else "falls"
     raise MeasureError(f"{what} never {sense} through {level:.4f} V after {after * 1e12:.2f} ps")
+
+
+def value_at(time, values, t):
+    """Value at time t, interpolated; the end values outside the samples."""
+    k = bisect.bisect_right(time, t)
+    if k == 0:
+        return values[0]
+    if k == len(time):
+        return values[-1]
+    return values[k - 1] + (values[k] - values[k - 1]) * (t - time[k - 1]) / (time[k] - time[k - 1])
 
 
 def integral(time, values, start=None, stop=None):

@@ -15,14 +15,11 @@ EDGES     = {"rise": "posedge", "fall": "negedge"}
 
 
 def entry(rows, where):
-    """The entry of a table at its first input slew and middle load, as written.
-
-    The middle slew of the sign-off's driver gives negative clock-to-output delays, which a specify
-    path cannot hold, so the sharpest edge of the table is taken."""
+    """The entry of a table at its middle input slew and middle load, as written."""
     entries = liberty.numbers(rows)
-    if not entries or any(len(r) != len(entries[0]) or len(r) % 2 == 0 for r in entries):
-        raise LibertyError(f"{where}: a table of {[len(r) for r in entries]} entries has no middle load")
-    chosen = entries[0][len(entries[0]) // 2]
+    if not entries or len(entries) % 2 == 0 or any(len(r) != len(entries[0]) or len(r) % 2 == 0 for r in entries):
+        raise LibertyError(f"{where}: a table of {[len(r) for r in entries]} entries has no middle entry")
+    chosen = entries[len(entries) // 2][len(entries[0]) // 2]
     if float(chosen) < 0:
         raise LibertyError(f"{where}: delay {chosen} ns is negative")
     return chosen

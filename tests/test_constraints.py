@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_constraints.py : latch setup and hold against second searches
+# ==============================================================================
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from tailcheck import ROOT
+from tailcheck.char import arcs, edges, hand, library, plan, runner
+
+TABLES  = ROOT / "build" / "tables"
+CELL    = "cml_dlat_1"
+FINER   = 4                             # second search's time steps, four times the first's
+BRACKET = 10e-12                        # second search, either side of the table's value
+CUTS    = 9                             # 0.04 ps at the end
+TOL     = 1.0e-12                       # s
+MARGIN  = 2e-12                         # works this far inside the table's value
+SHORT   = 0.3                           # disturbed this share short of it
+
+
+def job(corner, folder):
+    return arcs.Job(plan.setting(CELL), runner.corners()[corner], edges.thresholds(), folder)
+
+
+def constraint():
+    return plan.plan(CELL).constraints[0]
+
+
+def table_value(corner, kind, value):
+    path = TABLES / f"cml_{corner}.json"
+    assert path.is_file(), f"{path} not found: run make char first"
+    found = [c for c in library.read_tables(path)["cells"][CELL]["constraints"] if c["type"] == f"{kind}_falling"]
+    assert len(found) == 1
+    return found[0]["rise" if value else "fall"]
+
+
+def slew():
+    return plan.middle(plan.SLEWS)
+
+
+# ------------------------------------------------------------------------------
+# Runs shared by the tests, at tt for a rising data edge
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def searches(tmp_path_factory):
+    """Setup and hold of a rising D at tt: the table's values, second searches with four times the steps
+    around them, and the runs at each value plus MARGIN and SHORT short of it."""
+    base  = tmp_path_factory.mktemp("constraints")
+    setup = table_value("tt", "setup", 1)
+    hold  = table_value("tt", "hold", 1)
+    steps = arcs.STEPS * FINER
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = {
+            "setup": setup, "hold": hold,
+            "setup_finer": pool.submit(arcs.setup_search, job("tt", base / "setup"), constraint(), 1, slew(),
+                                       setup - BRACKET, setup + BRACKET, CUTS, steps),
+            "hold_finer":  pool.submit(arcs.hold_search, job("tt", base / "hold"), constraint(), 0, slew(),
+                                       hold - BRACKET, hold + BRACKET, CUTS, steps),
+        }
+        yield found
+
+
+def setup_works(folder, offset):
+    """Whether a rising D offset before the closing edge is stored within the push-out."""
+    found = job("tt", folder)
+    far   = arcs.data_to_output(found, constraint(), 1, arcs.SEARCH_HIGH, slew())
+    delay = arcs.data_to_output(found, constraint(), 1, offset, slew())
+    return delay is not None and delay <= (1 + arcs.PUSH_OUT) * far
+
+
+def hold_works(folder, offset):
+    """Whether a stored 0 stays within the disturbance band with D rising offset after the closing edge."""
+    found     = job("tt", folder)
+    reference = arcs.stored_run(found, constraint(), 0, None, slew())
+    moved     = arcs.stored_run(found, constraint(), 0, offset, slew())
+    return arcs.shift(moved, reference, found.setting.outputs) <= \
+        arcs.DISTURB * arcs.swing_of(reference, found.setting.outputs)
+
+
+# ------------------------------------------------------------------------------
+# Second searches
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraint_against_finer_search(searches, kind):
+    second = searches[f"{kind}_finer"].result()
+    check  = hand.absolute(f"{CELL} {kind} of D rise at tt, table against a search with {FINER}x steps",
+                           searches[kind] * 1e12, second * 1e12, TOL * 1e12, "ps")
+    print(check)
+    assert check.passed, str(check)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_constraint_comparison_rejects_just_past_limit(sign):
+    assert not hand.absolute("setup", 33 + sign * 1.01, 33, TOL * 1e12, "ps").passed
+    assert hand.absolute("setup", 33 + sign * 0.99, 33, TOL * 1e12, "ps").passed
+
+
+@pytest.mark.parametrize("kind, works", [("setup", setup_works), ("hold", hold_works)])
+def test_latch_works_inside_and_is_disturbed_short(searches, tmp_path, kind, works):
+    value = searches[kind]
+    short = value - SHORT * abs(value)
+    assert works(tmp_path / "inside", value + MARGIN), f"{kind} fails at {(value + MARGIN) * 1e12:.2f} ps"
+    assert not works(tmp_path / "short", short), f"{kind} still works at {short * 1e12:.2f} ps"
+
+
+def test_setup_reference_is_far_from_the_edge(tmp_path):
+    found  = job("tt", tmp_path)
+    far    = arcs.data_to_output(found, constraint(), 1, arcs.SEARCH_HIGH, slew())
+    farther = arcs.data_to_output(found, constraint(), 1, 2 * arcs.SEARCH_HIGH, slew())
+    assert farther == pytest.approx(far, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Hold judged at every moment of the run
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_hold_by_disturbance_at_every_moment(tmp_path, corner):
+    found = arcs.hold_search(job(corner, tmp_path), constraint(), 0, slew(), measure=arcs.disturbance)
+    print(f"{CELL} hold of D rise at {corner}, outputs judged at every moment: {found * 1e12:.2f} ps")
