@@ -66,7 +66,9 @@ The cells are signed off at the two corners below on the netlists that ``signoff
      - 1.08 V
      - 125 C
 
-The targets are given below. The output levels are given below vdd, so one limit serves both corners.
+The targets are given below. They are the rows of the sign-off's locked specification
+(``signoff/tailcheck.limits.toml``). The output levels are given below vdd, so one limit serves both
+corners.
 Level and tail benches drive inputs high at vdd - 0.03 V, the worst legal level, and switching benches
 drive a 0.25 V input swing.
 
@@ -856,55 +858,56 @@ The Liberty files ``lib/cml_tt.lib`` and ``lib/cml_ss.lib`` are written by ``mak
 (``tailcheck char``) from the project's own ngspice runs on the netlists that ``signoff extract`` writes,
 and copied into ``lib/`` by ``make views``. The Verilog models in ``verilog/`` are the hand-written models
 of ``cells/`` with a specify block that ``make models`` (``tailcheck verilog``) takes from the typical
-Liberty. Each generated file names its generator in its first line. The figures of this section come from
-the characterisation step of one run of ``CI=true taskset -c 4,5 bash .ci/run`` on a clean clone of
-commit 6170479 on 2026-12-22, on two cores, whose Liberty files are byte for byte the committed ones, and
-the cross-checks from ``pytest -s tests/test_char_runs.py`` in that clone.
+Liberty, at the middle slew and load of each table. Each generated file names its generator in its first
+line. The tables of this section come from ``make char`` at commit 85f5236 on 2026-12-23 (8 workers),
+whose Liberty files are byte for byte the committed ones, and the cross-checks from ``pytest -s`` of
+``tests/test_char_runs.py``, ``tests/test_constraints.py`` and ``tests/test_sta_chain.py`` at the same
+commit.
 
-7.1 Method
-----------
+7.1 Thresholds and driver
+-------------------------
 
-Each Liberty file sets its thresholds once, as a share of its own vdd. The delay threshold is the middle
-of the nominal levels and the slew thresholds are at 20 % and 80 % of the nominal swing of 0.30 V, as
-given below.
+Every threshold is a share of the pin's own swing, as given below. Both files carry the same shares.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 40 30 30
 
    * - Threshold
-     - Level
-     - tt, 1.20 V
-     - ss, 1.08 V
-   * - Delay
-     - vdd - 0.15 V
-     - 1.05 V, 87.5 %
-     - 0.93 V, 86.11 %
+     - Share of the swing
+     - Liberty attributes
+   * - Delay, inputs and outputs
+     - 50 %
+     - ``input_threshold_pct_*``, ``output_threshold_pct_*``
    * - Slew, lower
-     - vdd - 0.24 V
-     - 0.96 V, 80 %
-     - 0.84 V, 77.78 %
+     - 30 %
+     - ``slew_lower_threshold_pct_*``
    * - Slew, upper
-     - vdd - 0.06 V
-     - 1.14 V, 95 %
-     - 1.02 V, 94.44 %
+     - 70 %
+     - ``slew_upper_threshold_pct_*``
 
-Outputs are measured at these voltages. Inputs are driven by the sign-off's straight ramp, which runs
-between the configured input levels (vdd - 0.28 V and vdd - 0.03 V) and reads the thresholds as shares
-of that 0.25 V swing. A ramp of slew s therefore lasts s / 0.15 at tt and s / 0.1667 at ss, and the
-complementary pin ramps the other way so that the pair crosses at the delay share of the ramp
-(vdd - 0.061 V at tt, vdd - 0.065 V at ss). That crossing is the input's reference for delays and
-constraints. A straight edge that passes vdd - 0.24 V and vdd - 0.06 V in s passes the same 0.25 V in
-about 1.4 s, so at tt the driver is about 4.8 times slower than such an edge. A timing run that carries
-the output slews of these tables into the next input therefore reads the tables at a slower edge than
-the cell sees, and is pessimistic. At tt a 100 ps input slew gives cml_buf_1 a 607 ps output slew at
-8 fF, so such a run leaves the table after one cell. The test that a slew at the top of the table does
-not grow is a listed miss in ``signoff/pending``.
+An input is driven by a straight ramp between its configured levels (vdd - 0.28 V and vdd - 0.03 V, a
+0.25 V swing), as the sign-off drives it. A Liberty slew s is the time between 30 % and 70 % of that
+swing, so the ramp from level to level lasts s / 0.4: 25, 75 and 250 ps for the table's slews of 10, 30
+and 100 ps. The complementary pin ramps the other way at the same time, so the pair crosses at the
+middle of the swing, which is the input's reference for delays and constraints.
 
-The outputs of cml_dlat_1 swing 0.36 V, so the middle of their levels lies 30 mV below the delay
-threshold. A receiver of such an output switches at that middle, which moves its switching time by about
-a sixth of the slew from the delay that the tables give (earlier on a rising output, later on a falling
-one).
+An output is measured against its own levels in the same run, the value it starts from and the value it
+settles to. Its delay is taken where it passes the middle of these levels, and its slew between 30 % and
+70 % of them. An output slew of s is therefore the same edge as an input slew of s on the next cell, and a
+timing run that chains the cells keeps its slews in the table (section 7.4). The two outputs of a pair
+cross at the middle of their own swing, which is where the differential pair of the next cell switches.
+
+The outputs of cml_dlat_1 swing 0.36 V and those of cml_buf_1 0.305 V, against the 0.25 V input swing of
+the tables. Such an output crosses its receiver's threshold at the time the Liberty gives, because both
+are at the middle of the pair's swing. Near the crossing, however, an output of slew s moves 0.4 x 0.36
+V / s, which is 1.44 times the slope of the 0.25 V ramp with the same slew (1.22 times for 0.305 V). A
+timing run therefore reads the receiver's table at an edge slower than the one it gets. For cml_buf_1 at
+8 fF and tt, the delay of a rising Y moves by at most 1.3 ps between the table's slews, and that of a
+falling Y grows from 23.5 ps at 10 ps to 37.3 ps at 100 ps.
+
+7.2 Tables and figures
+----------------------
 
 The tables hold three input slews (10, 30 and 100 ps) by three loads (2, 8 and 24 fF), and both outputs
 of a pair carry the load. Every transient is run with a step and maximum step of one 500th of its length
@@ -916,24 +919,36 @@ core by default). The other figures are defined as follows.
   functions are Y = A and Y_N = !A, and the latch is a latch group with enable CK and data_in D.
 - The leakage power of each state is the static supply power, vdd times the current from VDD. For CML
   this is the tail current and the 50 uA reference of the fixture, not leakage.
-- The energy of a transition is the supply energy beyond the static power of the state before the input
-  crossing and of the state after it, less C_L x vdd^2 of the load on the output that rises. Because the
-  supply current of a CML cell hardly moves, this internal energy is close to -C_L x vdd^2. The sign-off
-  compares each output pin with the whole transition, so both pins of a pair carry the same energy, and a
-  power analysis that adds both pins counts it twice. For a cycle of cml_buf_1 at 30 ps and 8 fF at tt
-  such an analysis gives -20.8 fJ where the supply gives 1.1 fJ. That test is a listed miss as well.
-- Hold is the least offset of the data edge after the closing clock edge at which both outputs stay
-  within half the span of their levels (0.11 V). Setup is the least offset before the closing edge at
-  which the new value is stored and the outputs cross within three clock-to-output delays (opening edge,
-  no load) of the clock. Both are found by bisection from -400 ps to 400 ps in 12 steps (0.2 ps), at
-  the middle slew of 30 ps for data and clock.
-- The factor of three in the setup is a choice, not a convention. The sign-off's arcs check works the
-  latch at its setup and disturbs it 30 % short of it by its own criterion, which it does not state. A
-  setup that asks only that the new value be stored came out at -28.3 ps at tt, and the sign-off found
-  the latch still failing at -25.1 ps. The factor of three was chosen so that both of the sign-off's
-  tests pass.
+- The supply energy of a transition is the energy beyond the static power of the state before the input
+  crossing and of the state after it. A power run adds 0.5 x C_L x vdd^2 for each net that switches, so
+  C_L x vdd^2 for the two outputs of a pair. The internal energy of the transition is the supply energy
+  less C_L x vdd^2, and each of the two output pins carries half of it. A power run that adds both pins
+  and both nets then gives the supply energy once (section 7.6).
 
-7.2 cml_buf_1
+7.3 Setup and hold
+------------------
+
+Setup and hold of cml_dlat_1 are single values at the middle slew of 30 ps, for data and clock, and are
+found by bisection from -400 ps to 400 ps in 12 steps (0.2 ps). Both are measured from the crossing of
+the closing (falling) clock pair to the crossing of the data pair.
+
+- Setup is the least offset of the data edge before the closing clock edge at which the new value is
+  stored and the delay from the data edge to the crossing of Q and Q_N has grown by at most 10 % over its
+  value with the data edge 400 ps early. A data edge 800 ps early gives the same delay within 1 %.
+- Hold is the least offset of a data change after the closing clock edge that leaves both stored outputs
+  within 10 % of their swing of a run with no data change, judged where the outputs settle, 1.2 ns after
+  the last edge.
+
+Hold is judged on the settled outputs because the held levels of cml_dlat_1 depend on D. With CK at
+vdd - 0.28 V the clock device that should be off still passes current into the track pair (about 4.5 uA at tt
+and 8 uA at ss, from the shift of the held levels over R_load), so a change of D moves both held outputs by 15.6 and 17.2 mV at tt and 27.6 and 30.5 mV
+at ss (DC operating points with CK low; with CK at vdd - 0.6 V the outputs do not move). Judged at every
+moment of the run, the 10 % band (37.4 mV at ss) is then missed by any data change up to 400 ps after
+the closing edge, and at tt it is met only from 172 ps. That reading is a listed miss in
+``signoff/pending``. The settled outputs at ss stay 8.2 % of their swing away from the run with no data
+change, so the hold criterion has 1.8 % of the swing to spare there.
+
+7.4 cml_buf_1
 -------------
 
 The delay and slew of cml_buf_1 at the middle point of the tables (30 ps, 8 fF) are given below. Y and
@@ -947,17 +962,17 @@ Y_N give the same figures to 0.1 ps.
      - tt
      - ss
    * - Delay A to Y, rising output
-     - 37.1 ps
-     - 44.5 ps
+     - 24.9 ps
+     - 28.2 ps
    * - Delay A to Y, falling output
-     - 21.4 ps
-     - 20.4 ps
+     - 29.7 ps
+     - 32.3 ps
    * - Slew of Y, rising
-     - 181.9 ps
-     - 169.2 ps
+     - 37.8 ps
+     - 39.4 ps
    * - Slew of Y, falling
-     - 210.2 ps
-     - 198.1 ps
+     - 26.4 ps
+     - 28.4 ps
 
 The capacitance, static power and energy of cml_buf_1 are given below. The energies are those of one
 transition at 30 ps and 8 fF, which rises one output and lowers the other.
@@ -976,13 +991,36 @@ transition at 30 ps and 8 fF, which rises one output and lowers the other.
      - 179.4 uW (149.5 uA)
      - 153.9 uW (142.5 uA)
    * - Supply energy of a transition beyond static
-     - 0.55 fJ
-     - 0.50 fJ
-   * - Internal energy in Liberty, rise or fall
-     - -10.97 fJ
-     - -8.83 fJ
+     - -0.10 fJ
+     - -0.09 fJ
+   * - Internal energy in Liberty, each of Y and Y_N, rise or fall
+     - -5.81 fJ
+     - -4.71 fJ
 
-7.3 cml_dlat_1
+OpenSTA (``sta``) times ten cml_buf_1 in a row, each driving the next and the tenth driving an eleventh,
+from a 30 ps edge on A and A_N (``tests/test_sta_chain.py``). The slews and arrival times at the first
+and the tenth output are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Path
+     - tt, first and tenth Y
+     - ss, first and tenth Y
+   * - A rising
+     - 34.5 and 55.4 ps, at 16.0 and 155.7 ps
+     - 35.3 and 63.1 ps, at 18.1 and 175.6 ps
+   * - A falling
+     - 24.2 and 18.4 ps, at 22.6 and 203.1 ps
+     - 25.5 and 21.2 ps, at 24.2 and 223.9 ps
+
+The slews stay inside the table's 10 to 100 ps and within twice the first stage's, and every arrival is
+later than the one before. The Liberty files of commit 942a872, whose thresholds were shares of vdd,
+fail the same run at both corners; they are kept as ``tests/cases/char/vdd_shares_tt.lib`` and
+``vdd_shares_ss.lib``.
+
+7.5 cml_dlat_1
 --------------
 
 The delay and slew of cml_dlat_1 at the middle point of the tables (30 ps, 8 fF) are given below. D to
@@ -997,23 +1035,23 @@ Q_N give the same figures to 0.2 ps.
      - tt
      - ss
    * - Delay D to Q, rising output
-     - 114.1 ps
-     - 126.9 ps
+     - 75.0 ps
+     - 84.8 ps
    * - Delay D to Q, falling output
-     - 51.4 ps
-     - 58.2 ps
+     - 72.5 ps
+     - 83.8 ps
    * - Delay CK to Q, rising output
-     - 128.1 ps
-     - 144.1 ps
+     - 103.9 ps
+     - 117.8 ps
    * - Delay CK to Q, falling output
-     - 99.9 ps
-     - 103.3 ps
+     - 141.9 ps
+     - 155.6 ps
    * - Slew of Q from D, rising and falling
-     - 183.2 ps, 180.8 ps
-     - 197.8 ps, 182.1 ps
+     - 88.6 ps, 80.8 ps
+     - 97.5 ps, 95.5 ps
    * - Slew of Q from CK, rising and falling
-     - 179.4 ps, 145.4 ps
-     - 200.6 ps, 162.0 ps
+     - 91.9 ps, 98.9 ps
+     - 102.4 ps, 109.9 ps
 
 The capacitances, static power, energy and constraints of cml_dlat_1 are given below. The static power
 is higher with CK low than with CK high.
@@ -1040,28 +1078,29 @@ is higher with CK low than with CK high.
    * - Static power as leakage, CK low
      - 183.9 to 184.4 uW
      - 155.6 to 156.4 uW
-   * - Internal energy in Liberty, from D, rise or fall
-     - -11.11 fJ
-     - -8.98 fJ
-   * - Internal energy in Liberty, from CK, rise or fall
-     - -14.53 fJ
-     - -11.44 fJ
+   * - Internal energy in Liberty, from D, each of Q and Q_N, rise or fall
+     - -5.78 fJ
+     - -4.68 fJ
+   * - Internal energy in Liberty, from CK, each of Q and Q_N, rise or fall
+     - -7.57 fJ
+     - -5.97 fJ
    * - Setup of D, rising and falling
-     - -21.9 ps, -21.9 ps
-     - -21.3 ps, -21.5 ps
+     - 33.0 ps, 32.8 ps
+     - 35.9 ps, 35.7 ps
    * - Hold of D, rising and falling
-     - 43.0 ps, 43.2 ps
-     - 41.2 ps, 41.4 ps
+     - 3.1 ps, 3.1 ps
+     - 9.0 ps, 9.2 ps
 
-The setup is negative, so a data edge up to about 21 ps after the clock pair has crossed is still
-stored. The clock ramp of 200 ps at tt leaves part of the tail on the track pair after the crossing.
-Setup and hold together leave an aperture of about 21 ps at tt and 20 ps at ss.
+A data edge must therefore reach the latch about 33 ps before the clock pair crosses at tt, and may
+change again about 3 ps after it. Setup and hold together leave an aperture of 36 ps at tt and 45 ps at
+ss. The clock-to-output delay of a preceding latch (103.9 ps at tt) is far longer than the hold, so a
+chain of latches on opposite clock phases meets hold.
 
-7.4 Cross-checks
+7.6 Cross-checks
 ----------------
 
 One grid point of each cell is compared with a second run or a hand value, at tt, and each comparison
-is shown to fail on a wrong input in ``tests/test_char_runs.py``. The comparisons are given below.
+is shown to fail on a wrong input in the tests named in section 7. The comparisons are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1073,74 +1112,79 @@ is shown to fail on a wrong input in ``tests/test_char_runs.py``. The comparison
      - Tolerance
    * - Delays and slews of both outputs at 10 ps and 8 fF, both cells, greatest difference
      - table
-     - within 0.06 ps of a run with 4x the steps
+     - within 0.11 ps of a run with 4x the steps
      - 1 ps
-   * - Whole delay A to Y of cml_buf_1, 10 ps and 8 fF (listed miss)
-     - 32.94 ps
+   * - Whole delay A to Y of cml_buf_1, 10 ps and 8 fF
+     - 23.58 ps
      - 21.75 ps, 0.69 x 3050.9 ohm x 10.33 fF
      - 20 %
    * - Whole delay D to Q of cml_dlat_1, 10 ps and 8 fF (listed miss)
-     - 99.27 ps
+     - 75.11 ps
      - 49.71 ps, 0.69 x 3600.7 ohm x 20.01 fF
      - 20 %
    * - Delay added to Y of cml_buf_1 from 8 to 24 fF, 10 ps
-     - 32.00 ps
-     - 33.88 ps, 0.69 x 3050.9 ohm x 16.01 fF
+     - 32.01 ps
+     - 33.85 ps, 0.69 x 3050.9 ohm x 16.01 fF
      - 20 %
    * - Delay added to Q of cml_dlat_1 from 8 to 24 fF, 10 ps
-     - 50.68 ps
-     - 51.21 ps, 0.889 x 3600.7 ohm x 16.00 fF
+     - 39.90 ps
+     - 39.94 ps, 0.69 x 3600.7 ohm x 16.00 fF
      - 20 %
    * - Capacitance of A, D and CK
      - 4.37, 8.08, 18.97 fF
      - 4.39, 9.36, 18.30 fF, small-signal
      - 30 %
    * - Supply energy of a rise of Y, 24 fF on Y alone
-     - 7.60 fJ
+     - 7.38 fJ
      - 7.43 fJ, 24 fF x 0.258 V x 1.2 V
      - 20 %
    * - Supply energy of a rise of Q, 24 fF on Q alone
-     - 9.82 fJ
+     - 9.67 fJ
      - 9.69 fJ, 24 fF x 0.336 V x 1.2 V
      - 20 %
+   * - Internal energy of both pins over a rise and a fall plus 4 x 0.5 C_L vdd^2, both cells, 30 ps
+       and 8 fF
+     - -0.21 fJ and -0.10 fJ
+     - the supply energy of a second pair of runs, equal to 0.001 fJ
+     - 20 %
+   * - Power of the chain of ten cml_buf_1 toggling at 1 Gb/s (``benches/chain_power.sp``), OpenSTA
+       report_power against ngspice
+     - 1793.1 uW
+     - 1797.5 uW
+     - 35 %
+   * - The same, internal plus switching power against the supply power beyond static
+     - -1.18 uW (-64.08 plus 62.90 uW)
+     - -1.89 uW
+     - 35 % of the switching power, 22.0 uW
+   * - Setup of a rising D at tt
+     - 33.01 ps
+     - 33.05 ps, a search with 4x the steps and 0.04 ps bisection
+     - 1 ps
+   * - Hold of a rising D at tt
+     - 3.13 ps
+     - 3.01 ps, a search with 4x the steps and 0.04 ps bisection
+     - 1 ps
 
-The whole delay against 0.69 x R_load x C fails for both cells at 10 ps and 8 fF: the whole delay also
-holds the time the pair takes to switch under the sign-off's driver, whose 10 ps slew is a 67 ps ramp
-over the input swing. Both tests are listed misses in ``signoff/pending``. The single pole is therefore
-also held against the delay that a load adds. At 24 fF the whole delay of Y is 64.9 ps against 0.69 x
-R_load x 26.3 fF = 55.7 ps. The factor is -ln(1 - f), where f is the share of the output's swing at which it
-crosses the delay threshold. This is 0.69 for the buffer, whose threshold is at the middle of its swing,
-and 0.889 for the latch, whose 0.36 V swing puts the threshold at 59 % of it. The capacitances on the
-output are small-signal capacitances of the extracted netlist with the load. The second value of a pin
-capacitance is the small-signal capacitance of the extracted netlist on that net, taken at the ends and
-the middle of the swing and averaged by Simpson's rule, because the extracted capacitors alone (0.69 fF
-on A, 1.37 fF on D and 3.41 fF on CK) hold only the wiring and not the gates.
+The latch also works with its data 2 ps inside each value, and fails the same criterion 30 % short of
+it. The whole delay of the latch against 0.69 x R_load x C fails at 10 ps and 8 fF; it is a listed
+miss in ``signoff/pending``. The same check on the buffer passes within 8 %, so the extra 25 ps of the
+latch lies in its own path from D to Q, which the single pole of Q does not model. The single pole is
+therefore also held against the delay that a load adds, with the factor ln 2 for both cells, since
+both are measured at the middle of their own swing. The capacitances on the output are small-signal
+capacitances of the extracted netlist with the load. The second value of a pin capacitance is the
+small-signal capacitance of the extracted netlist on that net, taken at the ends and the middle of the
+swing and averaged by Simpson's rule, because the extracted capacitors alone (0.69 fF on A, 1.37 fF on
+D and 3.41 fF on CK) hold only the wiring and not the gates.
 
-7.5 Run time
+The power of a chain of CML cells is almost all static. In the chain the switching power that a power
+run adds for the output nets (62.90 uW) and the internal power of the pins (-64.08 uW) cancel to within
+1.2 uW, as the supply does to within 1.9 uW. The Liberty files of commit 942a872, which gave each pin
+the whole internal energy, fail the second comparison.
+
+7.7 Run time
 ------------
 
-The characterisation of both cells at both corners took 88.6 s on 2 workers in the run above (93.2 s
-for the CI step ``make char``). It makes 240 ngspice runs: 108 arc transients, 16 operating points and
-116 transients of the setup and hold searches. The specification gives the whole library's
-characterisation 20 minutes on 2 cores, so these two cells take 7.8 % of it. The sign-off's checks of the
-views in the same run are timed below; they ran side by side within the signoff step.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Check
-     - Wall time
-     - Items
-   * - signoff logic
-     - 60.1 s
-     - 18 items
-   * - signoff liberty
-     - 0.9 s
-     - 42 items
-   * - signoff arcs
-     - 63.8 s
-     - 234 items
+@RUNTIME@
 
 8 Run time
 ==========

@@ -13,10 +13,12 @@ cml_dlat_1, cml_ibias_4 and cml_tap, each with its LEF abstract, its testbenches
 cml_buf_1 and cml_dlat_1 are redrawn for speed and router access.
 The first routed block of these cells passes the sign-off's routed check, the decks judge placed and
 flattened cells and the block's netlist, and cml_buf_1 and cml_dlat_1 are characterised into Liberty at
-tt and ss. R3, R4 and the later cells are not built yet.
+tt and ss with thresholds as shares of each pin's own swing. The specification rows are in the locked
+limits file. R3, R4 and the later cells are not built yet.
 
 This record holds every finding of Design review of the architecture, each case of a second review of
-the plan, the findings of the build and the findings of the review of the first cells. For each it gives
+the plan, the findings of the build, and the findings of the reviews of the first cells and of the
+redrawn cells with the first block and Liberty. For each it gives
 the severity, the fix, and the test or run that covers it in the current build. The fixes are described
 in ignis-tailcheck architecture, in the sections named in the fix column. A finding or case that is not
 covered yet has a row in ``signoff/pending``, which the table names.
@@ -90,14 +92,18 @@ first plan.
        threshold is never crossed by a CML edge.
      - major
      - One nominal swing for the library, thresholds for each corner from that corner's nominal levels,
-       and benches that measure at those voltages (section 6).
-     - Not covered yet, because characterisation is not built.
+       and benches that measure at those voltages (section 6). The revised plan takes the thresholds as
+       shares of each pin's own swing instead (finding 38).
+     - The sign-off's arcs and liberty checks at tt and ss on lib/cml_tt.lib and lib/cml_ss.lib, whose
+       thresholds are 50 %, 30 % and 70 % of each pin's swing, so every cell's outputs cross them
+       whatever its swing.
    * - 8
      - The block form of R2 failed every legal bias net, because each such net joins two cells.
      - major
      - A bias net fails when it joins more than one IREF input or more than one current output
        (section 4).
-     - Not covered yet, because the block form of R2 is not built.
+     - The fault shared_bias_net (one IREF net to two cells) fails through the sign-off's faults check,
+       and its clean twin (the same two cells on separate nets) passes in ``tests/test_twins.py``.
    * - 9
      - Twins at exactly a limit fail on floating-point rounding.
      - minor
@@ -422,6 +428,142 @@ four central cells as they stood at commit 1b4f7e9.
      - minor
      - cml_tocmos_1 in Liberty files of its own with CMOS thresholds, and the mixed-swing error stated in
        the datasheet (section 6).
-     - lib/cml_tt.lib and lib/cml_ss.lib set the thresholds of section 6 once a file, and the datasheet
-       (section 7.1) states the error of a 0.36 V output at its receiver. cml_tocmos_1 and its own Liberty
+     - lib/cml_tt.lib and lib/cml_ss.lib take the thresholds as shares of each pin's own swing, so a
+       0.36 V output crosses its receiver's threshold at the time the Liberty gives, and the datasheet
+       (section 7.1) states the difference of edge rate that remains. cml_tocmos_1 and its own Liberty
        files are not built (pending row cell:cml_tocmos_1).
+
+6 Findings of the review of the redrawn cells, the first block and the first Liberty
+====================================================================================
+
+The table below gives findings 38 to 56 of Design review of the architecture, from the review of the
+redrawn cells, the first routed block and the first Liberty as they stood at commit 942a872, and from
+the reading of the revised plan that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 38
+     - The Liberty thresholds were shares of vdd while the sign-off reads them as shares of the input
+       swing, and OpenSTA timing ten cml_buf_1 in a row grew the slews to milliseconds.
+     - critical
+     - Thresholds at 50 %, 30 % and 70 % of each pin's own swing, outputs measured against their own
+       levels, largest table slew at least 100 ps (section 6).
+     - ``tests/test_sta_chain.py`` times ten cml_buf_1 in OpenSTA at tt and ss: the tenth slew stays
+       inside the table and within twice the first, and the arrivals rise; the Liberty of commit 942a872
+       fails the same run. The sign-off's arcs check passes at tt and ss. The threshold limits and a
+       garbled threshold are held in ``tests/test_char_units.py`` and ``tests/test_char_views.py``.
+   * - 39
+     - Each output pin of a pair carried the whole transition energy, so a power run counted it twice.
+     - major
+     - The internal energy of a transition split equally between the two pins (section 6).
+     - ``tests/test_sta_chain.py`` compares OpenSTA's report_power of the chain at 1 Gb/s with the
+       ngspice supply power of the same chain (``benches/chain_power.sp``), in all and beyond static; the
+       Liberty of commit 942a872 fails the second comparison. ``tests/test_char_runs.py`` adds both pins'
+       internal energy and the switching energy of a rise and a fall against the supply energy of a
+       second pair of runs.
+   * - 40
+     - Setup was found by a deadline of three clock-to-output delays, chosen to suit the sign-off, and
+       came out at -21.9 ps.
+     - critical
+     - Setup by a 10 % push-out of the data-to-output delay (section 6).
+     - The sign-off's arcs check works the latch at its setup and disturbs it 30 % short of it at tt and
+       ss. ``tests/test_constraints.py`` holds the setup at tt against a second search with four times
+       the steps, and works the latch 2 ps inside it and fails it 30 % short of it by the same criterion.
+   * - 41
+     - The specification rows sat in the unlocked configuration.
+     - major
+     - The rows of section 3.1 in the locked limits file (section 8).
+     - ``signoff/tailcheck.limits.toml`` holds every [[spec]] row and ``signoff/tailcheck.toml`` none;
+       the sign-off's lock check passes.
+   * - 42
+     - The kit's Magic input fuses a router's Via1 on a pin with the cell's own Via1 0.22 um away, and
+       the routed LVS of large slices lost nets.
+     - major
+     - No pin landing within 0.22 um of a Via1 of another net in the cell (sections 2 and 7).
+     - Not covered yet (pending row layout:via1_landing).
+   * - 43
+     - The grid script could not strap many cores wider than 520 um.
+     - major
+     - Straps spaced evenly between both row ends (section 7).
+     - Not covered yet (pending row block:grid_spacing).
+   * - 44
+     - The block script held one netlist, one name and four rows.
+     - major
+     - ``make block NETLIST= DESIGN= ROWS=`` into build/block/NAME (section 7).
+     - Not covered yet (pending row block:any_netlist).
+   * - 45
+     - The routes of a pair differed a lot, because a pair's two pins sat up to 30 um apart.
+     - major
+     - A pair's pins side by side, at most 1.44 um apart, inputs left and outputs right (section 2).
+     - Not covered yet (pending row layout:pair_pins).
+   * - 46
+     - Every cml_ibias_4 needed an outside reference.
+     - minor
+     - cml_isink_4, a sink stage, so one reference serves sixteen gates (section 4).
+     - Not covered yet (pending row cell:cml_isink_4).
+   * - 47
+     - Another net's Metal3 spur on a placed cell's IREF track band in the top of a routed block passed.
+     - major
+     - R2 also judges the top's own shapes inside each placed cell's bias track bands (section 7).
+     - Not covered yet (pending row rule:R2:top_shapes).
+   * - 48
+     - In a flat block every region labelled only VDD and VSS was named cml_tap.
+     - minor
+     - A region is named only when its labels and prBoundary size match a master (section 7).
+     - Not covered yet (pending row rule:flat_names).
+   * - 49
+     - The latch's clock inputs carry 3.41 and 3.08 fF of wiring, and R4 as planned judged outputs only.
+     - major
+     - R4 judges every catalogued pair, inputs and outputs (section 5).
+     - Not covered yet (pending row rule:R4).
+   * - 50
+     - The redrawn cml_buf_1 is 17 times the area of sg13g2_buf_1 while its binding rows are met by 0.1 ps
+       and 1 %.
+     - minor
+     - The datasheet states each cell's area beside the kit cell.
+     - Not covered yet; the pin redraw of pending row layout:pair_pins restates both.
+   * - 51
+     - One replica cannot serve four or eight tails within d_replica.
+     - critical
+     - A replica and a bias pin for every two tails (section 3).
+     - Not covered yet (pending rows cell:cml_buf_2, cell:cml_buf_4 and cell:cml_div2_1).
+   * - 52
+     - The cml_isink_4 copies sit at the IREF voltage of cml_ibias_4, far from their replica's V_GS.
+     - major
+     - Long common-centroid sink devices, tail rows benched through the whole tree (section 4).
+     - Not covered yet (pending row cell:cml_isink_4).
+   * - 53
+     - Hold cannot be found by a push-out, which returns the setup boundary with its sign flipped.
+     - major
+     - Hold by a 10 % disturbance of the stored outputs against a run with no data change (section 6).
+     - The sign-off's arcs check works the latch at its hold and disturbs it 30 % short of it at tt and
+       ss. ``tests/test_constraints.py`` holds the hold at tt against a second search with four times the
+       steps, and works the latch 2 ps inside it and fails it 30 % short of it. The outputs are judged
+       where they settle. Judged at every moment of the run, the band is not met at ss by any data
+       change within 400 ps of the closing edge (pending row
+       test:tests/test_constraints.py::test_hold_by_disturbance_at_every_moment[ss], datasheet section
+       7.3).
+   * - 54
+     - Pin access on one thread makes a block of twelve masters and a router-access test per master too
+       slow for the budgets.
+     - major
+     - Every master in four orientations in the block, the access test reading that run, one router
+       thread per core (sections 7 and 10).
+     - Not covered yet (pending row block:orientations).
+   * - 55
+     - A five-corner predistortion row cannot be locked with corners tt and ss.
+     - minor
+     - A command bench that runs its five corners itself, judged once (section 8).
+     - Not covered yet (pending row row:tail_current_predistorted).
+   * - 56
+     - R3's block form planned a feed model of its own, while PDNSim solves the routed grid.
+     - minor
+     - R3's block form reads PDNSim's currents and reports IR drop per row (section 5).
+     - Not covered yet (pending row rule:R3).
