@@ -165,11 +165,6 @@ def test_integral():
     assert waves.integral(TIME, RAMP, 2.5e-12, 4.5e-12) == pytest.approx(2e-12 * (0.9 + 0.03 * 3.5))
 
 
-@pytest.mark.parametrize("values", [[0.0, 0.2, -0.05, 0.0], [0.0, -0.2, 0.05, 0.0]], ids=["up", "down"])
-def test_excursion_greatest_in_both_senses(values):
-    assert waves.excursion(values) == pytest.approx(0.2)
-
-
 def trace(**columns):
     return {"time": TIME[:len(next(iter(columns.values())))], **columns}
 

@@ -248,8 +248,8 @@ def setup_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH,
 
 
 def stored_run(job, constraint, value, offset, slew, steps=STEPS):
-    """Outputs storing value through the closing clock edge, the data leaving value offset after that edge
-    (offset None: no data change); returns the waveforms and the clock's crossing."""
+    """Waveforms of the outputs storing value through the closing clock edge, the data leaving value offset
+    after that edge (offset None: no data change)."""
     setting, corner, limits = job.setting, job.corner, job.limits
     values = {pin: 0 for pin in setting.pairs}
     values.update({constraint.related: 1, constraint.pin: value})

@@ -84,8 +84,3 @@ def integral(time, values, start=None, stop=None):
         v1 = values[k - 1] + (values[k] - values[k - 1]) * (t1 - time[k - 1]) / span
         total += 0.5 * (v0 + v1) * (t1 - t0)
     return total
-
-
-def excursion(values):
-    """Greatest distance of values from their first sample."""
-    return max(abs(v - values[0]) for v in values)
