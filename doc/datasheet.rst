@@ -1184,13 +1184,35 @@ the whole internal energy, fail the second comparison.
 7.7 Run time
 ------------
 
-@RUNTIME@
+The characterisation of both cells at both corners took 82.5 s on 2 workers in the run of section 8
+(85.2 s for the CI step ``make char``). It makes 244 ngspice runs: 108 arc transients, 16 operating
+points and 120 transients of the setup and hold searches (15 for each of eight searches). The
+specification gives the whole library's characterisation 14 minutes on 2 cores, so these two cells take
+9.8 % of it. The sign-off's checks of the views in the same run are timed below; they ran side by side
+within the signoff step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Check
+     - Wall time
+     - Items
+   * - signoff logic
+     - 42 s
+     - 18 items
+   * - signoff liberty
+     - 1 s
+     - 42 items
+   * - signoff arcs
+     - 66 s
+     - 150 items
 
 8 Run time
 ==========
 
 The wall time of each CI step in one run of ``CI=true taskset -c 4,5 bash .ci/run`` on a clean clone of
-commit 6170479 on 2026-12-22, on two cores while other runs shared the machine, is given below against
+commit db7cbe7 on 2026-12-23, on two cores while other runs shared the machine, is given below against
 the budget of the specification. The characterisation and pytest ran with two workers, one a core.
 
 .. list-table::
@@ -1201,47 +1223,47 @@ the budget of the specification. The characterisation and pytest ran with two wo
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 13.1 s
+     - 12.0 s
      - 2 min
    * - draw and LEF
-     - 1.0 s
+     - 0.9 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 2.2 s
+     - 2.0 s
      - (as above)
    * - QA rules R1 and R2, library
-     - 1.6 s
+     - 1.3 s
      - (as above)
    * - QA rules R1 and R2, sg13g2_stdcell
-     - 3.1 s
+     - 2.5 s
      - (as above)
    * - kit LVS, four cells
-     - 15.8 s
+     - 14.9 s
      - (as above)
    * - block, place and route, merge and check
-     - 96.3 s
-     - 6 min
+     - 83.0 s
+     - 10 min
    * - QA rules on the block and its netlist
-     - 1.8 s
+     - 1.6 s
      - (with the QA decks above)
    * - characterisation, two cells at two corners
-     - 93.2 s
-     - 20 min
+     - 85.2 s
+     - 14 min
    * - Verilog models
-     - 0.6 s
+     - 0.5 s
      - (with the characterisation)
    * - signoff run, four faults included
-     - 161.6 s
-     - 20 min
-   * - pytest, 762 tests and five listed misses, two workers
-     - 224.4 s
-     - 4 min
+     - 164.6 s
+     - 17 min
+   * - pytest, 812 tests and three listed misses, two workers
+     - 279.1 s
+     - 10 min
    * - make test in all
-     - 615 s
+     - 648 s
      - 60 min
 
-The wall time of each check of ``signoff run`` in the same run is given below. Checks not listed took
-under 0.3 s.
+The wall time of each check of ``signoff run`` in the same run is given below, as the sign-off prints
+it to the second. Checks not listed took under 0.5 s.
 
 .. list-table::
    :header-rows: 1
@@ -1251,39 +1273,42 @@ under 0.3 s.
      - Wall time
      - Items
    * - spec
-     - 151.0 s
+     - 154 s
      - 28 rows, twelve testbench runs and four wiring reads
    * - arcs
-     - 63.8 s
-     - 234 items at tt and ss
+     - 66 s
+     - 150 items at tt and ss
    * - logic
-     - 60.1 s
+     - 42 s
      - 18 items at tt and ss
-   * - abutment
-     - 32.1 s
-     - side-by-side junctions in 7 rows
    * - routed
-     - 26.5 s
+     - 41 s
      - DRC and LVS of the block
+   * - abutment
+     - 40 s
+     - side-by-side junctions in 7 rows
    * - drc
-     - 14.3 s
+     - 11 s
      - four cells
    * - faults
-     - 7.6 s
+     - 8 s
      - four faults: three remake cml_buf_1 in a copy, one reads the block netlist
    * - lvs
-     - 2.0 s
+     - 2 s
      - four cells
    * - pex
-     - 1.9 s
+     - 2 s
      - four cells
    * - liberty
-     - 0.9 s
+     - 1 s
      - 42 items
 
 The checks add up to more than the step, because the sign-off runs some of them side by side. The run
-ended with SIGNOFF PASS. pytest takes 3.7 min of its 4 min budget on two cores; its slowest test is the
-router access of cml_dlat_1 (about 110 s, OpenROAD's pin access in four orientations).
+ended with SIGNOFF PASS; the lock check has nothing to compare in a clone that has no locked copy
+beside it. pytest takes 4.7 min of its 10 min budget on two cores. Of its new tests, the OpenSTA chain
+and its ngspice power run (``tests/test_sta_chain.py``) and the setup and hold searches
+(``tests/test_constraints.py``) took 98.7 s of CPU time between them in a run of those two files alone
+with one worker at commit 9d734b9.
 
 8.1 QA decks against the kit's DRC
 ----------------------------------
