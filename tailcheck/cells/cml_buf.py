@@ -4,6 +4,7 @@
 from dataclasses import dataclass
 
 from tailcheck.draw import Canvas, DrawError, finger_row, frame, gate_bar, iref_track, row_width, rppd, via1
+from tailcheck.draw.wiring import metal2_line, pad_width, poly_strap, via1_pad
 
 
 @dataclass(frozen=True)
@@ -23,8 +24,14 @@ class Sizes:
 BUF_1 = Sizes(pair_width=2100, pair_length=130, pair_fingers=4,
               tail_width=9000, tail_length=500, tail_fingers=10, load_width=500, swing_mv=305)
 
-EDGE_X = 150                    # outer islands from the cell sides, least
-RES_Y0 = 2300                   # rppd body bottom
+EDGE_X    = 150                 # outer islands from the cell sides, least
+IN_Y      = (430, 640)          # input pin pads, M1.b above VSS
+IN_CONT   = 400                 # input contacts from the middle, Gat.b between their poly pads
+STRAP_Y   = (645, 775)          # poly straps below the pair, Gat.d under its Activ
+TAIL_Y    = 1000                # tail line, under the pair's drains
+OUT_Y     = (1375, 1585)        # output bars, M1.b above the pair's sources
+LOAD_Y0   = 2170                # rppd bodies, Sal.d above the tail gate bars
+HEAD_GAP  = 2000                # between the two loads' bodies; output heads and risers over the outer landing tracks
 
 
 # ------------------------------------------------------------------------------
@@ -48,40 +55,22 @@ def load_ohm(rules, w, l):
 
 
 # ------------------------------------------------------------------------------
-# Input pin
+# Pins of a pair
 # ------------------------------------------------------------------------------
-def _input_pin(cv, bar, row, drains, width, name):
-    """Gate bar with two tabs up to a Metal1 track under Metal2 tracks, over the drains as little as can be."""
-    rules  = cv.rules
-    half   = rules.nm("via1_size") // 2
-    pad_x  = half + rules.nm("via1_metal1_endcap")
-    pad_y  = half + rules.nm("via1_metal1_enclose")
-    pitch  = rules.nm("track_pitch")
-    space  = rules.nm("metal1_space")
-    track  = -(-(bar[1] + pad_y) // pitch) * pitch
-    others = [box for box in cv.boxes["Metal1"] if box != bar]
+def pin_pads(rules, middle):
+    """Metal1 spans of the two pins of a pair, each over two Metal2 tracks, either side of middle.
 
-    # drain diffusion between the gates beside each drain strip; a tab over it adds Miller capacitance
-    faced = [(row.gates[k - 1][1], row.gates[k][0]) for k, drain in enumerate(drains) if drain]
-
-    def clear(box):
-        return all(box[2] + space <= o[0] or o[2] + space <= box[0] or box[3] + space <= o[1] or o[3] + space <= box[1]
-                   for o in others)
-
-    found = []
-    for x in range(rules.nm("site_width"), width, rules.nm("site_width")):
-        tab = (x - pad_x, bar[1], x + pad_x, track + pad_y)
-        if bar[0] <= tab[0] and tab[2] <= bar[2] and clear(tab):
-            overlap = sum(max(0, min(tab[2], right) - max(tab[0], left)) for left, right in faced)
-            found.append((overlap, x, tab))
-    if len(found) < 2:
-        raise DrawError(f"{cv.name}: pin {name} finds {len(found)} Via1 landings under the Metal2 tracks, not two")
-
-    tabs = [tab for _, _, tab in sorted(found)[:2]]
-    for tab in tabs:
-        cv.rect("Metal1", *tab)
-        cv.rect("Metal1_pin", *tab)
-    cv.pin("Metal1", name, bar)
+    middle lies halfway between two tracks; each span holds the end caps of a Via1 at both of its
+    tracks, so the two spans keep M1.b between them."""
+    pitch = rules.nm("site_width")
+    half  = rules.nm("via1_size") // 2 + rules.nm("via1_metal1_endcap")
+    if (middle - pitch // 2) % pitch:
+        raise DrawError(f"pair pins about x = {middle} nm: not halfway between two Metal2 tracks")
+    left  = (middle - pitch // 2 - pitch - half, middle - pitch // 2 + half)
+    right = (middle + pitch // 2 - half, middle + pitch // 2 + pitch + half)
+    if right[0] - left[1] < rules.nm("metal1_space"):
+        raise DrawError(f"pair pins about x = {middle} nm come closer than M1.b")
+    return left, right
 
 
 # ------------------------------------------------------------------------------
@@ -92,26 +81,35 @@ def build_1(rules, entry):
 
 
 def build(rules, entry, sizes):
-    grid = rules.grid
-    site = rules.nm("site_width")
+    grid  = rules.grid
+    site  = rules.nm("site_width")
     if sizes.pair_fingers % 2:
         raise DrawError(f"{entry.name}: pair_fingers {sizes.pair_fingers} is odd, so a drain would be unshared")
     pair_finger = sizes.pair_width // sizes.pair_fingers
     tail_finger = sizes.tail_width // sizes.tail_fingers
     pair = [sizes.pair_length] * sizes.pair_fingers
     tail = [sizes.tail_length] * sizes.tail_fingers
+    last = len(tail) - 1
+    cont = rules.nm("cont_size")
 
-    # x plan: MM1 | MT1 | MR | MT2 | MM2, one island each
+    # x plan: the pair | MT1 | MR | MT2. The pair is one island, MM1's fingers then MM2's about a
+    # shared source, which lies halfway between two Metal2 tracks; the pins of both pairs sit about
+    # it and the loads' output heads over it. The Y_N load reaches left over an empty band, as far
+    # as pSD.b from the cell side.
+    length    = load_length(rules, sizes.swing_mv, entry.tail_na, sizes.load_width)
+    head      = rules.nm("rppd_salblock_cont") + cont + rules.nm("cont_poly_enclose")
+    implant   = max(rules.nm("rppd_psd_enclose"), rules.nm("rppd_extblock_enclose"))
+    reach     = HEAD_GAP // 2 + length + head + implant + rules.nm("psd_space")
     gap       = rules.nm("activ_space")
-    pair_span = row_width(rules, pair)
+    pair_span = row_width(rules, pair + pair)
     tail_span = row_width(rules, tail)
-    x_mt1     = pair_span + gap
+    middle    = max(reach, EDGE_X + pair_span // 2)
+    middle    = -(-(middle - site // 2) // site) * site + site // 2
+    x_pair    = middle - pair_span // 2
+    x_mt1     = x_pair + pair_span + gap
     x_mr      = x_mt1 + tail_span + gap
     x_mt2     = x_mr + tail_span + gap
-    x_mm2     = x_mt2 + tail_span + gap
-    total     = x_mm2 + pair_span
-    sites     = -(-(total + 2 * EDGE_X) // site)
-    offset    = (sites * site - total) // 2 // grid * grid
+    sites     = -(-(x_mt2 + tail_span + EDGE_X) // site)
 
     # y plan: tails on the ptap side, the pair against the NWell
     core_y0 = rules.nm("tap_half_height") + rules.nm("psd_enclose_pactiv") + rules.nm("psd_space_nfet_gate")
@@ -122,32 +120,29 @@ def build(rules, entry, sizes):
     fr    = frame(cv, sites)
     width = fr.width
 
-    # devices; the pair contacts sit high so the input tabs below reach a Metal1 track
-    mm1 = finger_row(cv, offset, pair_y0, pair_finger, pair, pack="top")
-    mt1 = finger_row(cv, offset + x_mt1, core_y0, tail_finger, tail)
-    mr  = finger_row(cv, offset + x_mr, core_y0, tail_finger, tail)
-    mt2 = finger_row(cv, offset + x_mt2, core_y0, tail_finger, tail)
-    mm2 = finger_row(cv, offset + x_mm2, pair_y0, pair_finger, pair, pack="top")
+    # S/D nets: sources at both ends and in the middle, MM1's drains then MM2's
+    fingers    = len(pair)
+    pair_nets  = ["TAIL" if k % 2 == 0 else ("Y_N" if k < fingers else "Y") for k in range(2 * fingers + 1)]
+    tail_nets  = ["TAIL" if k % 2 else "VSS" for k in range(len(tail) + 1)]
+    repl_nets  = ["IREF" if k % 2 else "VSS" for k in range(len(tail) + 1)]
 
-    last   = len(tail) - 1
-    bar_a  = gate_bar(cv, mm1, 0, len(pair) - 1, below=True)
-    bar_an = gate_bar(cv, mm2, 0, len(pair) - 1, below=True)
+    # devices; pair drains contacted high towards the output bars, sources low towards the tail line
+    packs = ["bottom" if net == "TAIL" else "top" for net in pair_nets]
+    mm  = finger_row(cv, x_pair, pair_y0, pair_finger, pair + pair, pack=packs)
+    mt1 = finger_row(cv, x_mt1, core_y0, tail_finger, tail)
+    mr  = finger_row(cv, x_mr, core_y0, tail_finger, tail)
+    mt2 = finger_row(cv, x_mt2, core_y0, tail_finger, tail)
+
     bar_t1 = gate_bar(cv, mt1, 0, last)
     bar_r  = gate_bar(cv, mr, 0, last)
     bar_t2 = gate_bar(cv, mt2, 0, last)
 
-    # S/D nets: pair sources at both ends, drains shared inside
-    left_nets  = ["Y_N" if k % 2 else "TAIL" for k in range(len(pair) + 1)]
-    right_nets = ["Y" if k % 2 else "TAIL" for k in range(len(pair) + 1)]
-    tail_nets  = ["TAIL" if k % 2 else "VSS" for k in range(len(tail) + 1)]
-    repl_nets  = ["IREF" if k % 2 else "VSS" for k in range(len(tail) + 1)]
-
-    size1    = rules.nm("via1_size")
-    cap1     = rules.nm("via1_metal1_endcap")
-    cap2     = rules.nm("metal2_endcap_via1")
-    space1   = rules.nm("metal1_space")
-    area1    = rules.nm("metal1_area")
-    line     = size1 + 2 * rules.nm("metal2_enclose_via1")
+    size1  = rules.nm("via1_size")
+    cap1   = rules.nm("via1_metal1_endcap")
+    space1 = rules.nm("metal1_space")
+    half1  = size1 // 2 + rules.nm("via1_metal1_enclose")
+    enclose1 = rules.nm("via1_metal1_enclose")
+    area1  = rules.nm("metal1_area")
 
     # VSS strips to the rail, replica drains to its gate bar
     for row, nets in ((mt1, tail_nets), (mr, repl_nets), (mt2, tail_nets)):
@@ -160,54 +155,60 @@ def build(rules, entry, sizes):
     # tail gates and replica gate on one Metal1 line
     cv.rect("Metal1", bar_t1[0], bar_t1[1], bar_t2[2], bar_t1[3])
 
-    # tail line on Metal2: low over the tails, high over the pair sources
-    tail_y = mt1.strips[1][3] - cap1 - (size1 - size1 // 2)
-    pair_y = mm1.strips[0][1] + cap1 + size1 // 2
-    tail_x = []
-    for row in (mt1, mt2):
-        for k, net in enumerate(tail_nets):
-            if net == "TAIL":
-                via1(cv, row.strip_x(k), tail_y)
-                tail_x.append(row.strip_x(k))
-    sources = []
-    for row, nets in ((mm1, left_nets), (mm2, right_nets)):
-        xs = []
+    # tail line on Metal2, one straight line over the tails and the pair sources
+    tail_y = TAIL_Y
+    ends   = []
+    for row, nets in ((mm, pair_nets), (mt1, tail_nets), (mt2, tail_nets)):
         for k, (strip, net) in enumerate(zip(row.strips, nets)):
-            if net == "TAIL":
-                height = max(pair_y + size1 - size1 // 2 + cap1 - strip[1], -(-area1 // (strip[2] - strip[0])))
-                cv.rect("Metal1", strip[0], strip[1], strip[2], strip[1] + -(-height // grid) * grid)
-                via1(cv, row.strip_x(k), pair_y)
-                xs.append(row.strip_x(k))
-        sources.append(xs)
-    # the steps sit over the tails, away from the input pins
-    for x0, x1, y in ((sources[0][0], tail_x[0], pair_y), (tail_x[0], tail_x[-1], tail_y),
-                      (tail_x[-1], sources[1][-1], pair_y)):
-        cv.rect("Metal2", x0 - size1 // 2 - cap2, y - line // 2, x1 + size1 - size1 // 2 + cap2, y + line - line // 2)
+            if net != "TAIL":
+                continue
+            x = row.strip_x(k)
+            if row is mm:
+                pad = via1_pad(cv, x, tail_y, -(-area1 // (2 * grid * (size1 + 2 * enclose1))) * 2 * grid)
+                cv.rect("Metal1", strip[0], min(strip[1], pad[1]), strip[2], max(strip[3], pad[3]))
+            else:
+                via1(cv, x, tail_y)
+            ends.append(x)
+    half_pad = pad_width(rules) // 2
+    metal2_line(cv, tail_y, min(ends) - half_pad, max(ends) + half_pad)
 
-    # loads over the well, inner heads over the inner drains
-    length  = load_length(rules, sizes.swing_mv, entry.tail_na, sizes.load_width)
-    to_body = rules.nm("rppd_salblock_cont") + rules.nm("cont_size") - rules.nm("cont_size") // 2
-    r1 = rppd(cv, mm1.strip_x(len(pair) - 1) + to_body, RES_Y0, sizes.load_width, length)
-    r2 = rppd(cv, mm2.strip_x(1) - to_body - length, RES_Y0, sizes.load_width, length)
+    # inputs: poly straps below the pair, one contact under each pin pad
+    pads_in = pin_pads(rules, middle)
+    contact = IN_Y[0] + (IN_Y[1] - IN_Y[0] - cont) // 2 // grid * grid
+    for first, span, sign, name in ((0, pads_in[0], -1, "A"), (fingers, pads_in[1], 1, "A_N")):
+        poly_strap(cv, mm, *STRAP_Y, middle + sign * IN_CONT, contact, first, first + fingers - 1)
+        box = cv.rect("Metal1", span[0], IN_Y[0], span[1], IN_Y[1])
+        cv.pin("Metal1", name, box)
+
+    # loads in one row, their output heads over the middle, Y_N to the left and Y to the right
+    to_body = rules.nm("rppd_salblock_cont") + cont - cont // 2
+    r_yn    = rppd(cv, middle - HEAD_GAP // 2 - length, LOAD_Y0, sizes.load_width, length)
+    r_y     = rppd(cv, middle + HEAD_GAP // 2, LOAD_Y0, sizes.load_width, length)
+    if r_yn.heads[1][2] + space1 > r_y.heads[0][0]:
+        raise DrawError(f"{entry.name}: the loads' output heads come closer than M1.b")
 
     # VDD heads to the rail
-    for pad in (r1.heads[1], r2.heads[0]):
+    for pad in (r_yn.heads[0], r_y.heads[1]):
         cv.rect("Metal1", pad[0], pad[1], pad[2], fr.vdd[1] + 10 * grid)
 
-    # outputs: drains straight up to a bar through the inner head, all of it pin
-    for row, nets, pad, name in ((mm1, left_nets, r1.heads[0], "Y_N"), (mm2, right_nets, r2.heads[1], "Y")):
-        drains = [strip for strip, net in zip(row.strips, nets) if net == name]
-        bar    = (min(pad[0], drains[0][0]), pad[1], max(pad[2], drains[-1][2]), pad[3])
-        shapes = [(s[0], s[1], s[2], pad[1]) for s in drains] + [bar]
-        for box in shapes:
-            cv.rect("Metal1", *box)
-        for box in shapes[:-1]:
-            cv.rect("Metal1_pin", *box)
-        cv.pin("Metal1", name, bar)
-
-    # inputs: gate bars with tabs up to a Metal1 track
-    for bar, row, nets, drain, name in ((bar_a, mm1, left_nets, "Y_N", "A"), (bar_an, mm2, right_nets, "Y", "A_N")):
-        _input_pin(cv, bar, row, [net == drain for net in nets], width, name)
+    # outputs: drains up to a bar, a riser from the bar to the output head; the pin is the bar's inner
+    # span, with the inner drain and the riser, and keeps M1.b of the rest clear of each landing
+    pads_out = pin_pads(rules, middle)
+    for pad, span, sign, name in ((r_yn.heads[1], pads_out[0], -1, "Y_N"), (r_y.heads[0], pads_out[1], 1, "Y")):
+        drains = [strip for strip, net in zip(mm.strips, pair_nets) if net == name]
+        for strip in drains:
+            if strip[3] < OUT_Y[0]:
+                cv.rect("Metal1", strip[0], strip[3], strip[2], OUT_Y[0])
+        cv.rect("Metal1", min(drains[0][0], span[0]), OUT_Y[0], max(drains[-1][2], span[1]), OUT_Y[1])
+        x     = (pad[0] + pad[2]) // 2 // grid * grid
+        riser = cv.rect("Metal1", x - half1, OUT_Y[1], x + half1, pad[1])
+        pin   = (span[0] - space1, OUT_Y[0], span[1], OUT_Y[1]) if sign < 0 else \
+                (span[0], OUT_Y[0], span[1] + space1, OUT_Y[1])
+        for strip in drains:
+            if pin[0] <= strip[0] and strip[2] <= pin[2]:
+                cv.rect("Metal1_pin", strip[0], strip[1], strip[2], OUT_Y[0])
+        cv.rect("Metal1_pin", *riser)
+        cv.pin("Metal1", name, pin)
 
     # IREF: stacks on the three gate bars, Metal3 pin along its track
     iref = iref_track(cv, width, (bar_t1, bar_r, bar_t2))

@@ -42,9 +42,9 @@ def gate_strap(cv, row, first, last, y0, y1):
     return cv.rect("Metal1", xs[0] - cap, y0, xs[-1] + cont + cap, y1)
 
 
-def poly_strap(cv, row, y0, y1, contact_x, contact_y):
-    """Poly bar from y0 to y1 above or below every gate of the row, with one contact at
-    (contact_x, contact_y) on a pad joined to the bar; returns the contact."""
+def poly_strap(cv, row, y0, y1, contact_x, contact_y, first=0, last=None):
+    """Poly bar from y0 to y1 above or below gates first..last of the row (all by default), with one
+    contact at (contact_x, contact_y) on a pad joined to the bar; returns the contact."""
     rules = cv.rules
     cont, pad = rules.nm("cont_size"), rules.nm("cont_poly_enclose")
     bottom, top = row.activ[1], row.activ[3]
@@ -56,9 +56,12 @@ def poly_strap(cv, row, y0, y1, contact_x, contact_y):
         raise DrawError(f"{cv.name}: poly strap {y0}..{y1} nm comes closer than Gat.d to the Activ")
     if reach < rules.nm("poly_endcap"):
         raise DrawError(f"{cv.name}: poly strap {y0}..{y1} nm leaves the gates short of their end cap")
+    gates = row.gates[first:len(row.gates) if last is None else last + 1]
+    if not gates:
+        raise DrawError(f"{cv.name}: poly strap over gates {first}..{last} of a row of {len(row.gates)}")
     half = cont // 2 + pad
-    cv.rect("GatPoly", min(row.gates[0][0], contact_x - half), y0, max(row.gates[-1][1], contact_x + half), y1)
-    for gx0, gx1 in row.gates:
+    cv.rect("GatPoly", min(gates[0][0], contact_x - half), y0, max(gates[-1][1], contact_x + half), y1)
+    for gx0, gx1 in gates:
         if above:
             cv.rect("GatPoly", gx0, top, gx1, y0)
         else:
