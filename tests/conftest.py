@@ -12,7 +12,8 @@ import pytest
 from tailcheck import ROOT
 from tailcheck import catalog as catalog_module
 from tailcheck import rules as rules_module
-from tailcheck.draw import Canvas
+from tailcheck.draw import Canvas, frame, via1
+from tailcheck.views import lef
 
 
 @pytest.fixture(scope="session")
@@ -57,6 +58,33 @@ def measure(tmp_path, rules):
         path = canvas.write(tmp_path / f"{canvas.name}.gds")
         return Measured(path, canvas.name, rules)
     return read
+
+
+# ------------------------------------------------------------------------------
+# A signal pin beside a Via1 of another net
+# ------------------------------------------------------------------------------
+LANDING_CASES = ROOT / "tests" / "cases" / "landing"
+
+
+@pytest.fixture
+def via1_beside(tmp_path, rules):
+    """LEF of land_via1: pin A with two landings, a Via1 of another net gap nm above the one at x = 0.96 um."""
+    def draw(gap):
+        canvas = Canvas(rules, "land_via1")
+        frame(canvas, 4)
+        pin = canvas.rect("Metal1", 335, 1575, 1105, 1785)
+        canvas.pin("Metal1", "A", pin)
+
+        # landings at x = 0.48 and 0.96 um, cut centres at y = 1.68 um
+        y = 1680 + rules.nm("via1_size") + gap
+        via1(canvas, 960, y)
+        canvas.rect("Metal1", 710, y - 105, 1210, y + 105)
+        canvas.rect("Metal2", 600, y - 100, 1320, y + 100)
+        folder  = tmp_path / f"gap_{gap}"
+        gds     = canvas.write(folder / "land_via1.gds")
+        catalog = catalog_module.load(LANDING_CASES / "catalog.toml")
+        return lef.write(gds, folder, rules, catalog)
+    return draw
 
 
 # ------------------------------------------------------------------------------

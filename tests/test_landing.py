@@ -119,6 +119,20 @@ def test_blocking_condition(tech):
     assert judged(CASES / "one.lef", tech)["A"].blocked == (("inside the pin", 960),)
 
 
+# the sign-off's Magic input fuses Via1 cuts 0.22 um apart
+@pytest.mark.parametrize("gap, places, blocked, code", [
+    (220, [480],      (("Via1 spacing", 960),), 1),
+    (225, [480, 960], (),                       0),
+])
+def test_drawn_via1(gap, places, blocked, code, via1_beside, tech):
+    path = via1_beside(gap)
+    pin  = judged(path, tech)["A"]
+    assert [(k.x, k.y) for k in pin.landings] == [(x, 1680) for x in places]
+    assert pin.blocked == blocked
+    assert pin.fails == (len(places) < landing.NEEDED)
+    assert landing.main([str(path)]) == code
+
+
 @pytest.mark.parametrize("case", ["order_ac", "order_ca"])
 def test_pin_order(case, tech):
     results = judged(CASES / f"{case}.lef", tech)
@@ -161,6 +175,22 @@ def test_garbled_lef(old, new, message, tech, tmp_path):
     text = (CASES / "two.lef").read_text()
     assert old in text
     path = write(tmp_path, "two.lef", text.replace(old, new, 1))
+    with pytest.raises(LandingError, match=message):
+        for macro in landing.read_lef(path):
+            landing.judge(macro, tech)
+
+
+@pytest.mark.parametrize("new, message", [
+    ("RECT 1.27 1.585 1.46 ;",       r"line 43: OBS of land_via1_inside: RECT needs four numbers"),
+    ("RECT 1.27 1.585 1.46 1.7o5 ;", r"line 43: .*'1.7o5' is not a number"),
+    ("RECT 1.27 1.585 1.27 1.775 ;", r"line 43: .*RECT 1.27 1.585 1.27 1.775 has no area"),
+    ("RECT 1.27 1.585 1.46 1.775",   r"line 47: file ends inside OBS of land_via1_inside"),
+])
+def test_garbled_via1_obs(new, message, tech, tmp_path):
+    text = (CASES / "via1_inside.lef").read_text()
+    old  = "RECT 1.27 1.585 1.46 1.775 ;"
+    assert old in text
+    path = write(tmp_path, "via1_inside.lef", text.replace(old, new, 1))
     with pytest.raises(LandingError, match=message):
         for macro in landing.read_lef(path):
             landing.judge(macro, tech)

@@ -51,6 +51,15 @@ def test_cml_tap(tmp_path, rules, catalog):
     assert pins(text) == {"VDD": {"Metal1"}, "VSS": {"Metal1"}}
 
 
+# the cut grown by the 5 nm grid
+@pytest.mark.parametrize("gap, rect", [(220, "0.86 1.99 1.06 2.19"), (225, "0.86 1.995 1.06 2.195")])
+def test_via1_obstruction(via1_beside, gap, rect):
+    text = via1_beside(gap).read_text()
+    head, obs = text.split("  OBS\n")
+    assert "Via1" not in head
+    assert re.findall(r"^    LAYER Via1 ;\n((?:      RECT .*\n)+)", obs, re.M) == [f"      RECT {rect} ;\n"]
+
+
 # ------------------------------------------------------------------------------
 # bad layouts
 # ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import klayout.db as kdb
 
 GENERATOR = "tailcheck.views.lef"
 METALS    = ("Metal1", "Metal2", "Metal3")
+CUT       = "Via1"
 PIN_LAYER = {"Metal1": ("Metal1_pin", "Metal1_txt"), "Metal3": ("Metal3_pin", "Metal3_txt")}
 
 
@@ -82,12 +83,20 @@ def abstract(gds, rules, catalog, cell_name=None):
     if extra:
         raise LefError(f"{name}: pins not in the catalogue: {', '.join(extra)}")
 
-    # obstructions: all other metal
+    # obstructions: all other metal and every Via1 cut
     obs = {}
     for metal in METALS:
         rest = _region(layout, cell, rules, metal) - pin_regions[metal]
         if not rest.is_empty():
             obs[metal] = _rects(rest)
+
+    # The sign-off's Magic input grows Via1 by 110 nm, so cuts 0.22 um apart (V1.b) fuse and short two
+    # nets. Each cut grows by one grid step, so a router cut keeps 0.225 um from it. A LEF has no nets,
+    # so cuts on a pin are obstructions too.
+    grid = rules.grid
+    cuts = _rects(_region(layout, cell, rules, CUT))
+    if cuts:
+        obs[CUT] = [(left - grid, bottom - grid, right + grid, top + grid) for left, bottom, right, top in cuts]
     return {"name": name, "size": (x1, y1), "entry": entry, "pins": pins, "obs": obs}
 
 
