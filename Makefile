@@ -67,7 +67,8 @@ views: lef char models
 	cp $(MODELS) verilog/
 
 # ------------------------------------------------------------------------------
-# block: placed and routed on the committed LEF, merged onto the built GDS
+# block: placed and routed on the committed LEF, merged onto the built GDS; its
+# differential pairs from OpenRCX on the routed ODB, reported and not checked
 # ------------------------------------------------------------------------------
 block: gds
 	mkdir -p build/block
@@ -76,6 +77,7 @@ block: gds
 	grep "^place_route: step" build/block/place_route.log
 	$(BIN)/python -m tailcheck.block merge
 	$(BIN)/python -m tailcheck.block check
+	$(BIN)/python -m tailcheck.block pairs
 
 # ------------------------------------------------------------------------------
 # checks

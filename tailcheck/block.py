@@ -1,16 +1,18 @@
 # ==============================================================================
-# block.py : GDS merge and DEF checks of the routed block
+# block.py : GDS merge, DEF checks and pair figures of the block
 # ==============================================================================
 import argparse
 import os
 import re
 import subprocess
 import sys
+import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from tailcheck import ROOT, read_text
+from tailcheck import catalog as catalog_module
 from tailcheck.qa import QaError
 from tailcheck.qa import block as qa_block
 
@@ -23,6 +25,20 @@ KIT       = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 PLATFORM  = "platforms/ihp-sg13g2"
 MERGE     = "util/def2stream.py"
 TIMEOUT   = 600                 # hang guard only
+
+# ------------------------------------------------------------------------------
+# Parasitics
+# ------------------------------------------------------------------------------
+EXTRACTION        = ROOT / "block" / "parasitics.tcl"
+EXTRACTION_LOG    = "parasitics.log"
+EXTRACTION_ERRORS = ("parasitics: error", "Error:", "[ERROR", "Signal")     # log lines of a failed run
+CAPACITANCE_UNITS = {"FF": 1.0, "PF": 1000.0}                              # SPEF unit in fF
+CAP_SUM_TOLERANCE = 1e-3                                                   # SPEF values carry six digits
+SPEF_KEYWORD      = re.compile(r"\*[A-Z][A-Z_]+")
+SPEF_ESCAPE       = re.compile(r"\\(.)")
+NUMBER            = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+# the platform's config.mk names rcx_patterns.rules, a link to this file
+RCX_RULES         = f"{PLATFORM}/IHP_rcx_patterns.rules"
 
 # ------------------------------------------------------------------------------
 # Rules of the block
@@ -76,6 +92,7 @@ class Def:
     special:    list = field(default_factory=list)      # Wire
     lengths:    dict = field(default_factory=dict)      # signal wire length by layer, DEF units
     signal_vias: dict = field(default_factory=dict)     # signal via name: count
+    routes:     dict = field(default_factory=dict)      # signal net: [(layer, start, end)], DEF units
 
 
 def _sections(text):
@@ -165,8 +182,11 @@ def _wires(net, tokens, path):
 
 
 def _signal(net, tokens, block, path):
-    """Wire length by layer and vias of one signal net's routing."""
+    """Wire length by layer, segments and vias of one signal net's routing."""
     text = " ".join(tokens)
+    if net in block.routes:
+        raise BlockError(f"{path}: net {net} is listed twice")
+    block.routes[net] = []
     if "+ ROUTED" not in text:
         return
     routing = re.search(r"\+ ROUTED (.*?)(?=\+ (?!MASK)[A-Z]+\b|$)", text).group(1)
@@ -195,13 +215,15 @@ def _signal(net, tokens, block, path):
                 index += 1
             else:
                 raise BlockError(f"{path}: net {net} has an unparsed word '{word}' in its routing")
-        length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(points, points[1:]))
+        segments = [(layer, a, b) for a, b in zip(points, points[1:]) if a != b]
+        length   = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for _, a, b in segments)
         if length:
             block.lengths[layer] = block.lengths.get(layer, 0) + length
+        block.routes[net] += segments
 
 
 def read_def(path):
-    """Rows, components, vias and special routing of a DEF file."""
+    """Rows, components, vias, special routing and signal routing of a DEF file."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -249,8 +271,8 @@ def read_def(path):
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-def read_netlist(path, module=DESIGN):
-    """Instances of the block's structural Verilog module, instance: master, read by the QA decks' parser."""
+def read_instances(path, module=DESIGN):
+    """Instances of the block's structural Verilog module with their pins' nets, read by the QA decks' parser."""
     text = read_text(path, BlockError, "netlist")
     try:
         found = qa_block.parse(text, path)
@@ -260,7 +282,12 @@ def read_netlist(path, module=DESIGN):
         raise BlockError(f"{path} has no module {module}")
     if not found.instances:
         raise BlockError(f"{path}: module {module} has no instance")
-    return {instance.name: instance.cell for instance in found.instances}
+    return found.instances
+
+
+def read_netlist(path, module=DESIGN):
+    """Instances of the block's structural Verilog module, instance: master."""
+    return {instance.name: instance.cell for instance in read_instances(path, module)}
 
 
 # ------------------------------------------------------------------------------
@@ -449,6 +476,253 @@ def merge(out=OUT, design=DESIGN, lefs=LEFS, layouts=LAYOUTS):
 
 
 # ------------------------------------------------------------------------------
+# Differential pairs
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Pair:
+    nets: tuple                 # (first, second), as a driver's pins order them, else as first seen
+    seen: tuple                 # instance.PIN/PIN of every pin pair on the two nets
+
+
+def find_pairs(instances, catalog):
+    """The net pairs on the catalogued pin pairs of the instances, each once, in netlist order."""
+    found = {}                  # set of the two nets: [nets, named by a driver, seen]
+    for instance in instances:
+        if instance.cell not in catalog:
+            if KIT_CELL.match(instance.cell):
+                continue
+            raise BlockError(f"instance {instance.name} is of {instance.cell}, which the catalogue does not list, "
+                             f"so its pairs are unknown")
+        entry = catalog.entry(instance.cell)
+        for pins in entry.pairs:
+            where = f"{instance.name}.{pins[0]}/{pins[1]}"
+            nets  = tuple(instance.pins.get(pin) for pin in pins)
+            if None in nets:
+                raise BlockError(f"pin pair {where} has an open pin, so it has no net pair")
+            if any("'" in net for net in nets):
+                raise BlockError(f"pin pair {where} is tied to a constant ({nets[0]}, {nets[1]})")
+            if nets[0] == nets[1]:
+                raise BlockError(f"pin pair {where} joins both pins to net {nets[0]}")
+            driver = all(pin in entry.outputs for pin in pins)
+            record = found.setdefault(frozenset(nets), [nets, driver, []])
+            if driver and not record[1]:
+                record[0], record[1] = nets, True
+            record[2].append(where)
+    if not found:
+        raise BlockError("the netlist has no catalogued pin pair")
+    return [Pair(nets, tuple(seen)) for nets, _, seen in found.values()]
+
+
+def net_lengths(block, net):
+    """Routed wire length of one signal net by layer, in um."""
+    if net not in block.routes:
+        raise BlockError(f"{block.path}: net {net} is not in the NETS section")
+    lengths = {}
+    for layer, start, end in block.routes[net]:
+        lengths[layer] = lengths.get(layer, 0) + abs(end[0] - start[0]) + abs(end[1] - start[1])
+    if not lengths:
+        raise BlockError(f"{block.path}: net {net} has no routed wire")
+    return {layer: length / block.units for layer, length in lengths.items()}
+
+
+# ------------------------------------------------------------------------------
+# Parasitics
+# ------------------------------------------------------------------------------
+def rules_file():
+    """The platform's OpenRCX rules, which its flow names RCX_RULES."""
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise BlockError("FLOW_HOME is not set, so the OpenRCX rules are not found")
+    path = Path(flow) / RCX_RULES
+    if not path.is_file():
+        raise BlockError(f"no OpenRCX rules {path}")
+    return path
+
+
+def extract(odb, spef):
+    """OpenRCX on the routed ODB, one thread, writing the SPEF and its log beside it; returns the seconds taken."""
+    odb, spef = Path(odb), Path(spef)
+    if not odb.is_file():
+        raise BlockError(f"no ODB {odb}: run make block")
+    spef.unlink(missing_ok=True)
+    log     = spef.parent / EXTRACTION_LOG
+    env     = dict(os.environ, PARASITICS_ODB=str(odb.resolve()), PARASITICS_SPEF=str(spef.resolve()),
+                   RCX_RULES=str(rules_file()))
+    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(EXTRACTION)]
+    start   = time.monotonic()
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL,
+                             env=env)
+    except FileNotFoundError:
+        raise BlockError("openroad is not on PATH, so OpenRCX cannot run") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"OpenRCX did not end within {TIMEOUT} s") from None
+    seconds = time.monotonic() - start
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not spef.is_file():
+        said   = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith(EXTRACTION_ERRORS)]
+        status = f"exit {run.returncode}" if run.returncode >= 0 else f"signal {-run.returncode}"
+        raise BlockError(f"OpenRCX {status}: {'; '.join(said[:4]) or 'no SPEF written'} (log {log})")
+    return seconds
+
+
+def _spef_name(word, names, where):
+    """A SPEF net name, through the name map when it is an index, with its escapes removed."""
+    if word.startswith("*"):
+        if word not in names:
+            raise BlockError(f"{where}: {word} is not in the *NAME_MAP")
+        return names[word]
+    return SPEF_ESCAPE.sub(r"\1", word)
+
+
+def read_spef(path):
+    """Total capacitance of every net of a SPEF file in fF, each the sum of its *CAP lines."""
+    text = read_text(path, BlockError, "SPEF")
+    names, totals, unit, net, section = {}, {}, None, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        where = f"SPEF {path}:{number}"
+        if not words or words[0].startswith("//"):
+            continue
+        keyword = words[0] if SPEF_KEYWORD.fullmatch(words[0]) else None
+        section = keyword or section
+        if keyword == "*C_UNIT":
+            if len(words) != 3 or not NUMBER.fullmatch(words[1]) or words[2].upper() not in CAPACITANCE_UNITS:
+                raise BlockError(f"{where}: unparsed unit line '{line.strip()}'")
+            unit = float(words[1]) * CAPACITANCE_UNITS[words[2].upper()]
+        elif keyword == "*D_NET":
+            if net is not None:
+                raise BlockError(f"{where}: *D_NET before the *END of net {net[0]}")
+            if unit is None:
+                raise BlockError(f"{where}: *D_NET before the *C_UNIT line")
+            if len(words) != 3 or not NUMBER.fullmatch(words[2]):
+                raise BlockError(f"{where}: unparsed net line '{line.strip()}'")
+            name = _spef_name(words[1], names, where)
+            if name in totals:
+                raise BlockError(f"{where}: net {name} is listed twice")
+            net = [name, float(words[2]) * unit, 0.0]
+        elif keyword == "*CAP" and net is None:
+            raise BlockError(f"{where}: *CAP outside a *D_NET")
+        elif keyword == "*END":
+            if net is None:
+                raise BlockError(f"{where}: *END outside a *D_NET")
+            name, total, summed = net
+            if abs(total - summed) > CAP_SUM_TOLERANCE * max(total, summed):
+                raise BlockError(f"{where}: net {name} totals {total:.6g} fF, but its *CAP lines sum to "
+                                 f"{summed:.6g} fF")
+            totals[name], net = total, None
+        elif keyword is None and section == "*NAME_MAP":
+            if len(words) != 2 or not re.fullmatch(r"\*\d+", words[0]):
+                raise BlockError(f"{where}: unparsed name map line '{line.strip()}'")
+            names[words[0]] = SPEF_ESCAPE.sub(r"\1", words[1])
+        elif keyword is None and section == "*CAP":
+            if len(words) not in (3, 4) or not words[0].isdigit() or not NUMBER.fullmatch(words[-1]):
+                raise BlockError(f"{where}: unparsed capacitance line '{line.strip()}'")
+            net[2] += float(words[-1]) * unit
+    if net is not None:
+        raise BlockError(f"SPEF {path} ends inside net {net[0]}, so it is cut off")
+    if not totals:
+        raise BlockError(f"SPEF {path} has no *D_NET")
+    return totals
+
+
+# ------------------------------------------------------------------------------
+# Pair figures
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class NetFigures:
+    name:        str
+    lengths:     dict           # layer: routed length, um
+    capacitance: float          # fF, OpenRCX total with coupling
+
+    @property
+    def length(self):
+        return sum(self.lengths.values())
+
+
+@dataclass(frozen=True)
+class PairFigures:
+    pair:   Pair
+    first:  NetFigures
+    second: NetFigures
+
+    @property
+    def length_difference(self):
+        return difference(self.first.length, self.second.length)
+
+    @property
+    def capacitance_difference(self):
+        return difference(self.first.capacitance, self.second.capacitance)
+
+
+def difference(a, b):
+    """|a - b| over the greater of the two, in %."""
+    return abs(a - b) / max(a, b) * 100
+
+
+def net_figures(block, capacitances, net):
+    """Lengths and capacitance of one net, each found and above zero."""
+    lengths = net_lengths(block, net)
+    if net not in capacitances:
+        raise BlockError(f"net {net} has no *D_NET in the SPEF")
+    if capacitances[net] <= 0:
+        raise BlockError(f"net {net} has a total capacitance of {capacitances[net]:g} fF in the SPEF")
+    return NetFigures(net, lengths, capacitances[net])
+
+
+def pair_figures(block, capacitances, pairs):
+    """Figures of the two nets of every pair."""
+    return [PairFigures(pair, *(net_figures(block, capacitances, net) for net in pair.nets)) for pair in pairs]
+
+
+def _percent(value, limit):
+    over = f", over {limit:g} %" if limit is not None and value > limit else ""
+    return f"{value:.1f} %{over}"
+
+
+def pair_lines(figures, limit=None):
+    """One line a pair, then the worst pairs; a limit marks a difference above it and fails nothing."""
+    lines = []
+    for found in figures:
+        a, b   = found.first, found.second
+        layers = ", ".join(f"{layer} {a.lengths.get(layer, 0):.3f} / {b.lengths.get(layer, 0):.3f}"
+                           for layer in sorted(set(a.lengths) | set(b.lengths)))
+        lines.append(f"block: pair {a.name} / {b.name}: length {a.length:.3f} / {b.length:.3f} um "
+                     f"({_percent(found.length_difference, limit)}), capacitance {a.capacitance:.3f} / "
+                     f"{b.capacitance:.3f} fF ({_percent(found.capacitance_difference, limit)}); {layers} um; "
+                     f"at {', '.join(found.pair.seen)}")
+    by_length      = max(figures, key=lambda found: found.length_difference)
+    by_capacitance = max(figures, key=lambda found: found.capacitance_difference)
+    lines.append(f"block: worst pair by length {' / '.join(by_length.pair.nets)} "
+                 f"{by_length.length_difference:.1f} %, by capacitance {' / '.join(by_capacitance.pair.nets)} "
+                 f"{by_capacitance.capacitance_difference:.1f} %")
+    if limit is not None:
+        over = [found for found in figures if max(found.length_difference, found.capacitance_difference) > limit]
+        lines.append(f"block: {len(over)} of {len(figures)} pairs differ by more than {limit:g} %, reported only: "
+                     f"the specification sets no limit for routes")
+    return lines
+
+
+def pairs(out=OUT, design=DESIGN, netlist=NETLIST, catalog=None):
+    """Figures of every differential pair of the routed block, and the seconds OpenRCX took."""
+    out    = Path(out)
+    faults = files_faults(out, design)
+    if faults:
+        raise BlockError("; ".join(faults))
+    block = read_def(out / f"{design}.def")
+    if block.design != design:
+        raise BlockError(f"{block.path} holds design {block.design}, not {design}")
+    try:
+        entries = catalog_module.load(catalog)
+    except catalog_module.CatalogError as error:
+        raise BlockError(str(error)) from None
+    found   = find_pairs(read_instances(netlist, design), entries)
+    spef    = out / f"{design}.spef"
+    seconds = extract(out / f"{design}.odb", spef)
+    return pair_figures(block, read_spef(spef), found), seconds
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def summary(block):
@@ -481,14 +755,23 @@ def check(out=OUT, design=DESIGN, netlist=NETLIST):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tailcheck.block", description="GDS merge and checks of the block")
-    parser.add_argument("step", choices=["merge", "check"])
+    parser = argparse.ArgumentParser(prog="python -m tailcheck.block",
+                                     description="GDS merge, checks and differential pairs of the block")
+    parser.add_argument("step", choices=["merge", "check", "pairs"])
     parser.add_argument("--out", default=str(OUT), help="folder of the block's ODB, DEF and GDS")
+    parser.add_argument("--limit", type=float, default=None, metavar="PERCENT",
+                        help="pairs: mark differences above PERCENT, which fail nothing")
     args = parser.parse_args(argv)
     try:
         if args.step == "merge":
             merge(args.out)
             print(f"block: merged {Path(args.out) / (DESIGN + '.gds')}")
+            return 0
+        if args.step == "pairs":
+            figures, seconds = pairs(args.out)
+            print(f"block: OpenRCX wrote {Path(args.out) / (DESIGN + '.spef')} in {seconds:.1f} s")
+            for line in pair_lines(figures, args.limit):
+                print(line)
             return 0
         faults, lines = check(args.out)
     except BlockError as error:

@@ -1,5 +1,5 @@
 # ==============================================================================
-# make_cases.py : DEF cases of the block checks
+# make_cases.py : DEF and SPEF cases of the block checks
 # ==============================================================================
 # tests/test_block.py reads the cases from CASES; run as a script to write them:
 #   python tests/cases/block/make_cases.py OUT_DIR
@@ -92,7 +92,53 @@ END DESIGN
 '''
 
 
-CASES = {"grid.def": grid, "two_cuts.def": two_cuts, "instances.def": instances}
+# wire length in DEF units by layer, and capacitance in pF (ground, coupling), of each net of pairs.v
+PAIR_NETS = {
+    "A":     ({"Metal2": 10000},                  (0.001, 0)),
+    "A_N":   ({"Metal2": 10000},                  (0.001, 0)),
+    "mid":   ({"Metal3": 20000},                  (0.0015, 0.0005)),
+    "mid_n": ({"Metal3": 16000, "Metal4": 4000},  (0.0014, 0.0005)),
+    "Y":     ({"Metal3": 10000},                  (0.001, 0)),
+    "Y_N":   ({"Metal3": 12500},                  (0.00125, 0)),
+    "CK":    ({"Metal2": 5000},                   (0.0005, 0)),
+    "CK_N":  ({"Metal2": 5000},                   (0.0005, 0)),
+    "Q":     ({"Metal3": 8000},                   (0.0008, 0)),
+    "Q_N":   ({"Metal3": 8000},                   (0.0008, 0)),
+}
+COUPLED = ("mid", "mid_n")
+
+
+def pairs_def():
+    """The nets of pairs.v, one straight wire a layer each, on their own columns."""
+    w    = 96000
+    nets = []
+    for column, (name, (lengths, _)) in enumerate(PAIR_NETS.items()):
+        x     = 480 * (column + 1)
+        paths = [f"{layer} ( {x} 0 ) ( * {length} )" for layer, length in lengths.items()]
+        nets.append(f"    - {name} ( PIN {name} ) + USE SIGNAL\n      + ROUTED " + "\n      NEW ".join(paths) + " ;")
+    return HEAD.format(w=w, sites=w // 480) + "COMPONENTS 0 ;\nEND COMPONENTS\n" + \
+        f"NETS {len(nets)} ;\n" + "\n".join(nets) + "\nEND NETS\nEND DESIGN\n"
+
+
+def pairs_spef():
+    """OpenRCX's SPEF form for the nets of pairs.v, mid and mid_n coupled."""
+    index = {name: number for number, name in enumerate(PAIR_NETS, 1)}
+    lines = ['*SPEF "ieee 1481-1999"', '*DESIGN "cml_block"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER []",
+             "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*NAME_MAP"]
+    lines += [f"*{number} {name}" for name, number in index.items()]
+    for name, (_, (ground, coupling)) in PAIR_NETS.items():
+        node  = f"*{index[name]}:1"
+        other = COUPLED[1 - COUPLED.index(name)] if name in COUPLED else None
+        lines += ["", f"*D_NET *{index[name]} {ground + coupling:g}", "*CONN", f"*P {name} I", "*CAP",
+                  f"1 {node} {ground:g}"]
+        if other:
+            lines.append(f"2 {node} *{index[other]}:1 {coupling:g}")
+        lines += ["*RES", f"1 {name} {node} 10", "*END"]
+    return "\n".join(lines) + "\n"
+
+
+CASES = {"grid.def": grid, "two_cuts.def": two_cuts, "instances.def": instances, "pairs.def": pairs_def,
+         "pairs.spef": pairs_spef}
 
 
 if __name__ == "__main__":

@@ -1,0 +1,225 @@
+# ==============================================================================
+# test_pairs.py : differential pairs of the block, lengths and capacitance
+# ==============================================================================
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from tailcheck import block
+
+CASES   = Path(__file__).parent / "cases" / "block"
+NETLIST = CASES / "pairs.v"
+
+# the DEF and SPEF cases are made by their generator, not committed
+_spec = importlib.util.spec_from_file_location("block_cases", CASES / "make_cases.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
+
+
+def written(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def found_pairs(tmp_path, catalog, text=None):
+    path = written(tmp_path, "pairs.v", text) if text is not None else NETLIST
+    return [(pair.nets, pair.seen) for pair in block.find_pairs(block.read_instances(path), catalog)]
+
+
+def case_figures(tmp_path, catalog, spef=None, routes=None):
+    found  = block.find_pairs(block.read_instances(NETLIST), catalog)
+    routed = block.read_def(written(tmp_path, "case.def", routes or cases.CASES["pairs.def"]()))
+    totals = block.read_spef(written(tmp_path, "case.spef", spef or cases.CASES["pairs.spef"]()))
+    return block.pair_figures(routed, totals, found)
+
+
+# ------------------------------------------------------------------------------
+# Pair finder
+# ------------------------------------------------------------------------------
+CASE_PAIRS = [
+    (("A", "A_N"),     ("u_buf0.A/A_N", "u_latch.D/D_N")),
+    (("mid", "mid_n"), ("u_buf0.Y/Y_N", "u_buf1.A/A_N")),
+    (("Y", "Y_N"),     ("u_buf1.Y/Y_N",)),
+    (("CK", "CK_N"),   ("u_latch.CK/CK_N",)),
+    (("Q", "Q_N"),     ("u_latch.Q/Q_N",)),
+]
+
+
+def test_case_pairs_once_each(tmp_path, catalog):
+    assert found_pairs(tmp_path, catalog) == CASE_PAIRS
+
+
+@pytest.mark.parametrize("old, new, nets", [
+    (".A(mid_n), .A_N(mid)", ".A(mid), .A_N(mid_n)", ("mid", "mid_n")),
+    (".Y(mid), .Y_N(mid_n)", ".Y(mid_n), .Y_N(mid)", ("mid_n", "mid")),
+])
+def test_either_order_is_one_pair(tmp_path, catalog, old, new, nets):
+    found = found_pairs(tmp_path, catalog, NETLIST.read_text().replace(old, new))
+    assert [pair for pair, _ in found] == [("A", "A_N"), nets, ("Y", "Y_N"), ("CK", "CK_N"), ("Q", "Q_N")]
+
+
+def test_block_pairs(catalog):
+    found = block.find_pairs(block.read_instances(block.NETLIST), catalog)
+    assert [(pair.nets, pair.seen) for pair in found] == [
+        (("A", "A_N"),               ("u_buf0.A/A_N",)),
+        (("mid", "mid_n"),           ("u_buf0.Y/Y_N", "u_buf1.A/A_N")),
+        (("Y", "Y_N"),               ("u_buf1.Y/Y_N",)),
+        (("Q", "Q_N"),               ("u_master.D/D_N", "u_slave.Q/Q_N")),
+        (("CK", "CK_N"),             ("u_master.CK/CK_N", "u_slave.CK/CK_N")),
+        (("master_q", "master_q_n"), ("u_master.Q/Q_N", "u_slave.D/D_N")),
+    ]
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    (".Q_N(Q_N)", ".Q_N()", "pin pair u_latch.Q/Q_N has an open pin"),
+    (".Q_N(Q_N)", ".Q_N(1'b0)", "pin pair u_latch.Q/Q_N is tied to a constant"),
+    (".Q_N(Q_N)", ".Q_N(Q)", "pin pair u_latch.Q/Q_N joins both pins to net Q"),
+    ("cml_dlat_1 u_latch", "cml_dlat_2 u_latch", "u_latch is of cml_dlat_2, which the catalogue does not list"),
+])
+def test_unmeasurable_pair_raises(tmp_path, catalog, old, new, expected):
+    with pytest.raises(block.BlockError, match=re.escape(expected)):
+        found_pairs(tmp_path, catalog, NETLIST.read_text().replace(old, new))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def test_case_figures(tmp_path, catalog):
+    figures = {found.pair.nets: found for found in case_figures(tmp_path, catalog)}
+    mid = figures[("mid", "mid_n")]
+    assert mid.first.lengths == {"Metal3": 20.0}
+    assert mid.second.lengths == {"Metal3": 16.0, "Metal4": 4.0}
+    assert (mid.first.capacitance, mid.second.capacitance) == pytest.approx((2.0, 1.9))
+    assert mid.length_difference == 0
+    assert mid.capacitance_difference == pytest.approx(5.0)
+    assert figures[("Y", "Y_N")].length_difference == pytest.approx(20.0)
+    assert figures[("Y", "Y_N")].capacitance_difference == pytest.approx(20.0)
+
+
+def test_case_lines(tmp_path, catalog):
+    lines = block.pair_lines(case_figures(tmp_path, catalog))
+    assert lines[1] == ("block: pair mid / mid_n: length 20.000 / 20.000 um (0.0 %), capacitance 2.000 / 1.900 fF "
+                        "(5.0 %); Metal3 20.000 / 16.000, Metal4 0.000 / 4.000 um; at u_buf0.Y/Y_N, u_buf1.A/A_N")
+    assert lines[-1] == "block: worst pair by length Y / Y_N 20.0 %, by capacitance Y / Y_N 20.0 %"
+
+
+def test_net_missing_from_def_raises(tmp_path, catalog):
+    routes = re.sub(r"    - Y_N .*?;\n", "", cases.CASES["pairs.def"](), flags=re.S)
+    with pytest.raises(block.BlockError, match="net Y_N is not in the NETS section"):
+        case_figures(tmp_path, catalog, routes=routes)
+
+
+def test_net_missing_from_spef_raises(tmp_path, catalog):
+    spef = re.sub(r"\*D_NET \*6 .*?\*END\n", "", cases.CASES["pairs.spef"](), flags=re.S)
+    with pytest.raises(block.BlockError, match=r"net Y_N has no \*D_NET in the SPEF"):
+        case_figures(tmp_path, catalog, spef=spef)
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("*D_NET *3 0.002", "*D_NET *3 0,002", "unparsed net line '*D_NET *3 0,002'"),
+    ("*3 mid\n", "*3\n", "unparsed name map line '*3'"),
+    ("2 *3:1 *4:1 0.0005", "2 *3:1 *4:1 5e-4 pF", "unparsed capacitance line"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 AF", "unparsed unit line"),
+    ("*D_NET *3 0.002", "*D_NET *11 0.002", "*11 is not in the *NAME_MAP"),
+    ("*D_NET *3 0.002", "*D_NET *3 0.003", "net mid totals 3 fF, but its *CAP lines sum to 2 fF"),
+])
+def test_garbled_spef_raises(tmp_path, old, new, expected):
+    text = cases.CASES["pairs.spef"]()
+    assert old in text
+    with pytest.raises(block.BlockError, match=re.escape(expected)):
+        block.read_spef(written(tmp_path, "case.spef", text.replace(old, new)))
+
+
+def test_cut_off_spef_raises(tmp_path):
+    text = cases.CASES["pairs.spef"]()
+    with pytest.raises(block.BlockError, match="ends inside net Q_N, so it is cut off"):
+        block.read_spef(written(tmp_path, "case.spef", text[:text.rindex("*END")]))
+
+
+@pytest.mark.parametrize("second, marked", [(0.899, True), (0.9, False)])
+def test_difference_past_limit_is_marked(second, marked):
+    nets  = [block.NetFigures(name, {"Metal3": 10.0}, value) for name, value in (("Y", 1.0), ("Y_N", second))]
+    lines = block.pair_lines([block.PairFigures(block.Pair(("Y", "Y_N"), ("u_buf1.Y/Y_N",)), *nets)], limit=10)
+    assert ("(10.1 %, over 10 %)" in lines[0]) == marked
+    assert lines[-1].startswith(f"block: {int(marked)} of 1 pairs differ by more than 10 %, reported only")
+
+
+# ------------------------------------------------------------------------------
+# OpenRCX
+# ------------------------------------------------------------------------------
+def test_extraction_without_openroad_raises(tmp_path, monkeypatch):
+    odb = written(tmp_path, "case.odb", "x")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(block.BlockError, match="openroad is not on PATH"):
+        block.extract(odb, tmp_path / "case.spef")
+
+
+def test_extraction_without_rules_raises(tmp_path, monkeypatch):
+    odb = written(tmp_path, "case.odb", "x")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(block.BlockError, match="FLOW_HOME is not set"):
+        block.extract(odb, tmp_path / "case.spef")
+
+
+def test_failed_extraction_raises(tmp_path):
+    odb = written(tmp_path, "case.odb", "not a database")
+    with pytest.raises(block.BlockError, match="OpenRCX exit 1: Error: .*not an OpenDB Database"):
+        block.extract(odb, tmp_path / "case.spef")
+    assert not (tmp_path / "case.spef").exists()
+
+
+def test_pairs_without_block_fails(tmp_path, capsys):
+    assert block.main(["pairs", "--out", str(tmp_path)]) == 1
+    assert "block: error: no ODB" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Cross-check at one net
+# ------------------------------------------------------------------------------
+def rules_rows(text, level, context="OVER 0"):
+    """Width, and (spacing, coupling, ground) rows in um and fF/um, of one table of OpenRCX rules."""
+    table = re.search(rf"^Metal {level} {context}\nDIST count \d+ width (\S+)\n(.*?)^END DIST", text, re.M | re.S)
+    assert table, f"the rules have no table Metal {level} {context}"
+    # the rules give pF per um, the unit of the SPEF that OpenRCX writes
+    rows = [[float(value) for value in line.split()[:3]] for line in table.group(2).splitlines()]
+    return float(table.group(1)), [(spacing, coupling * 1000, ground * 1000) for spacing, coupling, ground in rows]
+
+
+def parallel_run(block_def, net, other, layer, pitch):
+    """Length, in um, over which two nets run side by side one pitch apart on a layer."""
+    run = 0
+    for _, a, b in (segment for segment in block_def.routes[net] if segment[0] == layer):
+        for _, c, d in (segment for segment in block_def.routes[other] if segment[0] == layer):
+            for along, across in ((0, 1), (1, 0)):
+                if a[across] == b[across] and c[across] == d[across] and abs(a[across] - c[across]) == pitch:
+                    low  = max(min(a[along], b[along]), min(c[along], d[along]))
+                    high = min(max(a[along], b[along]), max(c[along], d[along]))
+                    run += max(0, high - low)
+    return run / block_def.units
+
+
+def test_capacitance_against_hand_value(tmp_path):
+    """mid, one Metal3 run, against its DEF length times the rules' capacitance per um.
+
+    The hand value takes both sides of a lone wire over the substrate, at the table's widest spacing,
+    over the whole length, and the coupling at the least spacing over the length that mid_n runs on the
+    next track. The band is narrower than a factor of two either way."""
+    faults = block.files_faults()
+    assert not faults, "; ".join(faults)
+    routed  = block.read_def(block.OUT / f"{block.DESIGN}.def")
+    spef    = tmp_path / f"{block.DESIGN}.spef"
+    block.extract(block.OUT / f"{block.DESIGN}.odb", spef)
+    total   = block.read_spef(spef)["mid"]
+    lengths = block.net_lengths(routed, "mid")
+    assert set(lengths) == {"Metal3"}
+
+    width, rows = rules_rows(block.rules_file().read_text(), 3)
+    pitch       = 420                                   # Metal3 track pitch, DEF units
+    side_by     = parallel_run(routed, "mid", "mid_n", "Metal3", pitch)
+    assert pitch / 1000 - width <= rows[1][0]           # the next track is at the coupling row
+    hand = lengths["Metal3"] * 2 * rows[-1][2] + side_by * rows[0][1]
+    assert side_by > 0
+    assert 0.8 < total / hand < 1.25, f"mid: OpenRCX {total:.3f} fF, hand {hand:.3f} fF"

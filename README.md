@@ -16,7 +16,7 @@ and the review record doc/design_review.rst. Everything not built yet, and every
     make test     # everything CI runs, each step timed, ending with signoff run
     make char     # characterise the logic cells, build/lib/cml_tt.lib and cml_ss.lib (WORKERS=N)
     make views    # copy build/lef, build/lib and build/verilog into lef/, lib/ and verilog/
-    make block    # place and route the block, build/block/cml_block.{odb,def,gds}
+    make block    # place and route the block, build/block/cml_block.{odb,def,gds,spef}, and its pairs
     make qa       # QA rules R1 and R2 on every built cell, build/qa/summary.txt
 
 The QA decks also run on their own, from the package or from KLayout:
@@ -31,10 +31,11 @@ sg13g2_stdcell with `--any` and the bias table cells/sg13g2_stdcell.toml.
 `make test` runs, in this order: install, drawing and LEF, extraction (`signoff extract`), the QA decks
 (`make qa`, `make qa_stdcell`), the kit's own KLayout LVS deck on each cell (`make kitlvs`), the block
 (`make block`: block/cml_block.v placed and routed by block/place_route.tcl in OpenROAD, merged to GDS
-and checked), the QA decks on the block and its netlist (`make qa_block`), the characterisation (`make
-char`) and the Verilog models (`make models`), `signoff run signoff/tailcheck.toml`, and pytest. The
-characterisation and pytest use one worker a core (`WORKERS=N` sets the count). pytest comes last because
-the divider test confirms the sign-off's bisection.
+and checked, and the routed length and OpenRCX wire capacitance of each differential pair's two nets
+reported by `python -m tailcheck.block pairs`), the QA decks on the block and its netlist (`make
+qa_block`), the characterisation (`make char`) and the Verilog models (`make models`), `signoff run
+signoff/tailcheck.toml`, and pytest. The characterisation and pytest use one worker a core (`WORKERS=N`
+sets the count). pytest comes last because the divider test confirms the sign-off's bisection.
 
 ## Tools
 
