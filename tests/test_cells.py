@@ -157,33 +157,44 @@ def test_buffer_loads_match_cdl(buffer, rules):
     assert drawn == listed
 
 
+def labelled(layout, cell, rules, layer, names):
+    """Polygons of a layer that hold each named Metal1 label, by name."""
+    shapes = region(layout, cell, rules, layer)
+    labels = kdb.Texts(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal1_txt"))))
+    found  = {}
+    for name in names:
+        (label,) = [t for t in labels.each() if t.string == name]
+        found[name] = shapes.interacting(kdb.Region(kdb.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    return found
+
+
 def test_buffer_drains_shared(buffer, rules):
-    """Each output touches only inner S/D regions of its pair, one a finger pair."""
+    """Each output's Metal1 contacts only inner S/D regions of its pair, one a finger pair."""
     _, layout, cell = buffer
     activ   = region(layout, cell, rules, "Activ")
     sd      = activ - region(layout, cell, rules, "GatPoly")
-    pins    = region(layout, cell, rules, "Metal1_pin")
-    labels  = kdb.Texts(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal1_txt"))))
+    conts   = region(layout, cell, rules, "Cont")
     fingers = cml_buf.BUF_1.pair_fingers
-    for name in OUTPUTS:
-        (label,) = [t for t in labels.each() if t.string == name]
-        pin      = pins.interacting(kdb.Region(kdb.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
-        touched  = sd.interacting(pin)
+    for name, metal in labelled(layout, cell, rules, "Metal1", OUTPUTS).items():
+        touched = sd.interacting(conts & metal)
         assert touched.count() == fingers // 2, name
-        island   = activ.interacting(touched)
-        ends     = [piece for piece in sd.interacting(island).each()
-                    if piece.bbox().left == island.bbox().left or piece.bbox().right == island.bbox().right]
+        island  = activ.interacting(touched)
+        ends    = [piece for piece in sd.interacting(island).each()
+                   if piece.bbox().left == island.bbox().left or piece.bbox().right == island.bbox().right]
         assert (touched & kdb.Region(ends)).is_empty(), f"{name} drains an island end"
 
 
-def test_buffer_outputs_mirror(buffer, rules):
+def test_buffer_pins_mirror(buffer, rules):
+    """The pins of each pair, and the Metal1 of the two outputs, mirror each other about the pair's
+    middle."""
     _, layout, cell = buffer
-    width = cell.bbox_per_layer(layout.layer(*rules.layer("prBoundary"))).width()
-    pins  = region(layout, cell, rules, "Metal1_pin")
-    left  = [p for p in pins.each() if p.bbox().right < width // 2]
-    right = [p for p in pins.each() if p.bbox().left > width // 2]
-    mirror = kdb.Trans(kdb.Trans.M90, width, 0)
-    assert left and (kdb.Region(left).transformed(mirror) ^ kdb.Region(right)).is_empty()
+    pins   = labelled(layout, cell, rules, "Metal1_pin", ["A", "A_N", "Y", "Y_N"])
+    metal  = labelled(layout, cell, rules, "Metal1", ["Y", "Y_N"])
+    middle = (pins["A"].bbox().center().x + pins["A_N"].bbox().center().x)
+    mirror = kdb.Trans(kdb.Trans.M90, middle, 0)
+    for first, second, found in (("A", "A_N", pins), ("Y_N", "Y", pins), ("Y_N", "Y", metal)):
+        assert not found[first].is_empty()
+        assert (found[first].transformed(mirror) ^ found[second]).is_empty(), (first, second)
 
 
 def test_buffer_tails_apart_and_near(buffer, rules):

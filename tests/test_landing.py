@@ -256,3 +256,46 @@ def test_row_cell(cell, tech, catalog):
     assert {n for n, k in kinds.items() if k == "bias"} == set(entry.bias_inputs + entry.current_outputs)
     lines, _ = landing.report(macros[0], results)
     assert not [r.name for r in results if r.fails], "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Pins of a pair
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1], ids=["as_listed", "reversed"])
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_pair_pins_side_by_side(cell, order, catalog):
+    entry  = catalog.entry(cell)
+    macros = landing.read_lef(LEFS / f"{cell}.lef")
+    pairs  = [tuple(pair)[::order] for pair in entry.pairs]
+    assert landing.pair_faults(macros[0], pairs, entry.inputs, entry.outputs) == []
+
+
+def macro(places):
+    """A macro of Metal1 pins, each a 290 x 210 nm pad centred at its (x, y) in nm."""
+    pins = {name: landing.Pin(name, "SIGNAL", {"Metal1": [(x - 145, y - 105, x + 145, y + 105)]})
+            for name, (x, y) in places.items()}
+    return landing.Macro("case", Path("case.lef"), (9600, 3780), "CoreSite", pins, {})
+
+
+@pytest.mark.parametrize("apart, faulted", [(1440, False), (1445, True)])
+@pytest.mark.parametrize("order", [1, -1], ids=["a_left", "a_right"])
+def test_pair_span_just_past_limit(apart, faulted, order):
+    case = macro({"A": (4800, 1000), "A_N": (4800 + order * apart, 1000)})
+    assert bool(landing.pair_faults(case, [("A", "A_N")], ["A", "A_N"], [])) is faulted
+
+
+def test_pair_apart_across_rows_counts_both_axes():
+    case = macro({"A": (4800, 1000), "A_N": (5664, 2153)})
+    assert landing.pair_faults(case, [("A", "A_N")], [], [])
+
+
+@pytest.mark.parametrize("shift, faulted", [(0, False), (-5, False), (5, True)])
+def test_inputs_right_of_outputs(shift, faulted):
+    case = macro({"A": (4560 + shift, 500), "A_N": (5040 + shift, 500), "Y": (4560, 1500), "Y_N": (5040, 1500)})
+    faults = landing.pair_faults(case, [("A", "A_N"), ("Y", "Y_N")], ["A", "A_N"], ["Y", "Y_N"])
+    assert bool(faults) is faulted
+
+
+def test_pair_pin_missing_fails():
+    with pytest.raises(LandingError, match="no Metal1 PIN A_N"):
+        landing.pair_faults(macro({"A": (4800, 1000)}), [("A", "A_N")], ["A"], [])

@@ -10,6 +10,7 @@ import klayout.rdb as rdb
 import pytest
 
 from tailcheck import ROOT, cells, cli
+from tailcheck.cells import cml_buf
 from tailcheck import rules as rules_module
 from tailcheck.qa import extract
 from tailcheck.rules import DEFAULT_TABLE
@@ -286,11 +287,24 @@ def test_r2_shared_track(library, rules, tmp_path, dy, text):
     assert all(f"Metal3 {text} the track of bias input IREF (y 1580 to 1780 nm)" in f for f in findings)
 
 
+def replica_box(gds, rules):
+    """Bounding box of the replica of cml_buf_1, the middle one of its three tail islands, in nm."""
+    devices = extract.extract(extract.read(gds), "cml_buf_1", rules).devices
+    tails   = sorted((d for d in devices if d.l == cml_buf.BUF_1.tail_length), key=lambda d: d.centre[0])
+    assert len(tails) == 3
+    boxes = tails[1].boxes
+    return (min(b.left for b in boxes), min(b.bottom for b in boxes), max(b.right for b in boxes),
+            max(b.top for b in boxes))
+
+
 @pytest.mark.parametrize("cut, code", [(True, 1), (False, 0)])
 def test_r2_bias_on_gates_only(library, rules, tmp_path, cut, code):
+    replica = replica_box(library["cml_buf_1"], rules)
+
     def edit(ly, cell, layer):
         shapes = cell.shapes(layer("Metal1"))
-        inside = [s.box for s in shapes.each() if s.box.contains(kdb.Point(8400, 1600))]
+        point  = kdb.Point((replica[0] + replica[2]) // 2, 1600)
+        inside = [s.box for s in shapes.each() if s.box.contains(point)]
         bar    = max(inside, key=lambda box: box.width())
         for shape in list(shapes.each()):
             box = shape.box
@@ -314,11 +328,16 @@ THIN_N, THICK_N, THIN_P, THICK_P = "sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos
 
 
 @pytest.mark.parametrize("name, box, kinds, r1, text", [
-    ("cml_buf_1",   (11900, 300, 21220, 1500), {THIN_N, THICK_N}, 2, THIN_AGAINST_THICK),
+    ("cml_buf_1",   "replica",                {THIN_N, THICK_N}, 2, THIN_AGAINST_THICK),
     ("cml_buf_1",   None,                     {THICK_N},         0, None),
     ("cml_ibias_4", (1100, 1000, 4500, 3400), {THIN_P, THICK_P}, 1, "MPH1 (sg13_hv_pmos"),
     ("cml_ibias_4", None,                     {THICK_P},         0, None)])
 def test_thick_oxide_library(library, rules, tmp_path, name, box, kinds, r1, text):
+    # the replica's island and 300 nm round it, so that only the two tails stay thin
+    if box == "replica":
+        found = replica_box(library[name], rules)
+        box   = (found[0] - 300, found[1] - 300, found[2] + 300, found[3] + 300)
+
     def edit(ly, cell, layer):
         cell.shapes(layer("ThickGateOx")).insert(kdb.Box(*box) if box else cell.bbox())
     gds = edited(library[name], rules, tmp_path, edit)

@@ -13,6 +13,7 @@ from tailcheck import read_text
 
 TECH_LEF    = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 NEEDED      = 2                 # landings a signal pin keeps
+PAIR_SPAN   = 1440              # nm between the centres of a pair's pins, three Metal2 pitches
 LOWER       = "Metal1"          # signal pin layer, tracks along the rows
 CUT         = "Via1"
 UPPER       = "Metal2"          # tracks across the rows
@@ -541,6 +542,36 @@ def judge(macro, tech):
         landings, blocked, crowded = _landings(tech, pin.shapes[LOWER], lower, upper, cuts, boundary)
         results.append(PinResult(pin.name, kind, landings, blocked, crowded))
     return results
+
+
+# ------------------------------------------------------------------------------
+# Pins of a pair
+# ------------------------------------------------------------------------------
+def centre(macro, name):
+    """Centre of the bounding box of a pin's Metal1 shapes, in nm."""
+    pin = macro.pins.get(name)
+    if pin is None or not pin.shapes.get(LOWER):
+        raise LandingError(f"LEF {macro.path}: MACRO {macro.name} has no {LOWER} PIN {name}")
+    rects = pin.shapes[LOWER]
+    return ((min(r[0] for r in rects) + max(r[2] for r in rects)) / 2,
+            (min(r[1] for r in rects) + max(r[3] for r in rects)) / 2)
+
+
+def pair_faults(macro, pairs, inputs, outputs, span=PAIR_SPAN):
+    """Pairs whose pins lie more than span apart, centre to centre, and input pins that lie right of
+    the output pins on average."""
+    faults = []
+    for first, second in pairs:
+        (x0, y0), (x1, y1) = centre(macro, first), centre(macro, second)
+        apart = ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5
+        if apart > span:
+            faults.append(f"{macro.name}: {first} and {second} lie {_um(apart)} um apart, more than {_um(span)} um")
+    if inputs and outputs:
+        mean = lambda names: sum(centre(macro, name)[0] for name in names) / len(names)
+        if mean(inputs) > mean(outputs):
+            faults.append(f"{macro.name}: the inputs lie right of the outputs, at x = {_um(mean(inputs))} "
+                          f"against {_um(mean(outputs))} um on average")
+    return faults
 
 
 # ------------------------------------------------------------------------------
