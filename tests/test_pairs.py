@@ -201,25 +201,53 @@ def parallel_run(block_def, net, other, layer, pitch):
     return run / block_def.units
 
 
-def test_capacitance_against_hand_value(tmp_path):
-    """mid, one Metal3 run, against its DEF length times the rules' capacitance per um.
+PITCHES = {"Metal2": 480, "Metal3": 420, "Metal4": 480, "Metal5": 420}      # track pitches, DEF units
 
-    The hand value takes both sides of a lone wire over the substrate, at the table's widest spacing,
-    over the whole length, and the coupling at the least spacing over the length that mid_n runs on the
-    next track. The band is narrower than a factor of two either way."""
+
+HAND_BAND = (0.7, 1.4)
+
+
+def hand_capacitance(routed, text, net):
+    """Capacitance of a routed net by hand, in fF: on each layer, both sides of a lone wire over Metal1
+    at the rules' widest spacing over the layer's whole length, and the coupling at the least spacing
+    over the length that any other net runs on the next track. Crossings with other layers' wires are
+    left out, so the value reads low."""
+    hand = 0.0
+    for layer, length in block.net_lengths(routed, net).items():
+        level       = int(layer[len("Metal"):])
+        width, rows = rules_rows(text, level, "OVER 1" if level > 1 else "OVER 0")
+        pitch       = PITCHES[layer]
+        assert pitch / 1000 - width <= rows[1][0]       # the next track is at the coupling row
+        beside = sum(parallel_run(routed, net, other, layer, pitch) for other in routed.routes if other != net)
+        hand  += length * 2 * rows[-1][2] + beside * rows[0][1]
+    return hand
+
+
+@pytest.fixture(scope="module")
+def routed_block(tmp_path_factory, catalog):
+    """The routed block's DEF, its OpenRCX totals and its longest pair net."""
     faults = block.files_faults()
     assert not faults, "; ".join(faults)
-    routed  = block.read_def(block.OUT / f"{block.DESIGN}.def")
-    spef    = tmp_path / f"{block.DESIGN}.spef"
+    routed = block.read_def(block.OUT / f"{block.DESIGN}.def")
+    spef   = tmp_path_factory.mktemp("rcx") / f"{block.DESIGN}.spef"
     block.extract(block.OUT / f"{block.DESIGN}.odb", spef)
-    total   = block.read_spef(spef)["mid"]
-    lengths = block.net_lengths(routed, "mid")
-    assert set(lengths) == {"Metal3"}
+    nets   = [net for pair in block.find_pairs(block.read_instances(block.NETLIST), catalog) for net in pair.nets]
+    longest = max(nets, key=lambda net: sum(block.net_lengths(routed, net).values()))
+    return routed, block.read_spef(spef), longest
 
-    width, rows = rules_rows(block.rules_file().read_text(), 3)
-    pitch       = 420                                   # Metal3 track pitch, DEF units
-    side_by     = parallel_run(routed, "mid", "mid_n", "Metal3", pitch)
-    assert pitch / 1000 - width <= rows[1][0]           # the next track is at the coupling row
-    hand = lengths["Metal3"] * 2 * rows[-1][2] + side_by * rows[0][1]
-    assert side_by > 0
-    assert 0.8 < total / hand < 1.25, f"mid: OpenRCX {total:.3f} fF, hand {hand:.3f} fF"
+
+def test_capacitance_against_hand_value(routed_block):
+    """The longest net of a routed pair, OpenRCX against the hand value; the band rejects a factor of
+    two either way."""
+    routed, totals, net = routed_block
+    hand  = hand_capacitance(routed, block.rules_file().read_text(), net)
+    ratio = totals[net] / hand
+    print(f"{net}: OpenRCX {totals[net]:.3f} fF, hand {hand:.3f} fF, ratio {ratio:.3f}")
+    assert HAND_BAND[0] < ratio < HAND_BAND[1], f"{net}: OpenRCX {totals[net]:.3f} fF, hand {hand:.3f} fF"
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_capacitance_off_by_two_fails(routed_block, factor):
+    routed, totals, net = routed_block
+    hand = hand_capacitance(routed, block.rules_file().read_text(), net)
+    assert not HAND_BAND[0] < factor * totals[net] / hand < HAND_BAND[1]

@@ -17,12 +17,12 @@ module cml_dlat_1 (D, D_N, CK, CK_N, Q, Q_N, IREF, VDD, VSS);
     assign Q   = state;
     assign Q_N = !state;
     specify
-        (D => Q) = (0.074972, 0.072511);
-        (CK => Q) = (0.10389, 0.14186);
-        (D => Q_N) = (0.074994, 0.072586);
-        (CK => Q_N) = (0.10399, 0.14193);
-        $setuphold(negedge CK, posedge D, 0.033008, 0.003125);
-        $setuphold(negedge CK, negedge D, 0.032812, 0.003125);
+        (D => Q) = (0.074906, 0.073409);
+        (CK => Q) = (0.10063, 0.13315);
+        (D => Q_N) = (0.075159, 0.073678);
+        (CK => Q_N) = (0.1008, 0.13342);
+        $setuphold(negedge CK, posedge D, 0.038477, -0.0056641);
+        $setuphold(negedge CK, negedge D, 0.038672, -0.0056641);
     endspecify
 endmodule
 `endcelldefine
