@@ -91,7 +91,8 @@ def test_spaced_corners():
     ("metal1_outside", {"A": 2, "B": 4}),
     ("obs_metal1",     {"A": 1}),
     ("via1_inside",    {"A": 1}),
-    ("via1_outside",   {"A": 2}),
+    ("via1_outside",   {"A": 1}),
+    ("via1_past",      {"A": 2}),
     ("boundary",       {"A": 1}),
 ])
 def test_case(case, counts, tech):
@@ -99,6 +100,13 @@ def test_case(case, counts, tech):
     found   = {name: len(r.landings) for name, r in results.items() if r.kind == "signal"}
     assert found == counts
     assert {name for name, r in results.items() if r.fails} == {n for n, c in counts.items() if c < 2}
+
+
+# a cut as drawn at the spacing: Magic fuses the two, and the LEF leaves the landing open
+def test_drawn_cut_at_spacing_is_open(tech):
+    pin = judged(CASES / "via1_outside.lef", tech)["A"]
+    assert {x for x, _ in pin.opened} == {960}
+    assert not judged(CASES / "via1_past.lef", tech)["A"].opened
 
 
 def test_landing_places(tech):
@@ -131,6 +139,38 @@ def test_drawn_via1(gap, places, blocked, code, via1_beside, tech):
     assert pin.blocked == blocked
     assert pin.fails == (len(places) < landing.NEEDED)
     assert landing.main([str(path)]) == code
+
+
+def drawn_cuts(path):
+    """The LEF with its Via1 obstructions shrunk back to the drawn cut, as a writer that does not grow them."""
+    lines, cut = path.read_text().splitlines(keepends=True), False
+    for k, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            cut = words[1] == "Via1"
+        elif cut and words[:1] == ["RECT"]:
+            x0, y0, x1, y1 = (float(v) for v in words[1:5])
+            lines[k] = f"      RECT {x0 + 0.005:.3f} {y0 + 0.005:.3f} {x1 - 0.005:.3f} {y1 - 0.005:.3f} ;\n"
+    shrunk = path.with_name("drawn_" + path.name)
+    shrunk.write_text("".join(lines))
+    return shrunk
+
+
+# a LEF whose cuts are as drawn: the check grows them, and fails the pin when the
+# router could land its cut 0.22 um from the cell's
+@pytest.mark.parametrize("gap, places, opened, code", [
+    (220, [480],      True,  1),
+    (225, [480, 960], False, 0),
+])
+def test_cuts_as_drawn(gap, places, opened, code, via1_beside, tech, capsys):
+    path = drawn_cuts(via1_beside(gap))
+    assert "RECT 0.865 " in path.read_text()
+    pin  = judged(path, tech)["A"]
+    assert [(k.x, k.y) for k in pin.landings] == [(x, 1680) for x in places]
+    assert {x for x, _ in pin.opened} == ({960} if opened else set())
+    assert pin.fails is opened
+    assert landing.main([str(path)]) == code
+    assert ("open at x = 0.96" in capsys.readouterr().out) is opened
 
 
 @pytest.mark.parametrize("case", ["order_ac", "order_ca"])

@@ -441,10 +441,11 @@ class PinResult:
     landings: tuple             # Landing, mutually spaced, signal pins only
     blocked:  tuple = ()        # (condition, track x) where the best via stopped
     crowded:  int = 0           # landings dropped for the Via1 spacing
+    opened:   tuple = ()        # (x, y) the LEF leaves open within V1.b of a cell cut
 
     @property
     def fails(self):
-        return self.kind == "signal" and len(self.landings) < NEEDED
+        return self.kind == "signal" and (len(self.landings) < NEEDED or bool(self.opened))
 
 
 CONDITIONS = ("inside the cell", "inside the pin", f"{LOWER} spacing", f"{UPPER} spacing", f"{CUT} spacing")
@@ -471,14 +472,26 @@ def _near(rects, box, margin):
             and r[1] < box[3] + margin and box[1] - margin < r[3]]
 
 
-def _landings(tech, pin, lower, upper, cuts, boundary):
-    """Mutually spaced landings of one pin, from the lowest x and y up, and the blocked tracks."""
+def fused(tech, cuts):
+    """Cell cuts as the landings are judged. The sign-off's Magic input fuses cuts
+    V1.b apart, so a cut of the kit's drawn size grows by one grid step; a LEF
+    writer that grew it already is read as written."""
+    drawn = {(via.cut[2] - via.cut[0], via.cut[3] - via.cut[1]) for via in tech.vias}
+    grid  = tech.grid
+    return [(r[0] - grid, r[1] - grid, r[2] + grid, r[3] + grid) if (r[2] - r[0], r[3] - r[1]) in drawn else r
+            for r in cuts]
+
+
+def _landings(tech, pin, lower, upper, cuts, boundary, written=None):
+    """Mutually spaced landings of one pin, from the lowest x and y up, the blocked
+    tracks, and the positions that only the cuts as written leave open."""
     box    = (min(r[0] for r in pin), min(r[1] for r in pin), max(r[2] for r in pin), max(r[3] for r in pin))
-    lower, upper, cuts = (_near(rects, box, tech.reach) for rects in (lower, upper, cuts))
+    written = cuts if written is None else written
+    lower, upper, cuts, written = (_near(rects, box, tech.reach) for rects in (lower, upper, cuts, written))
 
     # A Metal2 track fixes x only, so y takes every grid step. The pad lies on
     # the pin, so the cut centre lies in the pin's box.
-    found, stops = [], {}
+    found, stops, opened = [], {}, []
     for x in range(-(-box[0] // tech.x_pitch) * tech.x_pitch, box[2] + 1, tech.x_pitch):
         for y in range(-(-box[1] // tech.grid) * tech.grid, box[3] + 1, tech.grid):
             best = None
@@ -491,6 +504,12 @@ def _landings(tech, pin, lower, upper, cuts, boundary):
             else:
                 stops[x] = max(stops.get(x, 0), best)
 
+            # open to the router through the cuts as written
+            if best == len(CONDITIONS) - 1 and any(
+                    _reached(via, x, y, pin, lower, upper, written, tech, boundary) == len(CONDITIONS)
+                    for via in tech.vias):
+                opened.append((x, y))
+
     # landings whose cuts keep the Via1 spacing
     kept = []
     for landing, cut in found:
@@ -498,7 +517,7 @@ def _landings(tech, pin, lower, upper, cuts, boundary):
             kept.append((landing, cut))
     landed  = {landing.x for landing, _ in found}
     blocked = tuple((CONDITIONS[count], x) for x, count in sorted(stops.items()) if x not in landed)
-    return tuple(landing for landing, _ in kept), blocked, len(found) - len(kept)
+    return tuple(landing for landing, _ in kept), blocked, len(found) - len(kept), tuple(opened)
 
 
 def judge(macro, tech):
@@ -539,8 +558,9 @@ def judge(macro, tech):
         upper  = macro.obs.get(UPPER, []) + [r for p in others for r in p.shapes.get(UPPER, [])]
         cuts   = macro.obs.get(CUT, []) + [r for p in others for r in p.shapes.get(CUT, [])]
         boundary = (0, 0, width, height)
-        landings, blocked, crowded = _landings(tech, pin.shapes[LOWER], lower, upper, cuts, boundary)
-        results.append(PinResult(pin.name, kind, landings, blocked, crowded))
+        landings, blocked, crowded, opened = _landings(tech, pin.shapes[LOWER], lower, upper, fused(tech, cuts),
+                                                       boundary, written=cuts)
+        results.append(PinResult(pin.name, kind, landings, blocked, crowded, opened))
     return results
 
 
@@ -607,14 +627,24 @@ def report(macro, results):
                     lines.append(f"           {result.crowded} more positions lie within the {CUT} spacing of these")
                 if not result.blocked and not result.landings:
                     lines.append(f"           the pin spans no {UPPER} track")
-    short = [r.name for r in results if r.fails]
-    if short:
-        lines.append(f"landing: {macro.name} fails: {', '.join(short)} with fewer than {NEEDED} {CUT} landings")
+                tracks = {}
+                for x, y in result.opened:
+                    tracks.setdefault(x, []).append(y)
+                for x, ys in sorted(tracks.items()):
+                    lines.append(f"           open at x = {_um(x)}, y = {_um(min(ys))} to {_um(max(ys))}: the "
+                                 f"{CUT} obstructions let a cut lie within one grid step of the {CUT} spacing "
+                                 f"from one of the cell's")
+    short = [r.name for r in results if r.fails and len(r.landings) < NEEDED]
+    opened = [r.name for r in results if r.fails and r.opened]
+    if short or opened:
+        why = [f"{', '.join(short)} with fewer than {NEEDED} {CUT} landings"] if short else []
+        why += [f"{', '.join(opened)} open to a cut the {CUT} spacing from the cell's own"] if opened else []
+        lines.append(f"landing: {macro.name} fails: {'; '.join(why)}")
     elif not any(r.kind == "signal" for r in results):
         lines.append(f"landing: {macro.name} ok: no signal pin on {LOWER}")
     else:
         lines.append(f"landing: {macro.name} ok")
-    return lines, bool(short)
+    return lines, bool(short or opened)
 
 
 # ------------------------------------------------------------------------------

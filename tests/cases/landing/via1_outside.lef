@@ -1,5 +1,5 @@
 # ==============================================================================
-# via1_outside.lef : Via1 obstruction at the cut spacing
+# via1_outside.lef : drawn Via1 obstruction at the cut spacing
 # ==============================================================================
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
