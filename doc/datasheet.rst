@@ -98,11 +98,11 @@ drive a 0.25 V input swing.
 ------------
 
 cml_buf_1 is a CML buffer with a 100 uA tail (n = 2). Y follows A and Y_N follows A_N. Its ports are
-listed below.
+listed below, each Metal1 pin with the centre of its bounding box in the committed LEF.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 15 55
+   :widths: 15 15 25 45
 
    * - Port
      - Direction
@@ -110,11 +110,11 @@ listed below.
      - Description
    * - A, A_N
      - input
-     - Metal1
+     - Metal1, x = 7.44 and 8.40 um, y = 0.535 um
      - differential data input, levels as the outputs
    * - Y, Y_N
      - output
-     - Metal1
+     - Metal1, x = 8.49 and 7.35 um, y = 1.715 um
      - differential data output
    * - IREF
      - input
@@ -125,13 +125,20 @@ listed below.
      - Metal1
      - rails
 
+The two pins of each pair sit side by side, 0.96 um apart for A and A_N and 1.14 um for Y and Y_N,
+against 1.44 um in the architecture, so that the two nets of a pair leave the cell side by side. The
+inputs lie in the bottom band and the outputs above them on the same centre, x = 7.92 um; inputs to the
+left of the outputs are not drawn (pending row layout:buf_pair_order). Each signal pin keeps at least two
+Via1 landings more than 0.22 um from every Via1 of the cell (section 6).
+
 2.2 Devices
 -----------
 
 The devices of the cell are given below. The sizes live in ``tailcheck/cells/cml_buf.py`` (BUF_1), which
-the CDL, the benches' sense devices and this table follow. The replica sits between the two tail devices,
-whose gate centres are 9.31 um from that of MR against the QA limit d_replica of 10 um, measured with
-klayout.db on the GDS of the run of section 6.
+the CDL, the benches' sense devices and this table follow. The input pair is one island at the left end
+of the cell, MM1's fingers then MM2's about a shared source, and the tails MT1, MR and MT2 stand in a row
+to its right. The replica sits between the two tail devices, whose gate centres are 9.31 um from that of
+MR against the QA limit d_replica of 10 um, measured with klayout.db on the GDS of the run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +153,7 @@ klayout.db on the GDS of the run of section 6.
      - sg13_lv_nmos
      - 2.1 um / 0.13 um
      - 4
-     - input pair, outer islands
+     - input pair, one island
    * - MT1, MT2
      - sg13_lv_nmos
      - 9.0 um / 0.5 um
@@ -161,19 +168,20 @@ klayout.db on the GDS of the run of section 6.
      - rppd
      - 0.5 um / 5.665 um
      - 1
-     - loads, over the NWell, inner heads over the drains
+     - loads, over the NWell, one row above the pair
 
-The pair is sized for speed: device capacitance sets the delay floor, so the pair is made narrow and its
-drains sit under the loads' inner heads with no wiring between. The width was chosen with the schematic
-probe ``benches/probes/buf_sizing.sp``, one size point a run with the sizes at the top of the deck; its
-figures are not recorded here. With 2.1 um pairs the extracted delay is 24.89 ps at tt against the 25 ps
-limit (section 6), a margin of 0.1 ps. The tail is 9.0 um / 0.5 um so that it stays saturated at ss with
-the input high at vdd - 0.03 V, with a margin of 0.071 V there.
+The pair is sized for speed: device capacitance sets the delay floor, so the pair is made narrow. Its
+drains meet on two Metal1 output bars over the island, from which a riser on each side reaches its load's
+output head. The width was chosen with the schematic probe ``benches/probes/buf_sizing.sp``, one size
+point a run with the sizes at the top of the deck; its figures are not recorded here. With 2.1 um pairs
+the extracted delay is 24.92 ps at tt against the 25 ps limit (section 6), a margin of 0.08 ps. The tail
+is 9.0 um / 0.5 um so that it stays saturated at ss with the input high at vdd - 0.03 V, with a margin of
+0.071 V there.
 
 The load length follows from the rule table. With a sheet resistance of 260 ohm/sq, an effective width
 6 nm above drawn and 35 ohm um at each head, 5.665 um gives 3051 ohm, so 100 uA gives 0.305 V. The loads
-are sized for 0.305 V rather than the 0.30 V nominal, so that the swing with the worst legal input (0.25 V,
-high at vdd - 0.03 V) stays above 0.25 V at ss, where it is 0.253 V.
+are sized for 0.305 V rather than the 0.30 V nominal, so that the swing with the worst legal input
+(0.25 V, high at vdd - 0.03 V) stays above 0.25 V at ss, where it is 0.253 V.
 
 2.3 Size
 --------
@@ -190,19 +198,20 @@ figures of the run in section 6.
      - Width x height
      - Area
    * - cml_buf_1
-     - 69
-     - 33.12 um x 3.78 um
-     - 125.19 um2
+     - 80
+     - 38.40 um x 3.78 um
+     - 145.15 um2
    * - sg13g2_buf_1 (kit)
      - 4
      - 1.92 um x 3.78 um
      - 7.258 um2
 
-The cell is wider than before its redraw (35 sites), because the 9 um tail devices and replica sit in a
-row of their own fingers and the pair devices stand at the cell ends, where their drains meet the loads'
-inner heads with no wiring between. The static supply current of cml_buf_1 is its tail and its
-reference, 150 uA by design (180 uW at 1.20 V). The kit's CMOS buffer draws no static current apart from
-leakage.
+The cell is 20 times the kit buffer's area. It grew from 69 to 80 sites when the pins of each pair were
+brought side by side: the pair became one island with its pins about the middle, 5.7 um from the left
+side, and the two loads lie in one row above it with 2 um between their bodies, from 1.3 um to 14.6 um.
+The 9 um tail devices and the replica fill the 28 um to the right of the island. The static supply current
+of cml_buf_1 is its tail and its reference, 150 uA by design (180 uW at 1.20 V). The kit's CMOS buffer
+draws no static current apart from leakage.
 
 2.4 Stack budget
 ----------------
@@ -265,8 +274,8 @@ run of section 6, the kit's from the probe run of section 9.
      - ss
      - Limit
    * - cml_buf_1, slower edge
-     - 24.89 ps
-     - 27.54 ps
+     - 24.92 ps
+     - 27.56 ps
      - at most 25 ps at tt
    * - sg13g2_buf_1 (kit), slower edge
      - 60.11 ps
@@ -274,7 +283,7 @@ run of section 6, the kit's from the probe run of section 9.
      -
 
 cml_buf_1 is 2.4 times as fast as the kit's buffer at tt and 3.5 times at ss, for 150 uA of static
-current and 17 times the area.
+current and 20 times the area.
 
 3 cml_dlat_1
 ============
@@ -284,11 +293,12 @@ current and 17 times the area.
 
 cml_dlat_1 is a CML D-latch with a 100 uA tail (n = 2). It is transparent while CK is high, when Q
 follows D, and holds while CK is low. A clock pair on the tail steers the current either to the track
-pair, driven by D, or to the cross-coupled hold pair. Its ports are listed below.
+pair, driven by D, or to the cross-coupled hold pair. Its ports are listed below, each Metal1 pin with
+the centre of its bounding box in the committed LEF.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 15 55
+   :widths: 15 15 25 45
 
    * - Port
      - Direction
@@ -296,15 +306,15 @@ pair, driven by D, or to the cross-coupled hold pair. Its ports are listed below
      - Description
    * - D, D_N
      - input
-     - Metal1
+     - Metal1, x = 47.76 and 48.72 um, y = 0.535 um
      - differential data input, levels as the outputs
    * - CK, CK_N
      - input
-     - Metal1
+     - Metal1, x = 34.32 and 33.36 um, y = 0.535 um
      - differential clock, levels as the outputs, not shifted
    * - Q, Q_N
      - output
-     - Metal1
+     - Metal1, x = 48.81 and 47.67 um, y = 1.895 um
      - differential data output
    * - IREF
      - input
@@ -315,14 +325,20 @@ pair, driven by D, or to the cross-coupled hold pair. Its ports are listed below
      - Metal1
      - rails
 
+The two pins of each pair sit side by side: 0.96 um apart for D and D_N and for CK and CK_N, and 1.14 um
+for Q and Q_N, against 1.44 um in the architecture. The clock pins lie 14.4 um left of D, and Q lies above
+D, so the inputs are on average left of the outputs. Each signal pin keeps at least two Via1 landings more
+than 0.22 um from every Via1 of the cell (section 6).
+
 3.2 Devices
 -----------
 
-The devices of the cell are given below. The sizes live in ``tailcheck/cells/cml_dlat.py`` (DLAT_1). The
-track and hold islands are mirrored about the cell's centre, with the clock pair and the tails beside
-them, so Q and Q_N see the same wiring. The gate centres of MT1 and MT2 are 8.71 um from that of MR,
-measured with klayout.db on the GDS of the run in section 6 (``tests/test_dlat.py`` holds them within
-d_replica).
+The devices of the cell are given below. The sizes live in ``tailcheck/cells/cml_dlat.py`` (DLAT_1). From
+left to right the cell holds the tails MT2, MR and MT1, the clock pair in one island (MC2 then MC1), MH1,
+the track pair in one island (MD1 then MD2) and MH2. Q_N collects over MH1 and MD1 and Q over MD2 and MH2,
+so the two outputs see mirrored wiring about the track pair's middle, where the D and Q pins sit. The gate
+centres of MT1 and MT2 are 8.71 um from that of MR, measured with klayout.db on the GDS of the run in
+section 6 (``tests/test_dlat.py`` holds them within d_replica).
 
 .. list-table::
    :header-rows: 1
@@ -387,15 +403,16 @@ figure of the run in section 6.
      - Width x height
      - Area
    * - cml_dlat_1
-     - 121
-     - 58.08 um x 3.78 um
-     - 219.54 um2
+     - 119
+     - 57.12 um x 3.78 um
+     - 215.91 um2
    * - sg13g2_dlhq_1 (kit)
      - 17
      - 8.16 um x 3.78 um
      - 30.845 um2
 
-The static supply current of cml_dlat_1 is 150 uA by design, as for cml_buf_1.
+The cell is 7.0 times the kit latch's area, two sites narrower than before its pins were brought side by
+side. The static supply current of cml_dlat_1 is 150 uA by design, as for cml_buf_1.
 
 3.4 Stack budget
 ----------------
@@ -596,10 +613,10 @@ cml_tap is matched only by the sign-off's lvs. This is listed in ``signoff/pendi
 6 Sign-off figures
 ==================
 
-The figures of this section come from one run of ``CI=true bash .ci/run`` on a clean clone of commit
-3c4aee1 on 2026-12-22, on the 8-core machine while other runs shared it. Every testbench runs on the
-netlists that ``signoff extract`` writes. The output levels of cml_buf_1 (``benches/swing.sp``, input
-swing 0.25 V, high at vdd - 0.03 V) are given below.
+The figures of this section come from one run of ``make test`` at commit 3c86f6b on 2026-12-23, on the
+8-core machine while other runs shared it. Every testbench runs on the netlists that ``signoff extract``
+writes. The output levels of cml_buf_1 (``benches/swing.sp``, input swing 0.25 V, high at vdd - 0.03 V)
+are given below.
 
 .. list-table::
    :header-rows: 1
@@ -718,13 +735,13 @@ capacitors on each output net of the netlist that the sign-off simulates, read b
      - Value
      - Limit
    * - Delay of cml_buf_1, fanout of one with 2 fF of wiring, slower edge, tt (``benches/delay_fo1.sp``)
-     - 24.89 ps
+     - 24.92 ps
      - at most 25 ps
    * - The same, stretch row, tt
-     - 24.89 ps
+     - 24.92 ps
      - at most 20 ps, missed
    * - The same at ss
-     - 27.54 ps
+     - 27.56 ps
      - reported; the stretch row of 25 ps is missed
    * - Divide-by-two of two cml_dlat_1, tt (``benches/div2.sp``)
      - 4.046 GHz
@@ -736,10 +753,10 @@ capacitors on each output net of the netlist that the sign-off simulates, read b
      - 3.453 GHz
      - at least 3 GHz
    * - Wiring on Y and Y_N of cml_buf_1
-     - 0.646 fF, 0.646 fF
+     - 0.567 fF, 0.566 fF
      - at most 1 fF
    * - Wiring on Q and Q_N of cml_dlat_1
-     - 2.697 fF, 2.684 fF
+     - 2.805 fF, 2.892 fF
      - at most 3 fF
 
 The stretch rows report their misses in the sign-off's notes and do not fail it. The wiring capacitance
@@ -752,9 +769,9 @@ of each whole cell in the sign-off's pex check is given below.
    * - Cell
      - Wiring capacitance
    * - cml_buf_1
-     - 22.45 fF
+     - 22.59 fF
    * - cml_dlat_1
-     - 45.89 fF
+     - 40.67 fF
    * - cml_ibias_4
      - 16.23 fF
    * - cml_tap
@@ -763,8 +780,13 @@ of each whole cell in the sign-off's pex check is given below.
 The kit's run_lvs.py matches cml_buf_1, cml_dlat_1 and cml_ibias_4 in the same run. Router access and
 Via1 landings are judged by pytest in the same run: OpenROAD routes every signal and bias pin of each row
 cell, alone, in four orientations with no DRT-0073 message and no violation (``tests/test_access.py``),
-and every signal pin keeps at least two Via1 landings that a Metal2 track reaches
-(``tests/test_landing.py``).
+and every signal pin keeps at least two Via1 landings that a Metal2 track reaches, each more than 0.22 um
+from every Via1 of the cell, with none nearer left open by the LEF (``tests/test_landing.py``). The LEF
+grows each of the cell's Via1 cuts by one 5 nm grid step in its obstructions, because the sign-off's
+Magic input fuses two cuts 0.22 um apart; ``tests/test_routed_landing.py`` routes the block with a Q cut
+of cml_dlat_1 0.22 um beside the Q_N landing the router takes, and the routed LVS passes on the grown
+obstructions and finds Q and Q_N shorted with the cuts as drawn. The pins of each pair are held within
+1.44 um in both orders by the same test file.
 
 6.1 Cross-checks
 ----------------
@@ -810,19 +832,19 @@ high at vdd.
      - +1.360 %, -0.039 %, equation 3 on the PMOS mirror
      - 30 %
    * - Delay of cml_buf_1, tt
-     - 24.894 ps
-     - 24.896 ps at a 4x finer time step
+     - 24.918 ps
+     - 24.920 ps at a 4x finer time step
      - 1 ps
    * - Delay of cml_buf_1, tt
-     - 24.894 ps
-     - 22.177 ps, 0.69 x R_load x 10.49 fF on Y
+     - 24.918 ps
+     - 22.198 ps, 0.69 x R_load x 10.50 fF on Y
      - 20 %
    * - Divide-by-two fmax of cml_dlat_1, tt
      - 4.046 GHz
-     - passes at 0.9 x fmax (3.641 GHz, swing 0.283 V), fails at 1.1 x fmax (4.451 GHz, swing 0.194 V)
+     - passes at 0.9 x fmax (3.641 GHz, swing 0.282 V), fails at 1.1 x fmax (4.451 GHz, swing 0.195 V)
      -
    * - Wiring on Y of cml_buf_1
-     - 0.646 fF
+     - 0.567 fF
      - 1 fF more with one 1 fF capacitor added on Y in a copy of the netlist
      - 0.0001 fF
    * - Tail V_DS, every tail, tt and ss
@@ -835,8 +857,8 @@ high at vdd.
      - 15 mV
 
 The capacitance on Y is measured in ``benches/cap_y.sp`` by a small-signal admittance at 100 MHz in the
-circuit of the delay testbench, with the inputs held at their crossing point. Of its 10.49 fF, 2 fF is
-the testbench's wiring and 1.33 fF the extracted wiring on Y and on the next buffer's input; the rest is
+circuit of the delay testbench, with the inputs held at their crossing point. Of its 10.50 fF, 2 fF is
+the testbench's wiring and 1.23 fF the extracted wiring on Y and on the next buffer's input; the rest is
 device capacitance. The threshold of the second value is the V_GS at which gm/I_D has fallen to
 1/(2 ln 2) of its weak-inversion peak, at the tail's own V_DS. Lambda comes from a linear fit of I_D
 against V_DS of the same device at the same corner, from V_dsat + 0.1 V to vdd (``benches/lambda_fit.sp``
@@ -848,7 +870,7 @@ Each check is shown to fail once on a wrong input in its test file: R_load doubl
 held-state checks, the mirror error's sign swapped, C on Y doubled, the replica's V_GS read in place of a
 tail's V_DS, the overdrive doubled or halved, and the divider's verdict on outputs one crossing short or
 0.248 V in swing. The time-step check is the exception. A maximum step of 15 ps moved the delay by only
-0.09 ps (24.987 against 24.896 ps), because ngspice shortens its step after every source edge, so the
+0.08 ps (25.004 against 24.920 ps), because ngspice shortens its step after every source edge, so the
 check cannot be shown to fail through the step. That test is a listed miss in ``signoff/pending``.
 
 7 Characterisation
@@ -859,10 +881,10 @@ The Liberty files ``lib/cml_tt.lib`` and ``lib/cml_ss.lib`` are written by ``mak
 and copied into ``lib/`` by ``make views``. The Verilog models in ``verilog/`` are the hand-written models
 of ``cells/`` with a specify block that ``make models`` (``tailcheck verilog``) takes from the typical
 Liberty, at the middle slew and load of each table. Each generated file names its generator in its first
-line. The tables of this section come from ``make char`` at commit 85f5236 on 2026-12-23 (8 workers),
-whose Liberty files are byte for byte the committed ones, and the cross-checks from ``pytest -s`` of
-``tests/test_char_runs.py``, ``tests/test_constraints.py`` and ``tests/test_sta_chain.py`` at the same
-commit.
+line. The tables of this section come from ``make char`` in the ``make test`` run of section 6 (commit
+3c86f6b, 8 workers), whose Liberty files are byte for byte the committed ones, and the cross-checks from
+``pytest -s`` of ``tests/test_char_runs.py``, ``tests/test_constraints.py`` and
+``tests/test_sta_chain.py`` at the same commit.
 
 7.1 Thresholds and driver
 -------------------------
@@ -940,13 +962,14 @@ the closing (falling) clock pair to the crossing of the data pair.
   the last edge.
 
 Hold is judged on the settled outputs because the held levels of cml_dlat_1 depend on D. With CK at
-vdd - 0.28 V the clock device that should be off still passes current into the track pair (about 4.5 uA at tt
-and 8 uA at ss, from the shift of the held levels over R_load), so a change of D moves both held outputs by 15.6 and 17.2 mV at tt and 27.6 and 30.5 mV
-at ss (DC operating points with CK low; with CK at vdd - 0.6 V the outputs do not move). Judged at every
-moment of the run, the 10 % band (37.4 mV at ss) is then missed by any data change up to 400 ps after
-the closing edge, and at tt it is met only from 172 ps. That reading is a listed miss in
-``signoff/pending``. The settled outputs at ss stay 8.2 % of their swing away from the run with no data
-change, so the hold criterion has 1.8 % of the swing to spare there.
+vdd - 0.28 V the clock device that should be off still passes current into the track pair (about 4.5 uA at
+tt and 8 uA at ss, from the shift of the held levels over R_load), so a change of D moves both held
+outputs by 15.6 and 17.2 mV at tt and 27.6 and 30.5 mV at ss (DC operating points with CK low; with CK at
+vdd - 0.6 V the outputs do not move). Judged at every moment of the run, the 10 % band (37.4 mV at ss) is
+met only by a data change 362.3 ps or more after the closing edge at ss and 133.6 ps or more at tt
+(``tests/test_constraints.py``), since the held outputs move with D by most of that band. The settled
+outputs at ss stay 8.2 % of their swing away from the run with no data change, so the hold criterion has
+1.8 % of the swing to spare there.
 
 7.4 cml_buf_1
 -------------
@@ -962,14 +985,14 @@ Y_N give the same figures to 0.1 ps.
      - tt
      - ss
    * - Delay A to Y, rising output
-     - 24.9 ps
+     - 25.0 ps
      - 28.2 ps
    * - Delay A to Y, falling output
-     - 29.7 ps
-     - 32.3 ps
+     - 29.6 ps
+     - 32.1 ps
    * - Slew of Y, rising
-     - 37.8 ps
-     - 39.4 ps
+     - 37.9 ps
+     - 39.5 ps
    * - Slew of Y, falling
      - 26.4 ps
      - 28.4 ps
@@ -985,8 +1008,8 @@ transition at 30 ps and 8 fF, which rises one output and lowers the other.
      - tt
      - ss
    * - Capacitance of A and of A_N
-     - 4.37 fF
-     - 4.22 fF
+     - 4.39 fF
+     - 4.24 fF
    * - Static power as leakage, either state
      - 179.4 uW (149.5 uA)
      - 153.9 uW (142.5 uA)
@@ -1009,11 +1032,11 @@ and the tenth output are given below.
      - tt, first and tenth Y
      - ss, first and tenth Y
    * - A rising
-     - 34.5 and 55.4 ps, at 16.0 and 155.7 ps
-     - 35.3 and 63.1 ps, at 18.1 and 175.6 ps
+     - 34.6 and 55.8 ps, at 16.1 and 157.1 ps
+     - 35.4 and 63.6 ps, at 18.2 and 176.9 ps
    * - A falling
-     - 24.2 and 18.4 ps, at 22.6 and 203.1 ps
-     - 25.5 and 21.2 ps, at 24.2 and 223.9 ps
+     - 24.1 and 18.4 ps, at 22.5 and 202.5 ps
+     - 25.5 and 21.2 ps, at 24.2 and 223.3 ps
 
 The slews stay inside the table's 10 to 100 ps and within twice the first stage's, and every arrival is
 later than the one before. The Liberty files of commit 942a872, whose thresholds were shares of vdd,
@@ -1025,7 +1048,7 @@ fail the same run at both corners; they are kept as ``tests/cases/char/vdd_share
 
 The delay and slew of cml_dlat_1 at the middle point of the tables (30 ps, 8 fF) are given below. D to
 Q is taken with CK high, and CK to Q from the opening clock edge with D already at the new value. Q and
-Q_N give the same figures to 0.2 ps.
+Q_N give the same figures to 0.3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1035,23 +1058,23 @@ Q_N give the same figures to 0.2 ps.
      - tt
      - ss
    * - Delay D to Q, rising output
-     - 75.0 ps
+     - 74.9 ps
      - 84.8 ps
    * - Delay D to Q, falling output
-     - 72.5 ps
-     - 83.8 ps
+     - 73.4 ps
+     - 84.9 ps
    * - Delay CK to Q, rising output
-     - 103.9 ps
-     - 117.8 ps
+     - 100.6 ps
+     - 114.5 ps
    * - Delay CK to Q, falling output
-     - 141.9 ps
-     - 155.6 ps
+     - 133.2 ps
+     - 146.3 ps
    * - Slew of Q from D, rising and falling
-     - 88.6 ps, 80.8 ps
-     - 97.5 ps, 95.5 ps
+     - 88.9 ps, 83.5 ps
+     - 97.9 ps, 98.3 ps
    * - Slew of Q from CK, rising and falling
-     - 91.9 ps, 98.9 ps
-     - 102.4 ps, 109.9 ps
+     - 91.3 ps, 98.6 ps
+     - 101.7 ps, 109.7 ps
 
 The capacitances, static power, energy and constraints of cml_dlat_1 are given below. The static power
 is higher with CK low than with CK high.
@@ -1064,14 +1087,14 @@ is higher with CK low than with CK high.
      - tt
      - ss
    * - Capacitance of D and of D_N
-     - 8.08 fF
-     - 7.82 fF
+     - 7.60 fF
+     - 7.33 fF
    * - Capacitance of CK
-     - 18.97 fF
-     - 17.97 fF
+     - 16.87 fF
+     - 15.89 fF
    * - Capacitance of CK_N
-     - 15.54 fF
-     - 15.16 fF
+     - 14.29 fF
+     - 13.89 fF
    * - Static power as leakage, CK high
      - 181.3 uW (151.1 uA)
      - 153.6 uW (142.3 uA)
@@ -1082,19 +1105,19 @@ is higher with CK low than with CK high.
      - -5.78 fJ
      - -4.68 fJ
    * - Internal energy in Liberty, from CK, each of Q and Q_N, rise or fall
-     - -7.57 fJ
-     - -5.97 fJ
+     - -7.21 fJ
+     - -5.66 fJ
    * - Setup of D, rising and falling
-     - 33.0 ps, 32.8 ps
-     - 35.9 ps, 35.7 ps
+     - 38.5 ps, 38.7 ps
+     - 41.8 ps, 41.8 ps
    * - Hold of D, rising and falling
-     - 3.1 ps, 3.1 ps
-     - 9.0 ps, 9.2 ps
+     - -5.7 ps, -5.7 ps
+     - -1.0 ps, -1.0 ps
 
-A data edge must therefore reach the latch about 33 ps before the clock pair crosses at tt, and may
-change again about 3 ps after it. Setup and hold together leave an aperture of 36 ps at tt and 45 ps at
-ss. The clock-to-output delay of a preceding latch (103.9 ps at tt) is far longer than the hold, so a
-chain of latches on opposite clock phases meets hold.
+A data edge must therefore reach the latch about 38.5 ps before the clock pair crosses at tt, and may
+change again from 5.7 ps before it, since the hold is negative. Setup and hold together leave an
+aperture of 32.8 ps at tt and 40.8 ps at ss. The clock-to-output delay of a preceding latch (100.6 ps at
+tt) is far longer than the hold, so a chain of latches on opposite clock phases meets hold.
 
 7.6 Cross-checks
 ----------------
@@ -1115,36 +1138,36 @@ is shown to fail on a wrong input in the tests named in section 7. The compariso
      - within 0.11 ps of a run with 4x the steps
      - 1 ps
    * - Whole delay A to Y of cml_buf_1, 10 ps and 8 fF
-     - 23.58 ps
-     - 21.75 ps, 0.69 x 3050.9 ohm x 10.33 fF
+     - 23.59 ps
+     - 21.61 ps, 0.69 x 3050.9 ohm x 10.26 fF
      - 20 %
    * - Whole delay D to Q of cml_dlat_1, 10 ps and 8 fF (listed miss)
-     - 75.11 ps
-     - 49.71 ps, 0.69 x 3600.7 ohm x 20.01 fF
+     - 75.13 ps
+     - 50.35 ps, 0.69 x 3600.7 ohm x 20.27 fF
      - 20 %
    * - Delay added to Y of cml_buf_1 from 8 to 24 fF, 10 ps
-     - 32.01 ps
+     - 31.99 ps
      - 33.85 ps, 0.69 x 3050.9 ohm x 16.01 fF
      - 20 %
    * - Delay added to Q of cml_dlat_1 from 8 to 24 fF, 10 ps
-     - 39.90 ps
+     - 39.97 ps
      - 39.94 ps, 0.69 x 3600.7 ohm x 16.00 fF
      - 20 %
    * - Capacitance of A, D and CK
-     - 4.37, 8.08, 18.97 fF
-     - 4.39, 9.36, 18.30 fF, small-signal
+     - 4.39, 7.60, 16.87 fF
+     - 4.41, 8.79, 16.25 fF, small-signal
      - 30 %
    * - Supply energy of a rise of Y, 24 fF on Y alone
      - 7.38 fJ
      - 7.43 fJ, 24 fF x 0.258 V x 1.2 V
      - 20 %
    * - Supply energy of a rise of Q, 24 fF on Q alone
-     - 9.67 fJ
+     - 9.66 fJ
      - 9.69 fJ, 24 fF x 0.336 V x 1.2 V
      - 20 %
    * - Internal energy of both pins over a rise and a fall plus 4 x 0.5 C_L vdd^2, both cells, 30 ps
        and 8 fF
-     - -0.21 fJ and -0.10 fJ
+     - -0.21 fJ and -0.11 fJ
      - the supply energy of a second pair of runs, equal to 0.001 fJ
      - 20 %
    * - Power of the chain of ten cml_buf_1 toggling at 1 Gb/s (``benches/chain_power.sp``), OpenSTA
@@ -1153,31 +1176,31 @@ is shown to fail on a wrong input in the tests named in section 7. The compariso
      - 1797.5 uW
      - 35 %
    * - The same, internal plus switching power against the supply power beyond static
-     - -1.18 uW (-64.08 plus 62.90 uW)
-     - -1.89 uW
-     - 35 % of the switching power, 22.0 uW
+     - -1.19 uW (-64.40 plus 63.22 uW)
+     - -1.88 uW
+     - 35 % of the switching power, 22.1 uW
    * - Setup of a rising D at tt
-     - 33.01 ps
-     - 33.05 ps, a search with 4x the steps and 0.04 ps bisection
+     - 38.48 ps
+     - 38.48 ps, a search with 4x the steps and 0.04 ps bisection
      - 1 ps
    * - Hold of a rising D at tt
-     - 3.13 ps
-     - 3.01 ps, a search with 4x the steps and 0.04 ps bisection
+     - -5.66 ps
+     - -5.70 ps, a search with 4x the steps and 0.04 ps bisection
      - 1 ps
 
 The latch also works with its data 2 ps inside each value, and fails the same criterion 30 % short of
 it. The whole delay of the latch against 0.69 x R_load x C fails at 10 ps and 8 fF; it is a listed
-miss in ``signoff/pending``. The same check on the buffer passes within 8 %, so the extra 25 ps of the
+miss in ``signoff/pending``. The same check on the buffer passes within 9 %, so the extra 25 ps of the
 latch lies in its own path from D to Q, which the single pole of Q does not model. The single pole is
 therefore also held against the delay that a load adds, with the factor ln 2 for both cells, since
 both are measured at the middle of their own swing. The capacitances on the output are small-signal
 capacitances of the extracted netlist with the load. The second value of a pin capacitance is the
 small-signal capacitance of the extracted netlist on that net, taken at the ends and the middle of the
-swing and averaged by Simpson's rule, because the extracted capacitors alone (0.69 fF on A, 1.37 fF on
-D and 3.41 fF on CK) hold only the wiring and not the gates.
+swing and averaged by Simpson's rule, because the extracted capacitors alone (0.66 fF on A, 0.98 fF on
+D and 1.67 fF on CK) hold only the wiring and not the gates.
 
 The power of a chain of CML cells is almost all static. In the chain the switching power that a power
-run adds for the output nets (62.90 uW) and the internal power of the pins (-64.08 uW) cancel to within
+run adds for the output nets (63.22 uW) and the internal power of the pins (-64.40 uW) cancel to within
 1.2 uW, as the supply does to within 1.9 uW. The Liberty files of commit 942a872, which gave each pin
 the whole internal energy, fail the second comparison.
 
@@ -1185,7 +1208,7 @@ the whole internal energy, fail the second comparison.
 ------------
 
 The characterisation of both cells at both corners took 82.5 s on 2 workers in the run of section 8
-(85.2 s for the CI step ``make char``). It makes 244 ngspice runs: 108 arc transients, 16 operating
+(85.7 s for the CI step ``make char``). It makes 244 ngspice runs: 108 arc transients, 16 operating
 points and 120 transients of the setup and hold searches (15 for each of eight searches). The
 specification gives the whole library's characterisation 14 minutes on 2 cores, so these two cells take
 9.8 % of it. The sign-off's checks of the views in the same run are timed below; they ran side by side
@@ -1199,20 +1222,20 @@ within the signoff step.
      - Wall time
      - Items
    * - signoff logic
-     - 42 s
+     - 27 s
      - 18 items
    * - signoff liberty
      - 1 s
      - 42 items
    * - signoff arcs
-     - 66 s
+     - 69 s
      - 150 items
 
 8 Run time
 ==========
 
-The wall time of each CI step in one run of ``CI=true taskset -c 4,5 bash .ci/run`` on a clean clone of
-commit db7cbe7 on 2026-12-23, on two cores while other runs shared the machine, is given below against
+The wall time of each CI step in one run of ``CI=true taskset -c 2,3 bash .ci/run`` on a clean clone of
+commit 3c86f6b on 2026-12-23, with an empty HOME, on two cores while other runs shared the machine, is given below against
 the budget of the specification. The characterisation and pytest ran with two workers, one a core.
 
 .. list-table::
@@ -1223,43 +1246,43 @@ the budget of the specification. The characterisation and pytest ran with two wo
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 12.0 s
+     - 13.1 s
      - 2 min
    * - draw and LEF
-     - 0.9 s
+     - 1.3 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 2.0 s
+     - 1.8 s
      - (as above)
    * - QA rules R1 and R2, library
-     - 1.3 s
+     - 1.6 s
      - (as above)
    * - QA rules R1 and R2, sg13g2_stdcell
-     - 2.5 s
+     - 2.9 s
      - (as above)
    * - kit LVS, four cells
-     - 14.9 s
+     - 14.4 s
      - (as above)
-   * - block, place and route, merge and check
-     - 83.0 s
+   * - block, place and route, merge, check and pair figures
+     - 17.3 s
      - 10 min
    * - QA rules on the block and its netlist
-     - 1.6 s
+     - 1.3 s
      - (with the QA decks above)
    * - characterisation, two cells at two corners
-     - 85.2 s
+     - 85.7 s
      - 14 min
    * - Verilog models
      - 0.5 s
      - (with the characterisation)
    * - signoff run, four faults included
-     - 164.6 s
+     - 174.4 s
      - 17 min
-   * - pytest, 812 tests and three listed misses, two workers
-     - 279.1 s
+   * - pytest, 872 tests and two listed misses, two workers
+     - 283.5 s
      - 10 min
    * - make test in all
-     - 648 s
+     - 598 s
      - 60 min
 
 The wall time of each check of ``signoff run`` in the same run is given below, as the sign-off prints
@@ -1273,19 +1296,19 @@ it to the second. Checks not listed took under 0.5 s.
      - Wall time
      - Items
    * - spec
-     - 154 s
+     - 163 s
      - 28 rows, twelve testbench runs and four wiring reads
    * - arcs
-     - 66 s
+     - 69 s
      - 150 items at tt and ss
    * - logic
-     - 42 s
+     - 27 s
      - 18 items at tt and ss
    * - routed
-     - 41 s
+     - 30 s
      - DRC and LVS of the block
    * - abutment
-     - 40 s
+     - 26 s
      - side-by-side junctions in 7 rows
    * - drc
      - 11 s
@@ -1305,10 +1328,11 @@ it to the second. Checks not listed took under 0.5 s.
 
 The checks add up to more than the step, because the sign-off runs some of them side by side. The run
 ended with SIGNOFF PASS; the lock check has nothing to compare in a clone that has no locked copy
-beside it. pytest takes 4.7 min of its 10 min budget on two cores. Of its new tests, the OpenSTA chain
-and its ngspice power run (``tests/test_sta_chain.py``) and the setup and hold searches
-(``tests/test_constraints.py``) took 98.7 s of CPU time between them in a run of those two files alone
-with one worker at commit 9d734b9.
+beside it. pytest takes 4.7 min of its 10 min budget on two cores. The two routed block runs of
+``tests/test_routed_landing.py`` took 58 s of wall time together in a run of that file alone with one
+worker at commit 3c86f6b. The OpenSTA chain and its ngspice power run (``tests/test_sta_chain.py``) and
+the setup and hold searches (``tests/test_constraints.py``) took 98.7 s of CPU time between them in a
+run of those two files alone with one worker at commit 9d734b9.
 
 8.1 QA decks against the kit's DRC
 ----------------------------------
@@ -1454,8 +1478,9 @@ sign-off's routed check runs DRC and LVS on the merged GDS.
 10.3 Size and wiring
 --------------------
 
-The block's figures are given below, from ``python -m tailcheck.block check`` in the run of section 10.5.
-The block is built the same way in every run, so they do not change from run to run.
+The block's figures are given below, from ``python -m tailcheck.block check`` in the ``make test`` run of
+section 6 (commit 3c86f6b). The block is built the same way in every run, so they do not change from run
+to run.
 
 .. list-table::
    :header-rows: 1
@@ -1464,26 +1489,70 @@ The block is built the same way in every run, so they do not change from run to 
    * - Figure
      - Value
    * - Die
-     - 104.64 um x 22.68 um, 2373.2 um2
+     - 108.48 um x 22.68 um, 2460.3 um2
    * - Rows
-     - 4 rows of 198 sites (95.04 um), plain and flipped in turn
+     - 4 rows of 206 sites (98.88 um), plain and flipped in turn
    * - Instances
-     - 5 of the netlist, 8 cml_tap end cells, 172 sg13g2_fill_2, 3 sg13g2_fill_1
+     - 5 of the netlist, 8 cml_tap end cells, 177 sg13g2_fill_2, 7 sg13g2_fill_1
    * - Signal wire on Metal2
-     - 47.27 um
+     - 31.20 um
    * - Signal wire on Metal3
-     - 208.26 um
+     - 142.26 um
    * - Signal wire on Metal4
-     - 97.86 um
+     - 120.54 um
    * - Signal vias
-     - 21 Via1, 30 Via2, 28 Via3
+     - 20 Via1, 31 Via2, 32 Via3
+
+The two nets of each differential pair are given below, from ``python -m tailcheck.block pairs`` in the
+same run: the routed length of each net on Metal2 to Metal4 from the DEF, and its wire capacitance from
+OpenRCX with the platform's extraction rules (``block/parasitics.tcl``). Each difference is taken
+against the larger of the two. The wiring inside the cells is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Pair
+     - Pins
+     - Length, difference
+     - Wire capacitance, difference
+   * - A / A_N
+     - block ports to u_buf0
+     - 34.50 / 30.90 um, 10.4 %
+     - 3.565 / 3.018 fF, 15.3 %
+   * - mid / mid_n
+     - u_buf0 to u_buf1
+     - 6.36 / 7.20 um, 11.7 %
+     - 0.907 / 1.078 fF, 15.9 %
+   * - Y / Y_N
+     - u_buf1 to block ports
+     - 29.82 / 22.62 um, 24.1 %
+     - 4.058 / 2.430 fF, 40.1 %
+   * - Q / Q_N
+     - u_slave to u_master and block ports
+     - 19.26 / 16.56 um, 14.0 %
+     - 3.621 / 3.011 fF, 16.8 %
+   * - CK / CK_N
+     - block ports to both latches
+     - 23.57 / 25.01 um, 5.8 %
+     - 3.825 / 3.813 fF, 0.3 %
+   * - master_q / master_q_n
+     - u_master to u_slave
+     - 6.60 / 6.60 um, 0.0 %
+     - 0.886 / 1.309 fF, 32.3 %
+
+With the pins of each pair side by side, the routes between two cells differ by at most 11.7 % in
+length, but the router still takes the two nets of a pair by different layers and ways: the worst pair,
+Y and Y_N to the block's ports, differs by 40.1 % in wire capacitance, and master_q and master_q_n by
+32.3 % at equal length. Nothing in the flow yet asks the router for equal routes, and the block form of
+R4, which is to judge these differences, is not built (pending row rule:R4).
 
 10.4 Grid
 ---------
 
 ``block/grid.tcl`` draws 0.44 um Metal1 followpins on the rails and pairs of TopMetal1 straps, 3.1 um
-wide, VDD and VSS 2 um apart edge to edge, at a pitch of 12.4 um for each net. The first VDD strap is
-1.55 um from the left row end and the last VSS strap 1.59 um from the right one, and each net has a strap
+wide, VDD and VSS 2 um apart edge to edge, at a pitch of 12.95 um for each net. The first VDD strap is
+1.55 um from the left row end and the last VSS strap 1.58 um from the right one, and each net has a strap
 within 6.7 um of either end, against 7 um. Every strap meets every rail of its net through a stack of
 Via1 to TopVia1. The cuts at the 40 crossings are given below.
 
@@ -1508,8 +1577,7 @@ The block passes the sign-off's routed check: the merged GDS is clean in the kit
 layout matches the netlist in LVS (41 devices), and every row cell in it is the cell as now drawn. The
 QA decks judge each placed master of the block's GDS once and find nothing, and the block form of R2
 finds each of the five bias nets joined to one IREF input and one supply (doc/qa_rules.rst, section 9).
-The wall time of each step of ``make block`` in one run of ``CI=true taskset -c 6,7 bash .ci/run`` on a
-clean clone of commit b401ef7 on 2026-12-22 is given below.
+The wall time of each step of ``make block`` in the CI run of section 8 (commit 3c86f6b) is given below.
 
 .. list-table::
    :header-rows: 1
@@ -1519,11 +1587,11 @@ clean clone of commit b401ef7 on 2026-12-22 is given below.
      - Wall time
      - Budget
    * - Place and route, ``block/place_route.tcl``, one thread
-     - 87.7 s
+     - 13.7 s
      -
-   * - ``make block`` in all, with the GDS merge and the DEF check
-     - 90.3 s
+   * - ``make block`` in all, with the GDS merge, the DEF check and the pair figures
+     - 17.3 s
      - 6 min
 
-Nearly all of the place and route time is detailed routing, most of it the router's pin access
-analysis of the four masters.
+Nearly all of the place and route time is detailed routing. It took 87.7 s at commit b401ef7, most of
+it the router's pin access analysis of the four masters, and 13.7 s with the redrawn cells.

@@ -319,8 +319,8 @@ four central cells as they stood at commit 1b4f7e9.
      - major
      - A pair of about 2.5 um, a wider tail if the margin needs it, short output wiring and a stretch row
        at 20 ps (sections 3.1 and 3.4).
-     - The row delay_fo1 (24.89 ps at tt with 2.1 um pairs), the stretch row (missed) and the row at ss
-       (27.54 ps), and buf_output_wiring (0.646 fF), datasheet section 6. Its cross-checks, a run with a
+     - The row delay_fo1 (24.92 ps at tt with 2.1 um pairs), the stretch row (missed) and the row at ss
+       (27.56 ps), and buf_output_wiring (0.567 fF), datasheet section 6. Its cross-checks, a run with a
        4x finer time step and 0.69 x R_load x C on Y, are in ``tests/test_delay.py``.
    * - 23
      - CML never uses less energy per bit than sg13g2_buf_1 where both run.
@@ -396,7 +396,7 @@ four central cells as they stood at commit 1b4f7e9.
      - Inputs benched high at vdd - 0.03 V, outputs high at least vdd - 0.03 V, a tail of about 7.2 um and
        about 0.8 fF of wiring a node (sections 3.1 and 3.4).
      - The level rows at 0.03 V and the tail rows with inputs high at vdd - 0.03 V. The buffer tail is
-       9.0 um / 0.5 um and keeps 0.071 V of margin at ss; its outputs carry 0.646 fF of wiring (datasheet
+       9.0 um / 0.5 um and keeps 0.071 V of margin at ss; its outputs carry 0.567 fF of wiring (datasheet
        section 6).
    * - 34
      - The platform's make_tracks.tcl swaps the Metal2 and Metal3 pitches, so bias pins fall between
@@ -419,7 +419,7 @@ four central cells as they stood at commit 1b4f7e9.
      - A 15 um strap pitch puts 450 uA on a 0.44 um rail rated 440 uA even when fed from both ends.
      - major
      - A pitch of at most 14 um, end segments of at most 7 um, and R3 with two-ended feed (section 7).
-     - The block's straps are 12.4 um apart and ``python -m tailcheck.block check`` fails a pitch over
+     - The block's straps are 12.95 um apart and ``python -m tailcheck.block check`` fails a pitch over
        14 um or a row end over 7 um from a strap (``tests/test_block.py``). R3 is not built (pending
        rows rule:R3 and study:block).
    * - 37
@@ -487,7 +487,13 @@ the reading of the revised plan that followed it.
        the routed LVS of large slices lost nets.
      - major
      - No pin landing within 0.22 um of a Via1 of another net in the cell (sections 2 and 7).
-     - Not covered yet (pending row layout:via1_landing).
+     - The LEF grows each Via1 cut of a cell by one grid step in its obstructions. The landing check
+       counts only landings more than 0.22 um from every cut of the cell and fails a pin that a LEF
+       leaves open nearer (``tests/test_landing.py``, cuts at 0.22 and 0.225 um). In
+       ``tests/test_routed_landing.py`` the block is routed with a Q cut of cml_dlat_1 0.22 um beside the
+       Q_N landing that the router takes: the sign-off's routed LVS passes on the grown obstructions and
+       finds Q and Q_N shorted with the cuts as drawn. The 32-pair scale run is not built (pending row
+       block:scale_32).
    * - 43
      - The grid script could not strap many cores wider than 520 um.
      - major
@@ -502,7 +508,12 @@ the reading of the revised plan that followed it.
      - The routes of a pair differed a lot, because a pair's two pins sat up to 30 um apart.
      - major
      - A pair's pins side by side, at most 1.44 um apart, inputs left and outputs right (section 2).
-     - Not covered yet (pending row layout:pair_pins).
+     - ``tests/test_landing.py`` holds the pins of each catalogued pair of every row cell within
+       1.44 um in both orders, and the inputs on average not right of the outputs; the datasheet,
+       section 10.3, gives each routed pair's length and wire capacitance from ``make block``. The inputs
+       of cml_buf_1 share one centre with its outputs (pending row layout:buf_pair_order), and the
+       routed pairs still differ by up to 40.1 % in wire capacitance, which R4 is to judge (pending row
+       rule:R4).
    * - 46
      - Every cml_ibias_4 needed an outside reference.
      - minor
@@ -528,7 +539,9 @@ the reading of the revised plan that followed it.
        and 1 %.
      - minor
      - The datasheet states each cell's area beside the kit cell.
-     - Not covered yet; the pin redraw of pending row layout:pair_pins restates both.
+     - Datasheet sections 2.3 and 3.3 give the area of the redrawn cells from the sign-off's lvs figures
+       (145.15 um2, 20 times sg13g2_buf_1, and 215.91 um2, 7.0 times sg13g2_dlhq_1), and section 6 the
+       binding rows (24.92 ps against 25 ps, 4.046 GHz against 4 GHz).
    * - 51
      - One replica cannot serve four or eight tails within d_replica.
      - critical
@@ -546,10 +559,9 @@ the reading of the revised plan that followed it.
      - The sign-off's arcs check works the latch at its hold and disturbs it 30 % short of it at tt and
        ss. ``tests/test_constraints.py`` holds the hold at tt against a second search with four times the
        steps, and works the latch 2 ps inside it and fails it 30 % short of it. The outputs are judged
-       where they settle. Judged at every moment of the run, the band is not met at ss by any data
-       change within 400 ps of the closing edge (pending row
-       test:tests/test_constraints.py::test_hold_by_disturbance_at_every_moment[ss], datasheet section
-       7.3).
+       where they settle. Judged at every moment of the run, the band is met from 133.6 ps after the
+       closing edge at tt and from 362.3 ps at ss on the redrawn latch
+       (``test_hold_by_disturbance_at_every_moment``, datasheet section 7.3).
    * - 54
      - Pin access on one thread makes a block of twelve masters and a router-access test per master too
        slow for the budgets.
