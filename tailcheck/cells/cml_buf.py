@@ -73,6 +73,30 @@ def pin_pads(rules, middle):
     return left, right
 
 
+def output_pin(cv, name, drains, span, sign, head, bar_y):
+    """Drains up to a bar, a riser from the bar to the load's output head. The pin is the bar's inner
+    span, with the inner drains and the riser, and keeps M1.b of the rest clear of each landing; sign
+    is -1 for the left pin of the pair. Returns the riser's x."""
+    rules  = cv.rules
+    grid   = rules.grid
+    space1 = rules.nm("metal1_space")
+    half1  = rules.nm("via1_size") // 2 + rules.nm("via1_metal1_enclose")
+    for strip in drains:
+        if strip[3] < bar_y[0]:
+            cv.rect("Metal1", strip[0], strip[3], strip[2], bar_y[0])
+    cv.rect("Metal1", min(drains[0][0], span[0]), bar_y[0], max(drains[-1][2], span[1]), bar_y[1])
+    x     = (head[0] + head[2]) // 2 // grid * grid
+    riser = cv.rect("Metal1", x - half1, bar_y[1], x + half1, head[1])
+    pin   = (span[0] - space1, bar_y[0], span[1], bar_y[1]) if sign < 0 else \
+            (span[0], bar_y[0], span[1] + space1, bar_y[1])
+    for strip in drains:
+        if pin[0] <= strip[0] and strip[2] <= pin[2]:
+            cv.rect("Metal1_pin", strip[0], strip[1], strip[2], bar_y[0])
+    cv.rect("Metal1_pin", *riser)
+    cv.pin("Metal1", name, pin)
+    return x
+
+
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
@@ -140,7 +164,6 @@ def build(rules, entry, sizes):
     size1  = rules.nm("via1_size")
     cap1   = rules.nm("via1_metal1_endcap")
     space1 = rules.nm("metal1_space")
-    half1  = size1 // 2 + rules.nm("via1_metal1_enclose")
     enclose1 = rules.nm("via1_metal1_enclose")
     area1  = rules.nm("metal1_area")
 
@@ -191,24 +214,11 @@ def build(rules, entry, sizes):
     for pad in (r_yn.heads[0], r_y.heads[1]):
         cv.rect("Metal1", pad[0], pad[1], pad[2], fr.vdd[1] + 10 * grid)
 
-    # outputs: drains up to a bar, a riser from the bar to the output head; the pin is the bar's inner
-    # span, with the inner drain and the riser, and keeps M1.b of the rest clear of each landing
+    # outputs: a bar over the drains, a riser to each output head
     pads_out = pin_pads(rules, middle)
     for pad, span, sign, name in ((r_yn.heads[1], pads_out[0], -1, "Y_N"), (r_y.heads[0], pads_out[1], 1, "Y")):
         drains = [strip for strip, net in zip(mm.strips, pair_nets) if net == name]
-        for strip in drains:
-            if strip[3] < OUT_Y[0]:
-                cv.rect("Metal1", strip[0], strip[3], strip[2], OUT_Y[0])
-        cv.rect("Metal1", min(drains[0][0], span[0]), OUT_Y[0], max(drains[-1][2], span[1]), OUT_Y[1])
-        x     = (pad[0] + pad[2]) // 2 // grid * grid
-        riser = cv.rect("Metal1", x - half1, OUT_Y[1], x + half1, pad[1])
-        pin   = (span[0] - space1, OUT_Y[0], span[1], OUT_Y[1]) if sign < 0 else \
-                (span[0], OUT_Y[0], span[1] + space1, OUT_Y[1])
-        for strip in drains:
-            if pin[0] <= strip[0] and strip[2] <= pin[2]:
-                cv.rect("Metal1_pin", strip[0], strip[1], strip[2], OUT_Y[0])
-        cv.rect("Metal1_pin", *riser)
-        cv.pin("Metal1", name, pin)
+        output_pin(cv, name, drains, span, sign, pad, OUT_Y)
 
     # IREF: stacks on the three gate bars, Metal3 pin along its track
     iref = iref_track(cv, width, (bar_t1, bar_r, bar_t2))

@@ -3,7 +3,7 @@
 # ==============================================================================
 from dataclasses import dataclass
 
-from tailcheck.cells.cml_buf import load_length, pin_pads
+from tailcheck.cells.cml_buf import load_length, output_pin, pin_pads
 from tailcheck.draw import Canvas, DrawError, finger_row, frame, gate_bar, iref_track, row_width, rppd, via1
 from tailcheck.draw.wiring import metal2_line, metal2_riser, pad_width, poly_strap
 
@@ -291,20 +291,7 @@ def build(rules, entry, sizes):
     for rows_of, pad, span, sign, name in ((("mh1", "md"), r_qn.heads[1], pads_out[0], -1, "Q_N"),
                                            (("md", "mh2"), r_q.heads[0], pads_out[1], 1, "Q")):
         drains = [strip for row in rows_of for _, strip in strips(row, name)]
-        for strip in drains:
-            if strip[3] < OUT_Y[0]:
-                cv.rect("Metal1", strip[0], strip[3], strip[2], OUT_Y[0])
-        cv.rect("Metal1", min(drains[0][0], span[0]), OUT_Y[0], max(drains[-1][2], span[1]), OUT_Y[1])
-        x = (pad[0] + pad[2]) // 2 // grid * grid
-        risers[name] = x
-        riser = cv.rect("Metal1", x - half1, OUT_Y[1], x + half1, pad[1])
-        pin = (span[0] - space1, OUT_Y[0], span[1], OUT_Y[1]) if sign < 0 else \
-              (span[0], OUT_Y[0], span[1] + space1, OUT_Y[1])
-        for strip in drains:
-            if pin[0] <= strip[0] and strip[2] <= pin[2]:
-                cv.rect("Metal1_pin", strip[0], strip[1], strip[2], OUT_Y[0])
-        cv.rect("Metal1_pin", *riser)
-        cv.pin("Metal1", name, pin)
+        risers[name] = output_pin(cv, name, drains, span, sign, pad, OUT_Y)
 
     # cross-coupling: Q from its riser on a stub to a contact left of the middle, poly from there to
     # MH1's gates; Q_N likewise to a contact right of the middle and poly to MH2's gates
