@@ -675,31 +675,22 @@ def pair_figures(block, capacitances, pairs):
     return [PairFigures(pair, *(net_figures(block, capacitances, net) for net in pair.nets)) for pair in pairs]
 
 
-def _percent(value, limit):
-    over = f", over {limit:g} %" if limit is not None and value > limit else ""
-    return f"{value:.1f} %{over}"
-
-
-def pair_lines(figures, limit=None):
-    """One line a pair, then the worst pairs; a limit marks a difference above it and fails nothing."""
+def pair_lines(figures):
+    """One line a pair, then the worst pairs."""
     lines = []
     for found in figures:
         a, b   = found.first, found.second
         layers = ", ".join(f"{layer} {a.lengths.get(layer, 0):.3f} / {b.lengths.get(layer, 0):.3f}"
                            for layer in sorted(set(a.lengths) | set(b.lengths)))
         lines.append(f"block: pair {a.name} / {b.name}: length {a.length:.3f} / {b.length:.3f} um "
-                     f"({_percent(found.length_difference, limit)}), capacitance {a.capacitance:.3f} / "
-                     f"{b.capacitance:.3f} fF ({_percent(found.capacitance_difference, limit)}); {layers} um; "
+                     f"({found.length_difference:.1f} %), capacitance {a.capacitance:.3f} / "
+                     f"{b.capacitance:.3f} fF ({found.capacitance_difference:.1f} %); {layers} um; "
                      f"at {', '.join(found.pair.seen)}")
     by_length      = max(figures, key=lambda found: found.length_difference)
     by_capacitance = max(figures, key=lambda found: found.capacitance_difference)
     lines.append(f"block: worst pair by length {' / '.join(by_length.pair.nets)} "
                  f"{by_length.length_difference:.1f} %, by capacitance {' / '.join(by_capacitance.pair.nets)} "
                  f"{by_capacitance.capacitance_difference:.1f} %")
-    if limit is not None:
-        over = [found for found in figures if max(found.length_difference, found.capacitance_difference) > limit]
-        lines.append(f"block: {len(over)} of {len(figures)} pairs differ by more than {limit:g} %, reported only: "
-                     f"the specification sets no limit for routes")
     return lines
 
 
@@ -759,8 +750,6 @@ def main(argv=None):
                                      description="GDS merge, checks and differential pairs of the block")
     parser.add_argument("step", choices=["merge", "check", "pairs"])
     parser.add_argument("--out", default=str(OUT), help="folder of the block's ODB, DEF and GDS")
-    parser.add_argument("--limit", type=float, default=None, metavar="PERCENT",
-                        help="pairs: mark differences above PERCENT, which fail nothing")
     args = parser.parse_args(argv)
     try:
         if args.step == "merge":
@@ -770,7 +759,7 @@ def main(argv=None):
         if args.step == "pairs":
             figures, seconds = pairs(args.out)
             print(f"block: OpenRCX wrote {Path(args.out) / (DESIGN + '.spef')} in {seconds:.1f} s")
-            for line in pair_lines(figures, args.limit):
+            for line in pair_lines(figures):
                 print(line)
             return 0
         faults, lines = check(args.out)

@@ -106,6 +106,20 @@ def test_case_lines(tmp_path, catalog):
     assert lines[-1] == "block: worst pair by length Y / Y_N 20.0 %, by capacitance Y / Y_N 20.0 %"
 
 
+def figures_of(name, lengths, capacitances):
+    """A pair's figures from the two nets' lengths on Metal3 and capacitances."""
+    nets = [block.NetFigures(net, {"Metal3": length}, cap)
+            for net, length, cap in zip((name, name + "_N"), lengths, capacitances)]
+    return block.PairFigures(block.Pair((name, name + "_N"), (f"u.{name}",)), *nets)
+
+
+# the worst pair by each figure, whichever comes first
+@pytest.mark.parametrize("order", [1, -1], ids=["as_listed", "reversed"])
+def test_worst_pair_in_either_order(order):
+    found = [figures_of("P", (10.0, 9.0), (1.0, 0.8)), figures_of("R", (10.0, 8.0), (1.0, 0.9))][::order]
+    assert block.pair_lines(found)[-1] == "block: worst pair by length R / R_N 20.0 %, by capacitance P / P_N 20.0 %"
+
+
 def test_net_missing_from_def_raises(tmp_path, catalog):
     routes = re.sub(r"    - Y_N .*?;\n", "", cases.CASES["pairs.def"](), flags=re.S)
     with pytest.raises(block.BlockError, match="net Y_N is not in the NETS section"):
@@ -137,14 +151,6 @@ def test_cut_off_spef_raises(tmp_path):
     text = cases.CASES["pairs.spef"]()
     with pytest.raises(block.BlockError, match="ends inside net Q_N, so it is cut off"):
         block.read_spef(written(tmp_path, "case.spef", text[:text.rindex("*END")]))
-
-
-@pytest.mark.parametrize("second, marked", [(0.899, True), (0.9, False)])
-def test_difference_past_limit_is_marked(second, marked):
-    nets  = [block.NetFigures(name, {"Metal3": 10.0}, value) for name, value in (("Y", 1.0), ("Y_N", second))]
-    lines = block.pair_lines([block.PairFigures(block.Pair(("Y", "Y_N"), ("u_buf1.Y/Y_N",)), *nets)], limit=10)
-    assert ("(10.1 %, over 10 %)" in lines[0]) == marked
-    assert lines[-1].startswith(f"block: {int(marked)} of 1 pairs differ by more than 10 %, reported only")
 
 
 # ------------------------------------------------------------------------------
