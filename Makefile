@@ -16,7 +16,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 LIBS     := build/lib/cml_tt.lib build/lib/cml_ss.lib
 MODELS   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all install gds lef extract char models views block qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs \
+.PHONY: all install gds lef extract char models views block block_scale qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs \
         pytest signoff test clean
 
 all: gds lef
@@ -67,17 +67,26 @@ views: lef char models
 	cp $(MODELS) verilog/
 
 # ------------------------------------------------------------------------------
-# block: placed and routed on the committed LEF, merged onto the built GDS; its
-# differential pairs from OpenRCX on the routed ODB, reported and not checked
+# block: any netlist of the library's cells placed and routed on the committed
+# LEF into build/block/DESIGN, merged onto the built GDS; its differential pairs
+# from OpenRCX on the routed ODB, reported and not checked
 # ------------------------------------------------------------------------------
+NETLIST  ?= block/cml_block.v
+DESIGN   ?= $(basename $(notdir $(NETLIST)))
+ROWS     ?=
+BLOCK    := $(BIN)/python -m tailcheck.block --netlist $(NETLIST) --design $(DESIGN)
+SCALE    := block/cml_scale32.v
+
 block: gds
-	mkdir -p build/block
-	openroad -no_init -no_splash -threads 1 -exit block/place_route.tcl > build/block/place_route.log 2>&1 \
-	    || { tail -20 build/block/place_route.log; exit 1; }
-	grep "^place_route: step" build/block/place_route.log
-	$(BIN)/python -m tailcheck.block merge
-	$(BIN)/python -m tailcheck.block check
-	$(BIN)/python -m tailcheck.block pairs
+	$(BLOCK) route --threads $(WORKERS) $(if $(ROWS),--rows $(ROWS))
+	$(BLOCK) merge
+	$(BLOCK) check
+	$(BLOCK) pairs
+
+# the 32-pair scale case, its routed check in a configuration of its own; not in CI
+block_scale: gds
+	$(MAKE) --no-print-directory block NETLIST=$(SCALE)
+	signoff run signoff/scale.toml --only routed
 
 # ------------------------------------------------------------------------------
 # checks
@@ -97,10 +106,10 @@ qa_stdcell: install
 
 # the routed block's GDS from make block, then its netlist for the block form of R2
 qa_block: qa_netlist
-	$(BIN)/tailcheck qa --run_dir build/qa/cml_block build/block/cml_block.gds
+	$(BIN)/tailcheck qa --run_dir build/qa/$(DESIGN) build/block/$(DESIGN)/$(DESIGN).gds
 
 qa_netlist: install
-	$(BIN)/python -m tailcheck.cli qa --run_dir build/qa/netlist --netlist block/cml_block.v
+	$(BIN)/python -m tailcheck.cli qa --run_dir build/qa/netlist --netlist $(NETLIST)
 
 kitlvs: gds
 	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)

@@ -2,51 +2,35 @@
 # grid.tcl : supply rails, TopMetal1 straps and supply pins
 # ==============================================================================
 # Sourced after tapcell, with VDD and VSS already global nets.
-namespace eval grid {}
+source [file join [file dirname [file normalize [info script]]] grid_plan.tcl]
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-# a strap of 3.10 um holds three TopVia1 cuts (0.42 um cut, spacing and
-# TopMetal1 enclosure), where 2.20 um holds two
 set grid::rail_width  0.44
-set grid::strap_width 3.10
-set grid::strap_gap   2.00          ;# VDD strap to VSS strap, edge to edge
-set grid::max_pitch   14.0          ;# straps of one net
-set grid::max_end     7.0           ;# row end to the centre of the nearest strap
-set grid::grid_step   0.01          ;# pitch and offset snapped down to this
+set grid::strap_layer TopMetal1
 
 # ------------------------------------------------------------------------------
-# Strap plan
+# Strap check
 # ------------------------------------------------------------------------------
-# VDD and VSS straps go in pairs: the first pair starts at the left core
-# edge and the last ends at the right one, so both nets meet each row end
-# within max_end
-proc grid::plan {core_width} {
-    variable strap_width
-    variable strap_gap
-    variable max_pitch
-    variable max_end
-    variable grid_step
-
-    set pair  [expr {2 * $strap_width + $strap_gap}]
-    set span  [expr {$core_width - $pair}]
-    if {$span <= 0} {
-        error "grid.tcl: a core $core_width um wide holds no strap pair"
+# centres of the straps pdngen made, from the left core edge; pdngen drops
+# a strap too close to another net's without an error
+proc grid::centres {block net_name core_x} {
+    variable strap_layer
+    set centres {}
+    set net [$block findNet $net_name]
+    if {$net eq "NULL"} {
+        error "grid: no net $net_name"
     }
-    set gaps  [expr {int(ceil($span / $max_pitch))}]
-    set pitch [expr {floor($span / $gaps / $grid_step) * $grid_step}]
-    set first [expr {$strap_width / 2.0}]
-    set next  [expr {$first + $strap_width + $strap_gap}]
-    set last  [expr {$first + $gaps * $pitch}]
-    # pdngen needs room for both nets between two pairs
-    if {$pitch < 2 * ($strap_width + $strap_gap)} {
-        error "grid.tcl: a core $core_width um wide needs straps $pitch um apart, closer than pdngen allows"
+    foreach swire [$net getSWires] {
+        foreach wire [$swire getWires] {
+            if {[$wire isVia] || [[$wire getTechLayer] getName] ne $strap_layer} {
+                continue
+            }
+            lappend centres [expr {([$wire xMin] + [$wire xMax]) / 2 - $core_x}]
+        }
     }
-    if {$pitch > $max_pitch || $next > $max_end || $core_width - $last > $max_end} {
-        error "grid.tcl: no strap plan meets a pitch of $max_pitch um and ends of $max_end um"
-    }
-    return [list $pitch $first [expr {$gaps + 1}]]
+    return [lsort -integer -unique $centres]
 }
 
 # ------------------------------------------------------------------------------
@@ -56,29 +40,56 @@ proc grid::make {} {
     variable rail_width
     variable strap_width
     variable strap_gap
+    variable strap_spacing
+    variable strap_layer
 
     set block [ord::get_db_block]
-    set dbu   [[ord::get_db_tech] getDbUnitsPerMicron]
+    set tech  [ord::get_db_tech]
+    set dbu   [$tech getDbUnitsPerMicron]
     set core  [$block getCoreArea]
-    set width [expr {double([$core dx]) / $dbu}]
-    lassign [grid::plan $width] pitch first pairs
+
+    # kit spacing as planned
+    set layer [$tech findLayer $strap_layer]
+    if {$layer eq "NULL"} {
+        error "grid: the technology has no layer $strap_layer"
+    }
+    if {[$layer getSpacing] != [grid::units $strap_spacing $dbu]} {
+        error "grid: $strap_layer spacing is [grid::printed [$layer getSpacing] $dbu] um, where the plan takes\
+            $strap_spacing um"
+    }
+    set plan [grid::plan [$core dx] $dbu]
 
     set_voltage_domain -name CORE -power VDD -ground VSS
-    define_pdn_grid -name core -voltage_domains {CORE} -starts_with POWER -pins {TopMetal1}
+    define_pdn_grid -name core -voltage_domains {CORE} -starts_with POWER -pins [list $strap_layer]
 
     # rails on the cells' Metal1 rails
     add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
 
     # straps to the die edges, where they are the supply pins; the offset
-    # places the centre of the first strap
-    add_pdn_stripe -grid core -layer TopMetal1 -width $strap_width -spacing $strap_gap \
-        -pitch $pitch -offset $first -number_of_straps $pairs -extend_to_boundary
+    # places the VDD centre of a stripe's first pair
+    foreach stripe [dict get $plan stripes] {
+        lassign $stripe offset pitch count
+        add_pdn_stripe -grid core -layer $strap_layer -width $strap_width -spacing $strap_gap \
+            -pitch [grid::microns $pitch $dbu] -offset [grid::microns $offset $dbu] \
+            -number_of_straps $count -extend_to_boundary
+    }
 
     # full via stacks from the rails to the straps
-    add_pdn_connect -grid core -layers {Metal1 TopMetal1}
+    add_pdn_connect -grid core -layers [list Metal1 $strap_layer]
 
     pdngen
-    puts "grid: $pairs strap pairs at a pitch of $pitch um"
+
+    # straps where planned
+    foreach net {VDD VSS} key {vdd vss} {
+        set made [grid::centres $block $net [$core xMin]]
+        if {$made ne [dict get $plan $key]} {
+            error "grid: $net straps at {$made}, where the plan has {[dict get $plan $key]}"
+        }
+    }
+    set pitches [grid::gaps [dict get $plan vdd]]
+    puts [format "grid: %d strap pairs in %d stripes at pitches of %s to %s um" \
+        [llength [dict get $plan vdd]] [llength [dict get $plan stripes]] \
+        [grid::printed [tcl::mathfunc::min {*}$pitches] $dbu] [grid::printed [tcl::mathfunc::max {*}$pitches] $dbu]]
 }
 
 grid::make

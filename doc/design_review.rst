@@ -498,12 +498,16 @@ the reading of the revised plan that followed it.
      - The grid script could not strap many cores wider than 520 um.
      - major
      - Straps spaced evenly between both row ends (section 7).
-     - Not covered yet (pending row block:grid_spacing).
+     - ``tests/test_grid.py``: the plan of ``block/grid_plan.tcl`` for every core width of whole sites from
+       50.40 to 2400 um, every end within 7 um and every pitch within 14 um, and a width that needs 5 nm
+       more than a 14 um pitch taking one more strap pair.
    * - 44
      - The block script held one netlist, one name and four rows.
      - major
      - ``make block NETLIST= DESIGN= ROWS=`` into build/block/NAME (section 7).
-     - Not covered yet (pending row block:any_netlist).
+     - ``tests/test_block_script.py``: the divider case routed through the same script and checks, and a
+       missing netlist, an unknown master, a missing or garbled bias table and an unconnected IREF each
+       stopped before OpenROAD starts.
    * - 45
      - The routes of a pair differed a lot, because a pair's two pins sat up to 30 um apart.
      - major
@@ -523,12 +527,14 @@ the reading of the revised plan that followed it.
      - Another net's Metal3 spur on a placed cell's IREF track band in the top of a routed block passed.
      - major
      - R2 also judges the top's own shapes inside each placed cell's bias track bands (section 7).
-     - Not covered yet (pending row rule:R2:top_shapes).
+     - ``tests/test_qa_top.py``: a Metal3 spur on the IREF band of each placed master fails, touching
+       either edge fails, and its twin 5 nm clear passes, in every orientation.
    * - 48
      - In a flat block every region labelled only VDD and VSS was named cml_tap.
      - minor
      - A region is named only when its labels and prBoundary size match a master (section 7).
-     - Not covered yet (pending row rule:flat_names).
+     - ``tests/test_qa_placed.py``: a flattened row of kit fillers and a cml_tap lists the fillers and
+       judges the cml_tap region only.
    * - 49
      - The latch's clock inputs carry 3.41 and 3.08 fF of wiring, and R4 as planned judged outputs only.
      - major
@@ -568,7 +574,8 @@ the reading of the revised plan that followed it.
      - major
      - Every master in four orientations in the block, the access test reading that run, one router
        thread per core (sections 7 and 10).
-     - Not covered yet (pending row block:orientations).
+     - ``tests/test_access.py`` reads the block run of ``make block``, in which every master is placed in
+       all four orientations; ``make test`` prints the time of each step (section 10).
    * - 55
      - A five-corner predistortion row cannot be locked with corners tt and ss.
      - minor

@@ -71,8 +71,11 @@ position and orientation.
 
 The top's flat shapes are split into cells by their prBoundary shapes. A box that holds another box is
 taken as the frame of a block and is not a cell. The shapes inside each remaining box are clipped to it.
-The cell is named by its labels: the set of Metal1 and Metal3 labels inside the box must equal the ports
-of one catalogue entry. Its orientation is read from its rails: a Metal1 rail labelled VSS must run along
+The cell is named by its labels and its size: the set of Metal1 and Metal3 labels inside the box must
+equal the ports of one catalogue entry, and the box must have the size that the master's committed LEF
+(``lef/NAME.lef``, ``SIZE``) gives, in the frame that its rails give. A box that fails either is listed
+as a flat region and never judged, so a kit filler with only VDD and VSS labels is not taken for
+cml_tap. Its orientation is read from its rails: a Metal1 rail labelled VSS must run along
 one whole side and a rail labelled VDD along the opposite side. The shapes are then turned so that VSS
 lies at the bottom, as in the master, and the cell is judged in that frame. A flipped or turned row is
 therefore judged like the master.
@@ -258,6 +261,17 @@ An open current output is noted. The findings are given below.
    * - bias input is unconnected
      - ``.IREF()`` or no IREF connection
 
+5.4 Top shapes
+--------------
+
+On a block's GDS, R2 also judges the top's own Metal3, which is every shape outside the placed masters
+of the catalogue and the kit (the routes and the via cells). For every placed master with a bias input,
+the band of that input (the master's prBoundary width by the y range of its Metal3 pin) is brought into
+the top by the placement. A piece of the top's Metal3 that lies on or touches the band is a finding
+unless metal joins it to the pin: the nets are formed over the whole flattened top from Metal1 to
+Metal5 and Via1 to Via4. A master without a prBoundary or a labelled pin shape is a finding of its own,
+since its band cannot be placed.
+
 6 Limits and sources
 ====================
 
@@ -314,6 +328,10 @@ Each rule judges connectivity and drawn geometry only. The limits of each are gi
    * - R2 block
      - the layout itself, which the routed LVS holds to the netlist; whether the current of a supply is the
        current its input needs
+   * - R2 top
+     - another net's Metal3 that is shorted to the bias net (the routed LVS finds the short); the tracks of
+       current outputs (IOUT0 to IOUT3); the band of a flat cell, whose top shapes inside its prBoundary the
+       cell form judges, while a piece that only touches the box from outside is not judged
    * - layout reading
      - a mirror of a flat cell about its vertical axis; cells of a bias table in a flat layout, which have
        no ports to be named by; shapes of a flat cell outside its prBoundary, which are cut off, while

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tailcheck import ROOT
+from tailcheck.block import DEF_ORIENTS
 
 SCRIPT    = ROOT / "block" / "access.tcl"
 LEFS      = ROOT / "build" / "lef"
@@ -211,6 +212,66 @@ def each_pin(cell, lefs=LEFS, runs=RUNS):
     if whole.pins is None:
         return [whole]
     return [whole] + [run(cell, lefs, runs, (pin,)) for pin in whole.pins]
+
+
+# ------------------------------------------------------------------------------
+# A routed block
+# ------------------------------------------------------------------------------
+# lines of block/place_route.tcl; the router names instances, which the DEF maps to masters
+BLOCK_COUNTS    = re.compile(r"^place_route: violations (\d+) unrouted (\d+) no_access (\d+) errors (\d+)$")
+BLOCK_DONE      = "place_route: step done"
+BLOCK_NO_ACCESS = re.compile(r"No access point for (\S+)/(\w+)\b")
+ORIENTS         = ("R0", "MX", "MY", "R180")
+
+
+def block_faults(routed, text, cell, pins):
+    """Why a routed block's DEF and log do not show router access to every signal pin of one master in
+    four orientations; pins names the master's signal pins."""
+    faults, counts, done = [], None, False
+    named = {}
+    for line in text.splitlines():
+        line = line.rstrip()
+        if "DRT-0073" in line:
+            found = BLOCK_NO_ACCESS.search(line)
+            if not found:
+                faults.append(f"unparsed line '{line}'")
+            elif found.group(1) not in routed.components:
+                faults.append(f"no access point for {found.group(1)}/{found.group(2)}, an instance the DEF lacks")
+            elif routed.components[found.group(1)] == cell:
+                named.setdefault(found.group(2), set()).add(found.group(1))
+        elif line.startswith("place_route: violations"):
+            match = BLOCK_COUNTS.match(line)
+            if not match:
+                faults.append(f"unparsed line '{line}'")
+            else:
+                counts = tuple(int(value) for value in match.groups())
+        elif line.startswith(BLOCK_DONE):
+            done = True
+    for pin, instances in sorted(named.items()):
+        faults.append(f"no access point for {pin} ({' '.join(sorted(instances))})")
+    if counts is None:
+        faults.append("no violation count")
+    elif any(counts):
+        faults.append("the block is not clean: violations {} unrouted {} no_access {} errors {}".format(*counts))
+    if not done:
+        faults.append("no end line")
+
+    # every orientation, every signal pin on a routed net
+    instances = sorted(name for name, master in routed.components.items() if master == cell)
+    placed    = {routed.orients.get(name) for name in instances}
+    missing   = [orient for orient in ORIENTS if orient not in {DEF_ORIENTS.get(o) for o in placed}]
+    if not instances:
+        faults.append(f"the block places no {cell}")
+    elif missing:
+        faults.append(f"{cell} is not placed in {' '.join(missing)}")
+    joined = {(instance, pin): net for net, found in routed.connections.items() for instance, pin in found}
+    for orient in ORIENTS:
+        chosen = [name for name in instances if DEF_ORIENTS.get(routed.orients.get(name)) == orient]
+        for pin in pins:
+            nets = [joined.get((name, pin)) for name in chosen]
+            if chosen and not any(net and routed.routes.get(net) for net in nets):
+                faults.append(f"pin {pin} is routed on no instance placed {orient}")
+    return faults
 
 
 # ------------------------------------------------------------------------------

@@ -13,18 +13,23 @@ from pathlib import Path
 
 from tailcheck import ROOT, read_text
 from tailcheck import catalog as catalog_module
+from tailcheck.catalog import CatalogError
 from tailcheck.qa import QaError
 from tailcheck.qa import block as qa_block
+from tailcheck.qa import run as qa_run
 
 DESIGN    = "cml_block"
 NETLIST   = ROOT / "block" / f"{DESIGN}.v"
-OUT       = ROOT / "build" / "block"
+OUT       = ROOT / "build" / "block"           # a folder a design
+SCRIPT    = ROOT / "block" / "place_route.tcl"
 LEFS      = ROOT / "lef"
 LAYOUTS   = ROOT / "build" / "gds"
 KIT       = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 PLATFORM  = "platforms/ihp-sg13g2"
 MERGE     = "util/def2stream.py"
 TIMEOUT   = 600                 # hang guard only
+ROUTE_LOG = "place_route.log"
+ROUTE_END = 3600                # hang guard of place and route only
 
 # ------------------------------------------------------------------------------
 # Parasitics
@@ -47,6 +52,8 @@ FILLER     = re.compile(r"^sg13g2_fill_\d+$")
 KIT_CELL   = re.compile(r"^sg13g2_")
 ENDCAP     = "cml_tap"
 ENDCAP_TAG = re.compile(r"^ENDCAP_\w+$")    # tapcell -endcap_prefix ENDCAP_
+DEF_ORIENTS = {"N": "R0", "S": "R180", "FN": "MY", "FS": "MX", "W": "R90", "E": "R270", "FW": "MX90",
+               "FE": "MY90"}
 STRAP      = "TopMetal1"
 RAIL       = "Metal1"
 STACK      = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
@@ -88,11 +95,13 @@ class Def:
     die:        tuple                                   # (x0, y0, x1, y1)
     rows:       list = field(default_factory=list)      # (x0, x1, y)
     components: dict = field(default_factory=dict)      # instance: master
+    orients:    dict = field(default_factory=dict)      # placed instance: DEF orientation
     vias:       dict = field(default_factory=dict)      # name: Via
     special:    list = field(default_factory=list)      # Wire
     lengths:    dict = field(default_factory=dict)      # signal wire length by layer, DEF units
     signal_vias: dict = field(default_factory=dict)     # signal via name: count
     routes:     dict = field(default_factory=dict)      # signal net: [(layer, start, end)], DEF units
+    connections: dict = field(default_factory=dict)     # signal net: [(instance or PIN, pin)]
 
 
 def _sections(text):
@@ -187,6 +196,8 @@ def _signal(net, tokens, block, path):
     if net in block.routes:
         raise BlockError(f"{path}: net {net} is listed twice")
     block.routes[net] = []
+    head = text.split("+", 1)[0]
+    block.connections[net] = [tuple(pair) for pair in re.findall(r"\( (\S+) (\S+) \)", head)]
     if "+ ROUTED" not in text:
         return
     routing = re.search(r"\+ ROUTED (.*?)(?=\+ (?!MASK)[A-Z]+\b|$)", text).group(1)
@@ -256,6 +267,12 @@ def read_def(path):
         if tokens[0] in block.components:
             raise BlockError(f"{path}: component {tokens[0]} is listed twice")
         block.components[tokens[0]] = tokens[1]
+        for status in ("PLACED", "FIXED", "COVER"):
+            if status in tokens:
+                where = tokens[tokens.index(status) + 1:tokens.index(status) + 6]
+                if len(where) != 5 or where[0] != "(" or where[3] != ")" or where[4] not in DEF_ORIENTS:
+                    raise BlockError(f"{path}: component {tokens[0]} has an unparsed location '{' '.join(where)}'")
+                block.orients[tokens[0]] = where[4]
 
     # vias and special routing
     for tokens in _statements(sections.get("VIAS", "")):
@@ -288,6 +305,88 @@ def read_instances(path, module=DESIGN):
 def read_netlist(path, module=DESIGN):
     """Instances of the block's structural Verilog module, instance: master."""
     return {instance.name: instance.cell for instance in read_instances(path, module)}
+
+
+def kit_masters():
+    """Names of the macros of the kit's sg13g2_stdcell LEF."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BlockError("PDK_ROOT is not set")
+    path = Path(pdk) / KIT / "lef" / "sg13g2_stdcell.lef"
+    masters = set(re.findall(r"^MACRO (\S+)", read_text(path, BlockError, "kit LEF"), re.M))
+    if not masters:
+        raise BlockError(f"kit LEF {path} defines no MACRO")
+    return masters
+
+
+def validate(netlist=NETLIST, design=DESIGN, lefs=LEFS, catalog=None):
+    """A netlist to place, judged before OpenROAD starts: its masters, bias table and bias nets."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BlockError(f"no netlist {path}")
+    try:
+        entries = catalog_module.load(catalog)
+        found   = qa_block.load(path, None, entries, qa_run.load_table(qa_run.KIT_TABLE))
+    except (QaError, CatalogError) as error:
+        raise BlockError(str(error)) from None
+    if found.module != design:
+        raise BlockError(f"{path} holds module {found.module}, not the design {design}")
+    if not found.instances:
+        raise BlockError(f"{path}: module {design} has no instance")
+    kit = None
+    for instance in found.instances:
+        if instance.cell in entries:
+            if not (Path(lefs) / f"{instance.cell}.lef").is_file():
+                raise BlockError(f"{path}:{instance.line}: instance {instance.name} is of {instance.cell}, which "
+                                 f"has no LEF in {lefs}")
+            continue
+        kit = kit_masters() if kit is None else kit
+        if instance.cell not in kit:
+            raise BlockError(f"{path}:{instance.line}: instance {instance.name} is of {instance.cell}, which "
+                             f"neither the library nor the kit's sg13g2_stdcell LEF defines")
+    # Magic and netgen read names without case
+    for kind, names in (("nets", {*found.ports, *(net for i in found.instances for net in i.pins.values() if net)}),
+                        ("instances", {instance.name for instance in found.instances})):
+        folded = {}
+        for name in sorted(names):
+            folded.setdefault(name.lower(), []).append(name)
+        same = [" and ".join(group) for group in folded.values() if len(group) > 1]
+        if same:
+            raise BlockError(f"{path}: {kind} {'; '.join(same)} differ only in case, which the routed LVS "
+                             f"reads as one name")
+    judged = qa_block.check(found)
+    if judged["findings"]:
+        raise BlockError(f"{path}: the bias nets fail R2: "
+                         f"{'; '.join(finding.message for finding in judged['findings'])}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Place and route
+# ------------------------------------------------------------------------------
+def route(netlist=NETLIST, design=DESIGN, out=None, rows=None, threads=1):
+    """block/place_route.tcl on a judged netlist; returns the log's summary lines."""
+    validate(netlist, design)
+    out = Path(out) if out else OUT / design
+    out.mkdir(parents=True, exist_ok=True)
+    log = out / ROUTE_LOG
+    env = dict(os.environ, BLOCK_NETLIST=str(Path(netlist).resolve()), BLOCK_DESIGN=design,
+               BLOCK_OUT=str(out.resolve()), BLOCK_ROWS="" if rows is None else str(rows),
+               BLOCK_THREADS=str(threads))
+    command = ["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)]
+    try:
+        with open(log, "w") as console:
+            run = subprocess.run(command, stdout=console, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                 env=env, timeout=ROUTE_END)
+    except FileNotFoundError:
+        raise BlockError("openroad is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"place and route did not end within {ROUTE_END} s (log {log})") from None
+    lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("place_route:")]
+    if run.returncode != 0:
+        said = [line for line in lines if "error" in line] or lines[-3:]
+        raise BlockError(f"place and route exit {run.returncode}: {'; '.join(said) or 'no output'} (log {log})")
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -398,7 +497,7 @@ def strap_faults(block, max_pitch=MAX_PITCH, max_end=MAX_END):
     return faults
 
 
-def files_faults(out=OUT, design=DESIGN):
+def files_faults(out=OUT / DESIGN, design=DESIGN):
     """The block's ODB and DEF, each present and not empty."""
     faults = []
     for suffix in ("odb", "def"):
@@ -439,7 +538,7 @@ def technology_text(text, source, lefs, layer_map):
     return re.sub(r"<map-file>.*?</map-file>|<map-file/>", f"<map-file>{layer_map}</map-file>", text)
 
 
-def merge(out=OUT, design=DESIGN, lefs=LEFS, layouts=LAYOUTS):
+def merge(out=OUT / DESIGN, design=DESIGN, lefs=LEFS, layouts=LAYOUTS):
     """The block's GDS from its DEF, the cells' GDS and the kit's fillers; returns the log lines."""
     out, kit = Path(out), _kit_paths()
     block_def = out / f"{design}.def"
@@ -694,7 +793,7 @@ def pair_lines(figures):
     return lines
 
 
-def pairs(out=OUT, design=DESIGN, netlist=NETLIST, catalog=None):
+def pairs(out=OUT / DESIGN, design=DESIGN, netlist=NETLIST, catalog=None):
     """Figures of every differential pair of the routed block, and the seconds OpenRCX took."""
     out    = Path(out)
     faults = files_faults(out, design)
@@ -733,7 +832,7 @@ def summary(block):
     return lines
 
 
-def check(out=OUT, design=DESIGN, netlist=NETLIST):
+def check(out=OUT / DESIGN, design=DESIGN, netlist=NETLIST):
     """Faults of the block's files, instances, straps and via stacks."""
     faults = files_faults(out, design)
     if faults:
@@ -747,22 +846,38 @@ def check(out=OUT, design=DESIGN, netlist=NETLIST):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tailcheck.block",
-                                     description="GDS merge, checks and differential pairs of the block")
-    parser.add_argument("step", choices=["merge", "check", "pairs"])
-    parser.add_argument("--out", default=str(OUT), help="folder of the block's ODB, DEF and GDS")
-    args = parser.parse_args(argv)
+                                     description="place and route, GDS merge, checks and pairs of a block")
+    parser.add_argument("step", choices=["validate", "route", "merge", "check", "pairs"])
+    parser.add_argument("--netlist", default=str(NETLIST), help="structural Verilog of the library's cells")
+    parser.add_argument("--design", default=None, help="module and run name (default: the netlist's file name)")
+    parser.add_argument("--rows", type=int, default=None, help="rows of the core (default: a square core)")
+    parser.add_argument("--threads", type=int, default=len(os.sched_getaffinity(0)),
+                        help="router threads (default: one a core)")
+    parser.add_argument("--out", default=None, help="folder of the block's ODB, DEF and GDS (default build/block/DESIGN)")
+    args    = parser.parse_args(argv)
+    design  = args.design or Path(args.netlist).stem
+    out     = Path(args.out) if args.out else OUT / design
+    netlist = Path(args.netlist)
     try:
+        if args.step == "validate":
+            found = validate(netlist, design)
+            print(f"block: {netlist} holds {len(found.instances)} instances of the library and the kit")
+            return 0
+        if args.step == "route":
+            for line in route(netlist, design, out, args.rows, args.threads):
+                print(line)
+            return 0
         if args.step == "merge":
-            merge(args.out)
-            print(f"block: merged {Path(args.out) / (DESIGN + '.gds')}")
+            merge(out, design)
+            print(f"block: merged {out / (design + '.gds')}")
             return 0
         if args.step == "pairs":
-            figures, seconds = pairs(args.out)
-            print(f"block: OpenRCX wrote {Path(args.out) / (DESIGN + '.spef')} in {seconds:.1f} s")
+            figures, seconds = pairs(out, design, netlist)
+            print(f"block: OpenRCX wrote {out / (design + '.spef')} in {seconds:.1f} s")
             for line in pair_lines(figures):
                 print(line)
             return 0
-        faults, lines = check(args.out)
+        faults, lines = check(out, design, netlist)
     except BlockError as error:
         print(f"block: error: {error}")
         return 1

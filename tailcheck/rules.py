@@ -24,7 +24,7 @@ class RuleError(Exception):
 # Schema
 # ------------------------------------------------------------------------------
 LAYERS = ("Activ GatPoly Cont Metal1 Metal1_pin Metal1_txt Metal2 pSD Via1 SalBlock Via2 Metal3 "
-          "Metal3_pin Metal3_txt NWell ThickGateOx EXTBlock PolyRes prBoundary").split()
+          "Metal3_pin Metal3_txt Via3 Metal4 Via4 Metal5 NWell ThickGateOx EXTBlock PolyRes prBoundary").split()
 
 RULES = {
     "grid": "nm",

@@ -1,13 +1,14 @@
 # ==============================================================================
 # test_access.py : router access to the pins of each row cell
 # ==============================================================================
+import copy
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from tailcheck import access
+from tailcheck import access, block
 from tailcheck import catalog as catalog_module
 from tailcheck.catalog import SUPPLIES
 
@@ -17,13 +18,91 @@ TECH_LEF  = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 
 
 # ------------------------------------------------------------------------------
-# Row cells
+# Row cells, from the block run of make block
 # ------------------------------------------------------------------------------
+BLOCK_RUN = block.OUT / block.DESIGN
+
+
+@pytest.fixture(scope="module")
+def block_run():
+    """The routed block's DEF and place and route log."""
+    faults = block.files_faults(BLOCK_RUN)
+    assert not faults, "; ".join(faults)
+    log = BLOCK_RUN / block.ROUTE_LOG
+    assert log.is_file(), f"no log {log}: run make block"
+    return block.read_def(BLOCK_RUN / f"{block.DESIGN}.def"), log.read_text()
+
+
+def signal_pins(catalog, cell):
+    return [pin for pin in catalog.entry(cell).ports if pin not in SUPPLIES]
+
+
 @pytest.mark.parametrize("cell", ROW_CELLS)
-def test_router_access(cell, tmp_path, catalog):
-    outcome = access.run(cell, runs=tmp_path)
-    assert not outcome.faults, outcome.line()
-    assert set(outcome.pins) == set(catalog.entry(cell).ports) - set(SUPPLIES), outcome.line()
+def test_router_access(cell, block_run, catalog):
+    routed, log = block_run
+    assert access.block_faults(routed, log, cell, signal_pins(catalog, cell)) == []
+
+
+def changed(block_run, **edits):
+    """The block run with its log or DEF changed: log lines added, instances turned or unwired."""
+    routed, log = block_run
+    routed = copy.deepcopy(routed)
+    for name, orient in edits.get("orients", {}).items():
+        routed.orients[name] = orient
+    for instance, pin in edits.get("open", ()):
+        for found in routed.connections.values():
+            if (instance, pin) in found:
+                found.remove((instance, pin))
+    return routed, log.replace("place_route: step done", "\n".join(edits.get("lines", [])) + "\nplace_route: step done")
+
+
+def orient_of(routed, cell, orient):
+    return [name for name, master in sorted(routed.components.items())
+            if master == cell and block.DEF_ORIENTS[routed.orients[name]] == orient]
+
+
+@pytest.mark.parametrize("orient", ["R0", "MX", "MY", "R180"])
+def test_missing_orientation_fails(block_run, catalog, orient):
+    routed, _ = block_run
+    turned = {name: {"R0": "FN", "MY": "N", "MX": "S", "R180": "FS"}[orient]
+              for name in orient_of(routed, "cml_buf_1", orient)}
+    found = access.block_faults(*changed(block_run, orients=turned), "cml_buf_1", signal_pins(catalog, "cml_buf_1"))
+    assert found == [f"cml_buf_1 is not placed in {orient}"]
+
+
+def test_no_access_point_in_block_fails(block_run, catalog):
+    routed, _ = block_run
+    name  = orient_of(routed, "cml_dlat_1", "MY")[0]
+    lines = [f"[WARNING DRT-0073] No access point for {name}/CK_N.",
+             "place_route: violations 0 unrouted 0 no_access 1 errors 0"]
+    found = access.block_faults(*changed(block_run, lines=lines), "cml_dlat_1", signal_pins(catalog, "cml_dlat_1"))
+    assert f"no access point for CK_N ({name})" in found
+    assert "the block is not clean: violations 0 unrouted 0 no_access 1 errors 0" in found
+
+
+def test_pin_routed_nowhere_fails(block_run, catalog):
+    routed, _ = block_run
+    opened = [(name, "A_N") for name in orient_of(routed, "cml_buf_1", "R180")]
+    found  = access.block_faults(*changed(block_run, open=opened), "cml_buf_1", signal_pins(catalog, "cml_buf_1"))
+    assert found == ["pin A_N is routed on no instance placed R180"]
+
+
+@pytest.mark.parametrize("lines, expected", [
+    (["[WARNING DRT-0073] access point lost"], "unparsed line"),
+    (["place_route: violations many unrouted 0 no_access 0 errors 0"], "unparsed line"),
+    (["[WARNING DRT-0073] No access point for u_none/A."], "an instance the DEF lacks"),
+])
+def test_bad_block_log_fails(block_run, catalog, lines, expected):
+    found = access.block_faults(*changed(block_run, lines=lines), "cml_buf_1", signal_pins(catalog, "cml_buf_1"))
+    assert any(expected in fault for fault in found), found
+
+
+@pytest.mark.parametrize("cut, expected", [("place_route: violations", "no violation count"),
+                                           ("place_route: step done", "no end line")])
+def test_cut_block_log_fails(block_run, catalog, cut, expected):
+    routed, log = block_run
+    text  = "\n".join(line for line in log.splitlines() if not line.startswith(cut))
+    assert expected in access.block_faults(routed, text, "cml_tap", [])
 
 
 # ------------------------------------------------------------------------------

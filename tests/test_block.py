@@ -21,7 +21,7 @@ def block_def():
     """The DEF that make block wrote, after its ODB and DEF are found."""
     faults = block.files_faults()
     assert not faults, "; ".join(faults)
-    return block.read_def(block.OUT / f"{block.DESIGN}.def")
+    return block.read_def(block.OUT / block.DESIGN / f"{block.DESIGN}.def")
 
 
 def case(name):
@@ -284,6 +284,7 @@ def test_block_without_rows_fails():
     (lambda text: text.replace("NEW Metal1 440 ", "NEW Metal1 wide "), "path of width 'wide'"),
     (lambda text: text.replace("BY 1 STEP", "BY 2 STEP"), "is not one site tall"),
     (lambda text: text.replace("    - FILLER_0_0 ", "    FILLER_0_0 "), "does not start with a dash"),
+    (lambda text: text.replace("PLACED ( 1440 0 ) N ;", "PLACED ( 1440 0 ) Q ;"), "unparsed location '( 1440 0 ) Q'"),
     (lambda text: text.replace("+ LAYERS Metal1 Via1 Metal2", ""), "names no LAYERS"),
     (lambda text: text.replace("+ ROWCOL 1 3  ;", "+ ROWCOL 1 3 + PATTERN 2_F ;", 1), "PATTERN statement"),
     (lambda text: text.replace("+ ROWCOL 1 3  ;", "+ POLYGON Via1 ( 0 0 ) ( 1 1 ) ( 0 1 ) ;", 1),

@@ -292,6 +292,19 @@ def test_cell_without_plan_or_entry_fails(cell):
         plan.plan(cell)
 
 
+def test_configuration_reads_included_files():
+    config = plan.read_config()
+    assert config["library"]["cells"][:2] == ["cml_buf_1", "cml_dlat_1"]
+    assert "include" not in config and config["spec"] and config["cell"]
+
+
+def test_key_set_twice_in_included_files_fails(tmp_path):
+    config = tmp_path / "twice.toml"
+    config.write_text('include = ["signoff/library.toml"]\n[library]\ncells = ["cml_buf_1"]\n')
+    with pytest.raises(plan.PlanError, match="library is set both there and in signoff/library.toml"):
+        plan.read_config(config)
+
+
 def test_garbled_configuration_fails():
     with pytest.raises(plan.PlanError, match="cannot read"):
         plan.read_config(CASES / "config_garbled.toml")

@@ -61,8 +61,8 @@ def test_either_order_is_one_pair(tmp_path, catalog, old, new, nets):
     assert [pair for pair, _ in found] == [("A", "A_N"), nets, ("Y", "Y_N"), ("CK", "CK_N"), ("Q", "Q_N")]
 
 
-def test_block_pairs(catalog):
-    found = block.find_pairs(block.read_instances(block.NETLIST), catalog)
+def test_divider_pairs(catalog):
+    found = block.find_pairs(block.read_instances(CASES / "divider.v", "divider"), catalog)
     assert [(pair.nets, pair.seen) for pair in found] == [
         (("A", "A_N"),               ("u_buf0.A/A_N",)),
         (("mid", "mid_n"),           ("u_buf0.Y/Y_N", "u_buf1.A/A_N")),
@@ -234,9 +234,9 @@ def routed_block(tmp_path_factory, catalog):
     """The routed block's DEF, its OpenRCX totals and its longest pair net."""
     faults = block.files_faults()
     assert not faults, "; ".join(faults)
-    routed = block.read_def(block.OUT / f"{block.DESIGN}.def")
+    routed = block.read_def(block.OUT / block.DESIGN / f"{block.DESIGN}.def")
     spef   = tmp_path_factory.mktemp("rcx") / f"{block.DESIGN}.spef"
-    block.extract(block.OUT / f"{block.DESIGN}.odb", spef)
+    block.extract(block.OUT / block.DESIGN / f"{block.DESIGN}.odb", spef)
     nets   = [net for pair in block.find_pairs(block.read_instances(block.NETLIST), catalog) for net in pair.nets]
     longest = max(nets, key=lambda net: sum(block.net_lengths(routed, net).values()))
     return routed, block.read_spef(spef), longest

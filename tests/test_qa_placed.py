@@ -2,6 +2,7 @@
 # test_qa_placed.py : QA decks on placed, flattened and unresolvable cells
 # ==============================================================================
 import os
+import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,12 +10,14 @@ import klayout.rdb as rdb
 import pytest
 
 from tailcheck import cells, cli
-from tailcheck.qa import bench
+from tailcheck.qa import bench, resolve
 
 LIBRARY     = ("cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap")
 ORIENTS     = ("r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135")
 OXIDE       = "differs in oxide thin (sg13_lv_nmos) against thick (sg13_hv_nmos)"
 STDCELL_GDS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+FILLER_ROW  = ("sg13g2_fill_1", "sg13g2_fill_2", "cml_tap", "sg13g2_fill_2")
+TAP_SIZE    = "is not cml_tap's 1.44 x 3.78 um"
 
 
 def qa(tmp_path, gds, *flags):
@@ -214,3 +217,120 @@ def test_unresolved_region_listed_with_any(qa_cases, rules, tmp_path):
     assert "unknown_region skipped no catalogue or bias table entry" in lines
     listed = f"unknown_region@{box.left},{box.bottom} listed flat region with gates, not judged; labels A_N, B,"
     assert any(line.startswith(listed) for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Flat regions named after a master only at the master's LEF size
+# ------------------------------------------------------------------------------
+def filler_row(library, tmp_path, turn=False):
+    """Kit fillers and a cml_tap abutted in a row and flattened; x of each cell."""
+    layout = kit_layout()
+    layout.read(str(library["cml_tap"]))
+    top    = layout.create_cell("row")
+    starts, x = [], 0
+    for name in FILLER_ROW:
+        cell = layout.cell(name)
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
+        starts.append(x)
+        x += kdb.Region(cell.shapes(layout.layer(189, 4))).bbox().width()
+    if turn:
+        top.transform(kdb.Trans(kdb.Trans.R90))
+    top.flatten(True)
+    path = tmp_path / "row.gds"
+    layout.write(str(path))
+    return path, starts
+
+
+@pytest.mark.parametrize("turn", [False, True])
+def test_flat_fillers_listed(library, tmp_path, turn):
+    path, starts = filler_row(library, tmp_path, turn)
+    code, findings, lines = qa(tmp_path, path, "--cell", "row")
+    assert (code, findings) == (0, [])
+    corner = (lambda x: f"-3780,{x}") if turn else (lambda x: f"{x},0")
+    drawn  = "3.78 x 0.96" if turn else "0.96 x 3.78"
+    fill_2 = f"listed flat region without gates; labels VDD, VSS fit cml_tap but its prBoundary {drawn} um {TAP_SIZE}"
+    assert [line for line in lines if " listed " in line] == [
+
+        # the kit's VDD label of sg13g2_fill_1 lies at y 3.785 um, above its prBoundary
+        f"row@{corner(starts[0])} listed flat region without gates; labels VSS fit no catalogue entry",
+        f"row@{corner(starts[1])} {fill_2}",
+        f"row@{corner(starts[3])} {fill_2}"]
+    judged = [line for line in lines if " placed row flat at " in line]
+    assert len(judged) == 1 and judged[0].startswith("cml_tap@row_")
+    assert judged[0].endswith(f"({0 if turn else starts[2]}, {starts[2] if turn else 0}) nm {'r90' if turn else 'r0'}")
+
+
+def test_flat_tap_5nm_wide_listed(library, rules, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(library["cml_tap"]))
+    top    = layout.create_cell("row")
+    for x in (0, 10000):
+        top.insert(kdb.CellInstArray(layout.cell("cml_tap").cell_index(), kdb.Trans(x, 0)))
+    top.flatten(True)
+    boundary = top.shapes(layout.layer(*rules.layer("prBoundary")))
+    wide     = [shape for shape in boundary.each() if shape.box.left == 0]
+    assert len(wide) == 1
+    wide[0].box = kdb.Box(0, 0, 1445, 3780)
+    path = tmp_path / "wide.gds"
+    layout.write(str(path))
+    code, findings, lines = qa(tmp_path, path, "--cell", "row")
+    assert (code, findings) == (0, [])
+    assert lines == ["cml_tap@row_10000_0 placed row flat at (10000, 0) nm r0",
+                     f"row@0,0 listed flat region without gates; labels VDD, VSS fit cml_tap but its prBoundary "
+                     f"1.445 x 3.78 um {TAP_SIZE}"]
+
+
+def test_flat_region_turned_by_its_rails(library, rules, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(library["cml_tap"]))
+    top    = layout.create_cell("row")
+    top.insert(kdb.CellInstArray(layout.cell("cml_tap").cell_index(), kdb.Trans(10000, 0)))
+    top.shapes(layout.layer(*rules.layer("prBoundary"))).insert(kdb.Box(0, 0, 1440, 3780))
+    metal1 = top.shapes(layout.layer(*rules.layer("Metal1")))
+    texts  = top.shapes(layout.layer(*rules.layer("Metal1_txt")))
+    for supply, x in (("VSS", 0), ("VDD", 1440)):
+        metal1.insert(kdb.Box(x - 220, 0, x + 220, 3780))
+        texts.insert(kdb.Text(supply, kdb.Trans(x, 1890)))
+    path = tmp_path / "turned.gds"
+    layout.write(str(path))
+    code, findings, lines = qa(tmp_path, path, "--cell", "row")
+    assert (code, findings) == (0, [])
+    assert lines == ["cml_tap placed row instance at (10000, 0) nm r0",
+                     "row@0,0 listed flat region without gates; labels VDD, VSS fit cml_tap but its prBoundary "
+                     f"1.44 x 3.78 um, 3.78 x 1.44 um in the frame its rails give (r270), {TAP_SIZE}"]
+
+
+def test_lef_sizes_are_the_drawn_frames(library, rules):
+    sizes = resolve.Sizes()
+    for name in LIBRARY:
+        layout = kdb.Layout()
+        layout.read(str(library[name]))
+        box = kdb.Region(layout.cell(name).shapes(layout.layer(*rules.layer("prBoundary")))).bbox()
+        assert sizes(name) == (box.width(), box.height()), name
+
+
+@pytest.mark.parametrize("old, new, text", [
+    (None, None, "cml_tap.lef: file not found, so the size of cml_tap is unknown"),
+    ("  SIZE 1.44 BY 3.78 ;\n", "", "expected one SIZE line in MACRO cml_tap, found 0"),
+    ("  SIZE 1.44 BY 3.78 ;\n", "  SIZE 1.44 BY 3.78 ;\n  SIZE 1.44 BY 3.78 ;\n",
+     "expected one SIZE line in MACRO cml_tap, found 2"),
+    ("SIZE 1.44 BY 3.78 ;", "SIZE 1.44 3.78 ;", "cannot read 'SIZE 1.44 3.78 ;', expected 'SIZE W BY H ;'"),
+    ("SIZE 1.44 BY 3.78 ;", "SIZE 1.44 BY 3.78", "cannot read 'SIZE 1.44 BY 3.78', expected 'SIZE W BY H ;'"),
+    ("SIZE 1.44 BY", "SIZE 1,44 BY", "SIZE value '1,44' is not a number"),
+    ("SIZE 1.44 BY", "SIZE NaN BY", "SIZE value 'NaN' is not a positive whole number of nm"),
+    ("SIZE 1.44 BY", "SIZE 1.4405 BY", "SIZE value '1.4405' is not a positive whole number of nm"),
+    ("BY 3.78 ;", "BY 0 ;", "SIZE value '0' is not a positive whole number of nm"),
+    ("MACRO cml_tap", "MACRO cml_tab", "expected one MACRO cml_tap, found cml_tab")])
+def test_garbled_lef_size(library, tmp_path, capsys, old, new, text):
+    folder = tmp_path / "lef"
+    shutil.copytree(resolve.LEFS, folder)
+    lef = folder / "cml_tap.lef"
+    if old is None:
+        lef.unlink()
+    else:
+        assert old in lef.read_text(), f"pattern not in cml_tap.lef: {old}"
+        lef.write_text(lef.read_text().replace(old, new, 1))
+    path, _ = filler_row(library, tmp_path)
+    code, findings, _ = qa(tmp_path, path, "--cell", "row", "--lef_dir", str(folder))
+    assert (code, findings) == (2, [])
+    assert text in capsys.readouterr().err

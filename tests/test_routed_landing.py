@@ -11,11 +11,12 @@ from test_twins import project_copy
 
 from tailcheck import ROOT
 
-CASES = ROOT / "tests" / "cases" / "block"
-BESIDE = CASES / "q_cut_beside_q_n.patch"      # Q cut 0.22 um from a Q_N landing
-DRAWN  = CASES / "via1_obs_drawn.patch"        # deliberate test bug: cuts in OBS as drawn
-CELLS  = ["cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap"]
-LIMIT  = 600                                   # s, a step that hangs fails
+CASES   = ROOT / "tests" / "cases" / "block"
+BESIDE  = CASES / "q_cut_beside_q_n.patch"      # Q cut 0.22 um from a Q_N landing
+DRAWN   = CASES / "via1_obs_drawn.patch"        # deliberate test bug: cuts in OBS as drawn
+DIVIDER = "tests/cases/block/divider.v"         # in the copy
+CELLS   = ["cml_buf_1", "cml_dlat_1", "cml_ibias_4", "cml_tap"]
+LIMIT   = 600                                   # s, a step that hangs fails
 
 
 def step(copy, *command):
@@ -24,7 +25,7 @@ def step(copy, *command):
 
 
 def routed(tmp_path, patches):
-    """The block routed on the patched cells' LEF; the landing report and the sign-off's routed output."""
+    """The divider routed on the patched cells' LEF; the landing report and the sign-off's routed output."""
     copy = project_copy(tmp_path / "copy")
     for patch in patches:
         code, out = step(copy, "patch", "-p1", "-s", "-i", str(patch))
@@ -39,14 +40,13 @@ def routed(tmp_path, patches):
         shutil.copy(copy / "build" / "lef" / f"{cell}.lef", copy / "lef" / f"{cell}.lef")
     _, landing = step(copy, python, "-m", "tailcheck.views.landing", "lef/cml_dlat_1.lef")
 
-    # the block as make block runs it
-    (copy / "build" / "block").mkdir(parents=True)
-    code, out = step(copy, "openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "block/place_route.tcl")
-    assert code == 0, out[-2000:]
-    assert "place_route: violations 0 unrouted 0 no_access 0 errors 0" in out
-    for command in ("merge", "check"):
-        code, out = step(copy, python, "-m", "tailcheck.block", command)
-        assert code == 0, out
+    # the divider case through the block script, and the sign-off's routed check on it
+    for command in ("route", "merge", "check"):
+        code, out = step(copy, python, "-m", "tailcheck.block", command, "--netlist", str(DIVIDER), "--design",
+                         "divider", "--threads", "1")
+        assert code == 0, out[-2000:]
+    config = copy / "signoff" / "tailcheck.toml"
+    config.write_text(config.read_text().replace("build/block/cml_block/cml_block.", "build/block/divider/divider."))
     code, signed = step(copy, "signoff", "run", "signoff/tailcheck.toml", "--only", "routed", "-v")
     return landing, code, signed
 

@@ -105,12 +105,27 @@ class Setting:
         return low, high
 
 
-def read_config(path=CONFIG):
+def _toml(path):
     text = read_text(path, PlanError, "configuration")
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"configuration {path}: cannot read ({error})") from None
+
+
+def read_config(path=CONFIG):
+    """A sign-off configuration with its included files: lists add up, other keys are set once."""
+    config   = _toml(path)
+    included = config.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in _toml(ROOT / name).items():
+            if isinstance(value, list) and isinstance(config.get(key, []), list):
+                config[key] = config.get(key, []) + value
+            elif key in config:
+                raise PlanError(f"configuration {path}: {key} is set both there and in {name}")
+            else:
+                config[key] = value
+    return config
 
 
 def setting(cell, config=None, catalog=None):

@@ -50,8 +50,9 @@ def markers(path, gds, cell, findings, placements=None):
     return path
 
 
-def placed(run_dir, results, units):
-    """A report database for each top that places judged cells, with markers at every placement."""
+def placed(run_dir, results, units, tops=()):
+    """A report database for each top that places judged cells, with markers at every placement and the
+    findings on the top's own shapes; tops holds (GDS, result) of those."""
     by_top = {}
     for result, (gds, unit) in zip(results, units):
         for placement in result["placements"]:
@@ -59,6 +60,9 @@ def placed(run_dir, results, units):
                     f"{resolve.orientation(placement.trans)}"
             entry = by_top.setdefault(placement.top, (gds, []))
             entry[1].extend((f, unit.name, placement.trans, where) for f in result["findings"])
+    for gds, result in tops:
+        entry = by_top.setdefault(result["cell"], (gds, []))
+        entry[1].extend((f, result["cell"], kdb.Trans(), "") for f in result["findings"])
     written = []
     for top, (gds, items) in sorted(by_top.items()):
         written.append((top, markers(run_dir / f"{top}.lyrdb", gds, top, [], items)))

@@ -1,10 +1,14 @@
 # ==============================================================================
 # resolve.py : cells and placements judged in a GDS top
 # ==============================================================================
+import re
 from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
 
 import klayout.db as kdb
 
+from tailcheck import ROOT
 from tailcheck.qa import QaError
 from tailcheck.qa import extract
 
@@ -12,6 +16,8 @@ ROTATIONS = (0, 1, 2, 3)                # r0, r90, r180, r270
 TEXTS     = ("Metal1_txt", "Metal3_txt")
 GROUND    = "VSS"
 POWER     = "VDD"
+LEFS      = ROOT / "lef"                # NAME.lef, the library's committed abstracts
+SIZE      = re.compile(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
 
 
 # ------------------------------------------------------------------------------
@@ -50,6 +56,60 @@ class Listed:
     why:    str
     count:  int = 0
     tops:   set = field(default_factory=set)
+
+
+# ------------------------------------------------------------------------------
+# Master sizes from the library's LEF
+# ------------------------------------------------------------------------------
+def _um(value):
+    """nm as um, as short as it is exact."""
+    return f"{Decimal(value) / 1000:f}"
+
+
+def _length(path, text):
+    try:
+        value = Decimal(text) * 1000
+    except InvalidOperation:
+        raise QaError(f"LEF {path}: SIZE value '{text}' is not a number") from None
+    if not value.is_finite() or value <= 0 or value != value.to_integral_value():
+        raise QaError(f"LEF {path}: SIZE value '{text}' is not a positive whole number of nm")
+    return int(value)
+
+
+def lef_size(path, name):
+    """Width and height in nm of one macro from its LEF's SIZE line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise QaError(f"LEF {path}: file not found, so the size of {name} is unknown") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise QaError(f"LEF {path}: cannot read ({error})") from None
+    lines  = [line.strip() for line in text.splitlines()]
+    macros = [line.split()[1:2] for line in lines if line.split()[:1] == ["MACRO"]]
+    if macros != [[name]]:
+        found = ", ".join(m[0] if m else "(no name)" for m in macros) or "none"
+        raise QaError(f"LEF {path}: expected one MACRO {name}, found {found}")
+    sizes = [line for line in lines if line.split()[:1] == ["SIZE"]]
+    if len(sizes) != 1:
+        raise QaError(f"LEF {path}: expected one SIZE line in MACRO {name}, found {len(sizes)}")
+    match = SIZE.fullmatch(sizes[0])
+    if match is None:
+        raise QaError(f"LEF {path}: cannot read '{sizes[0]}', expected 'SIZE W BY H ;'")
+    return _length(path, match.group(1)), _length(path, match.group(2))
+
+
+class Sizes:
+    """Master sizes in nm by name, each LEF read once when first needed."""
+
+    def __init__(self, folder=LEFS):
+        self.folder = Path(folder)
+        self.known  = {}
+
+    def __call__(self, name):
+        if name not in self.known:
+            self.known[name] = lef_size(self.folder / f"{name}.lef", name)
+        return self.known[name]
 
 
 # ------------------------------------------------------------------------------
@@ -185,7 +245,17 @@ def _orientation(where, box, sides):
     raise QaError(f"{where}: no rotation puts the VSS rail at the bottom")
 
 
-def _split(layout, top, rules, entries, any_cell):
+def _unknown(listed, name, why, inside, where, any_cell):
+    """A region that is not judged: listed, or the deck stops when it holds gates."""
+    if inside.is_empty():
+        listed.append((name, f"flat region without gates; {why}"))
+    elif any_cell:
+        listed.append((name, f"flat region with gates, not judged; {why}"))
+    else:
+        raise QaError(f"{where}: it holds gates, but its {why}, so it cannot be judged")
+
+
+def _split(layout, top, rules, entries, sizes, any_cell):
     """Judged regions, listed regions and the gates of flat shapes outside every region."""
     cell   = layout.cell(top)
     index  = layout.find_layer(*rules.layer("prBoundary"))
@@ -203,23 +273,32 @@ def _split(layout, top, rules, entries, any_cell):
         texts  = _texts(layout, cell, rules, box)
         names  = {text.string for text in texts}
         where  = f"top '{top}', flat cell in prBoundary ({box.left}, {box.bottom}; {box.right}, {box.top}) nm"
+        region = f"{top}@{box.left},{box.bottom}"
         inside = gates & kdb.Region(box)
         match  = [name for name, ports in entries.items() if set(ports) == names]
+        labels = ", ".join(sorted(names)) or "none"
         if len(match) > 1:
-            raise QaError(f"{where}: labels {', '.join(sorted(names))} fit more than one catalogue entry "
-                          f"({', '.join(match)})")
+            raise QaError(f"{where}: labels {labels} fit more than one catalogue entry ({', '.join(match)})")
         if not match:
-            why = f"labels {', '.join(sorted(names)) or 'none'} fit no catalogue entry"
-            if inside.is_empty():
-                listed.append((f"{top}@{box.left},{box.bottom}", f"flat region without gates; {why}"))
-            elif any_cell:
-                listed.append((f"{top}@{box.left},{box.bottom}", f"flat region with gates, not judged; {why}"))
-            else:
-                raise QaError(f"{where}: it holds gates, but its {why}, so it cannot be judged")
+            _unknown(listed, region, f"labels {labels} fit no catalogue entry", inside, where, any_cell)
             continue
-        trans, _ = _orientation(where, box, _rails(metal1 & kdb.Region(box), texts, box))
-        name = f"{match[0]}@{top}_{box.left}_{box.bottom}"
-        unit = Unit(name, match[0], layout, top, clip=box, trans=trans.inverted())
+
+        # master size, turned as the rails give
+        master = match[0]
+        size   = sizes(master)
+        drawn  = (box.width(), box.height())
+        fits   = size in (drawn, drawn[::-1])
+        if fits:
+            trans, frame = _orientation(where, box, _rails(metal1 & kdb.Region(box), texts, box))
+        if not fits or frame != size:
+            how = "" if not fits else \
+                  f", {_um(frame[0])} x {_um(frame[1])} um in the frame its rails give ({orientation(trans)}),"
+            why = (f"labels {labels} fit {master} but its prBoundary {_um(drawn[0])} x {_um(drawn[1])} um"
+                   f"{how} is not {master}'s {_um(size[0])} x {_um(size[1])} um")
+            _unknown(listed, region, why, inside, where, any_cell)
+            continue
+        name = f"{master}@{top}_{box.left}_{box.bottom}"
+        unit = Unit(name, master, layout, top, clip=box, trans=trans.inverted())
         unit.placements.append(Placement(top, trans, "flat"))
         units.append(unit)
     outside = gates - _union(inner)
@@ -241,8 +320,8 @@ def _union(boxes):
 # ------------------------------------------------------------------------------
 # A top
 # ------------------------------------------------------------------------------
-def resolve(layout, top, rules, judged, kit, entries, any_cell=False):
-    """Units to judge and masters listed for one top; judged and kit are name tests."""
+def resolve(layout, top, rules, judged, kit, entries, sizes, any_cell=False):
+    """Units to judge and masters listed for one top; judged and kit are name tests, sizes gives a master's."""
     cell = layout.cell(top)
     if cell is None:
         raise QaError(f"GDS has no cell '{top}'")
@@ -253,7 +332,7 @@ def resolve(layout, top, rules, judged, kit, entries, any_cell=False):
     walk = _Walk(layout, rules, judged, kit)
     walk.walk(top, cell, kdb.Trans())
     rest = _remainder(layout, top, walk.flat)
-    units, regions = _split(rest, top, rules, entries, any_cell)
+    units, regions = _split(rest, top, rules, entries, sizes, any_cell)
     units  = list(walk.units.values()) + units
     listed = [(entry.name, f"{entry.why}, placed {entry.count} time(s) in {', '.join(sorted(entry.tops))}")
               for entry in walk.listed.values()] + regions

@@ -12,7 +12,7 @@ from tailcheck import ROOT
 from tailcheck import catalog as catalog_module
 from tailcheck import rules as rules_module
 from tailcheck.catalog import CatalogError
-from tailcheck.qa import QaError, bias, block, extract, replica, report, resolve
+from tailcheck.qa import QaError, bias, block, extract, replica, report, resolve, tracks
 from tailcheck.qa import graph as net_graph
 from tailcheck.rules import RuleError
 
@@ -36,6 +36,8 @@ def add_arguments(parser):
                         help="structural Verilog netlist of a block, for the block form of R2")
     parser.add_argument("--bias_ports", default=None,
                         help=f"bias port directions of the block (default NETLIST with {block.PORTS_SUFFIX})")
+    parser.add_argument("--lef_dir", default=str(resolve.LEFS),
+                        help="folder of NAME.lef, whose SIZE a flat region must have to take a master's name")
 
 
 def parser():
@@ -96,6 +98,17 @@ def spec_of(name, catalog, table):
 # ------------------------------------------------------------------------------
 # Cells of the GDS files
 # ------------------------------------------------------------------------------
+def name_tests(catalog, table, kit):
+    """Name tests: a judged cell (catalogued or in the bias table) and a kit cell."""
+    def judged(name):
+        return spec_of(name, catalog, table) is not None
+
+    def kit_one(name):
+        return spec_of(name, {}, kit) is not None
+
+    return judged, kit_one
+
+
 def plan(args, catalog, table, kit, rules):
     """Every unit to judge with its GDS, the cells skipped and listed, and the GDS files."""
     paths = [Path(p) for p in list(args.gds) + list(args.path)]
@@ -104,13 +117,9 @@ def plan(args, catalog, table, kit, rules):
     if args.cell and len(paths) != 1:
         raise QaError("--cell takes one GDS")
     entries = {name: catalog.entry(name).ports for name in catalog}
+    sizes   = resolve.Sizes(args.lef_dir)
     units, skipped, listed, seen = {}, [], [], {}
-
-    def judged(name):
-        return spec_of(name, catalog, table) is not None
-
-    def kit_one(name):
-        return spec_of(name, {}, kit) is not None
+    judged, kit_one = name_tests(catalog, table, kit)
 
     for path in paths:
         if not path.is_file():
@@ -127,7 +136,7 @@ def plan(args, catalog, table, kit, rules):
         for name in names:
             # a kit cell given as a top is judged only with a bias table
             found, others = ([], []) if kit_one(name) and not judged(name) else \
-                resolve.resolve(layout, name, rules, judged, kit_one, entries, args.any)
+                resolve.resolve(layout, name, rules, judged, kit_one, entries, sizes, args.any)
             listed += others
             if not found:
                 if args.any and not args.cell:
@@ -159,6 +168,30 @@ def check(unit, rules, spec):
     counts   = {"cell": unit.name, **counts1, **counts2, "R1": len(found1), "R2": len(found2)}
     return {"cell": unit.name, "findings": findings, "counts": counts, "notes": extraction.notes,
             "placements": unit.placements}
+
+
+def biased(units):
+    """Instances of masters with bias inputs by GDS and top: layout and (master, bias inputs, placement)."""
+    tops = {}
+    for path, unit, spec in units:
+        for placement in unit.placements:
+            if placement.how == "instance" and spec.bias_inputs:
+                entry = tops.setdefault((path, placement.top), (unit.layout, []))
+                entry[1].append((unit.master, spec.bias_inputs, placement))
+    return tops
+
+
+def check_tops(units, rules, stop):
+    """R2 on the own Metal3 of every top that places masters with bias inputs."""
+    results = []
+    for (path, top), (layout, instances) in biased(units).items():
+        result = tracks.check(layout, top, rules, stop, instances)
+        print(f"qa: {top:<24} R2 {result['counts']['R2']:>2}  bias tracks {result['counts']['bias_bands']} of "
+              f"{len(instances)} placed instance(s), against the top's own Metal3")
+        for finding in result["findings"]:
+            print(f"qa: {top} {finding.rule} {finding.message}")
+        results.append((path, result))
+    return results
 
 
 # ------------------------------------------------------------------------------
@@ -196,8 +229,11 @@ def execute(args):
               f"{counts['bias_output_pins']}/{counts['bias_outputs']}")
         for finding in result["findings"]:
             print(f"qa: {unit.name} {finding.rule} {finding.message}")
-    for top, path in report.placed(run_dir, results, [(p, u) for p, u, _ in units]):
+    judged, kit_one = name_tests(catalog, table, kit)
+    tops = check_tops(units, rules, lambda name: judged(name) or kit_one(name))
+    for top, path in report.placed(run_dir, results, [(p, u) for p, u, _ in units], tops):
         print(f"qa: markers of {top} at every placement -> {path}")
+    results += [result for _, result in tops]
     if netlist is not None:
         result = block.check(netlist)
         results.append(result)

@@ -16,7 +16,9 @@ and the review record doc/design_review.rst. Everything not built yet, and every
     make test     # everything CI runs, each step timed, ending with signoff run
     make char     # characterise the logic cells, build/lib/cml_tt.lib and cml_ss.lib (WORKERS=N)
     make views    # copy build/lef, build/lib and build/verilog into lef/, lib/ and verilog/
-    make block    # place and route the block, build/block/cml_block.{odb,def,gds,spef}, and its pairs
+    make block    # place and route the block, build/block/cml_block/cml_block.{odb,def,gds,spef}, and its pairs
+    make block NETLIST=FILE DESIGN=NAME ROWS=N   # any netlist of the library's cells, into build/block/NAME
+    make block_scale   # the 32-pair scale case and its routed check (signoff/scale.toml); not in CI
     make qa       # QA rules R1 and R2 on every built cell, build/qa/summary.txt
 
 The QA decks also run on their own, from the package or from KLayout:
@@ -30,12 +32,25 @@ sg13g2_stdcell with `--any` and the bias table cells/sg13g2_stdcell.toml.
 
 `make test` runs, in this order: install, drawing and LEF, extraction (`signoff extract`), the QA decks
 (`make qa`, `make qa_stdcell`), the kit's own KLayout LVS deck on each cell (`make kitlvs`), the block
-(`make block`: block/cml_block.v placed and routed by block/place_route.tcl in OpenROAD, merged to GDS
-and checked, and the routed length and OpenRCX wire capacitance of each differential pair's two nets
-reported by `python -m tailcheck.block pairs`), the QA decks on the block and its netlist (`make
+(`make block`: block/cml_block.v judged by `python -m tailcheck.block validate`, placed and routed by
+block/place_route.tcl in OpenROAD with one router thread a core, merged to GDS and checked, and the
+routed length and OpenRCX wire capacitance of each differential pair's two nets reported by `python -m
+tailcheck.block pairs`), the QA decks on the block and its netlist (`make
 qa_block`), the characterisation (`make char`) and the Verilog models (`make models`), `signoff run
 signoff/tailcheck.toml`, and pytest. The characterisation and pytest use one worker a core (`WORKERS=N`
 sets the count). pytest comes last because the divider test confirms the sign-off's bisection.
+
+## Blocks
+
+`make block NETLIST=FILE DESIGN=NAME ROWS=N` places and routes a structural Verilog netlist of the
+library's cells into build/block/NAME/ (ODB, DEF, GDS, SPEF and place_route.log). DESIGN defaults to the
+netlist's file name and must be its module; without ROWS the core is about square. The netlist needs a
+bias table NAME.bias.toml beside it that gives the direction of each bias port (block/cml_block.bias.toml
+is an example). Before OpenROAD starts, `python -m tailcheck.block validate` stops on a missing netlist, a
+master that neither the library's LEF nor the kit's sg13g2_stdcell LEF defines, a missing or unreadable
+bias table, and any bias net that fails the block form of R2 (an unconnected IREF, say). The first
+instances of each master take all four orientations. block/make_scale.py writes the 32-pair scale
+case, block/cml_scale32.v.
 
 ## Tools
 
