@@ -1234,9 +1234,10 @@ within the signoff step.
 8 Run time
 ==========
 
-The wall time of each CI step in one run of ``CI=true taskset -c 2,3 bash .ci/run`` on a clean clone of
-commit 3c86f6b on 2026-12-23, with an empty HOME, on two cores while other runs shared the machine, is given below against
-the budget of the specification. The characterisation and pytest ran with two workers, one a core.
+The wall time of each CI step in one run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit 7869c94 on 2026-12-23, with an empty HOME, on two cores while other runs shared the machine, is
+given below against the budget of the specification. The characterisation and pytest ran with two
+workers, one a core, and the router with two threads.
 
 .. list-table::
    :header-rows: 1
@@ -1246,43 +1247,43 @@ the budget of the specification. The characterisation and pytest ran with two wo
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 13.1 s
+     - 12.7 s
      - 2 min
    * - draw and LEF
-     - 1.3 s
+     - 0.9 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 1.8 s
+     - 1.7 s
      - (as above)
    * - QA rules R1 and R2, library
-     - 1.6 s
+     - 1.3 s
      - (as above)
    * - QA rules R1 and R2, sg13g2_stdcell
-     - 2.9 s
+     - 2.8 s
      - (as above)
    * - kit LVS, four cells
-     - 14.4 s
+     - 17.5 s
      - (as above)
-   * - block, place and route, merge, check and pair figures
-     - 17.3 s
+   * - block, netlist judged, place and route, merge, check and pair figures
+     - 29.5 s
      - 10 min
    * - QA rules on the block and its netlist
-     - 1.3 s
+     - 1.6 s
      - (with the QA decks above)
    * - characterisation, two cells at two corners
-     - 85.7 s
+     - 81.8 s
      - 14 min
    * - Verilog models
      - 0.5 s
      - (with the characterisation)
    * - signoff run, four faults included
-     - 174.4 s
+     - 157.9 s
      - 17 min
-   * - pytest, 872 tests and two listed misses, two workers
-     - 283.5 s
+   * - pytest, 1002 tests and two listed misses, two workers
+     - 234.5 s
      - 10 min
    * - make test in all
-     - 598 s
+     - 543 s
      - 60 min
 
 The wall time of each check of ``signoff run`` in the same run is given below, as the sign-off prints
@@ -1296,25 +1297,25 @@ it to the second. Checks not listed took under 0.5 s.
      - Wall time
      - Items
    * - spec
-     - 163 s
+     - 149 s
      - 28 rows, twelve testbench runs and four wiring reads
    * - arcs
-     - 69 s
+     - 59 s
      - 150 items at tt and ss
    * - logic
-     - 27 s
+     - 40 s
      - 18 items at tt and ss
-   * - routed
-     - 30 s
-     - DRC and LVS of the block
    * - abutment
-     - 26 s
+     - 39 s
      - side-by-side junctions in 7 rows
+   * - routed
+     - 32 s
+     - DRC and LVS of the block
    * - drc
-     - 11 s
+     - 28 s
      - four cells
    * - faults
-     - 8 s
+     - 7 s
      - four faults: three remake cml_buf_1 in a copy, one reads the block netlist
    * - lvs
      - 2 s
@@ -1327,12 +1328,13 @@ it to the second. Checks not listed took under 0.5 s.
      - 42 items
 
 The checks add up to more than the step, because the sign-off runs some of them side by side. The run
-ended with SIGNOFF PASS; the lock check has nothing to compare in a clone that has no locked copy
-beside it. pytest takes 4.7 min of its 10 min budget on two cores. The two routed block runs of
-``tests/test_routed_landing.py`` took 58 s of wall time together in a run of that file alone with one
-worker at commit 3c86f6b. The OpenSTA chain and its ngspice power run (``tests/test_sta_chain.py``) and
-the setup and hold searches (``tests/test_constraints.py``) took 98.7 s of CPU time between them in a
-run of those two files alone with one worker at commit 9d734b9.
+ended with SIGNOFF PASS; the lock check has nothing to compare in a clone that has no locked copy beside
+it. pytest takes 3.9 min of its 10 min budget on two cores; it no longer routes a block for each cell,
+since the router-access test reads the block run of ``make block``. The two routed divider runs of
+``tests/test_routed_landing.py`` took 68.5 s of wall time together in a run of that file alone with two
+workers, on the working tree that became commit 7869c94. The OpenSTA chain and its ngspice power run
+(``tests/test_sta_chain.py``) and the setup and hold searches (``tests/test_constraints.py``) took 98.7 s
+of CPU time between them in a run of those two files alone with one worker at commit 9d734b9.
 
 8.1 QA decks against the kit's DRC
 ----------------------------------
@@ -1368,11 +1370,11 @@ cells, and it fails unless the deck exits 0 with no violation.
 ============
 
 Seven probe testbenches under ``benches/probes/`` measure single points for design decisions and for
-cases of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` in the clone of
-section 6 (commit 3c4aee1) on 2026-12-22, on the extracted netlists where a cell is used. The kit's
-sg13g2_dfrbp_1 and sg13g2_buf_1 were extracted for their probes with ``signoff extract
-signoff/tailcheck.toml CELL`` and given with ``--netlist``; delay_buf_kit.sp was run the same way on
-the same day with the deck that commit 2e06b49 adds. The figures are given below.
+cases of the second review of the plan. Each was run with ``tailcheck bench DECK --corner C`` in the
+clone of section 6 (commit 3c4aee1) on 2026-12-22, on the extracted netlists where a cell is used. The
+kit's sg13g2_dfrbp_1 and sg13g2_buf_1 were extracted for their probes with ``signoff extract
+signoff/tailcheck.toml CELL`` and given with ``--netlist``; delay_buf_kit.sp was run the same way on the
+same day with the deck that commit 2e06b49 adds. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1427,60 +1429,96 @@ figures are not recorded here.
 10.1 Netlist
 ------------
 
-The first routed block, ``block/cml_block.v``, is a hand-written structural netlist of the central
-cells: one cml_ibias_4 feeds two cml_buf_1 in a chain and two cml_dlat_1 wired as a divide-by-two, and
-every output reaches a block port. Its instances are given below. The place and route adds cml_tap end
-cells at both ends of every row and the kit's sg13g2_fill_1 and sg13g2_fill_2 fillers, and nothing else
-(``tests/test_block.py``).
+The project's block, ``block/cml_block.v``, is a hand-written structural netlist of the central cells:
+the front of a 2:1 serialiser slice without its selector (cml_mux2_1 is not built yet). A buffered clock
+drives a divide-by-two, whose buffered half-rate clock retimes D0 and D1 on opposite phases and drives a
+second divide-by-two, and a chain of three buffers runs beside them. Four cml_ibias_4 cells feed the
+sixteen gates, one output to one IREF, and every output reaches a block port or a gate. The instances are
+given below. Eight of each gate master and four cml_ibias_4 let the block place every master in all four
+orientations. The place and route adds cml_tap end cells at both ends of every row and the kit's
+sg13g2_fill_1 and sg13g2_fill_2 fillers, and nothing else (``tests/test_block.py``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 35 35
+   :widths: 22 15 33 30
 
-   * - Instance
+   * - Instances
      - Cell
      - Inputs
      - Outputs
-   * - u_bias
+   * - u_bias0 to u_bias3
      - cml_ibias_4
-     - IREF (block port, 50 uA drawn out of it)
-     - IOUT0 to IOUT3 on the IREF pins of u_buf0, u_buf1, u_master and u_slave
-   * - u_buf0
+     - IREF0 to IREF3 (block ports, 50 uA drawn out of each)
+     - IOUT0 to IOUT3, one IREF of a gate each
+   * - u_buf0, u_buf1, u_buf2
      - cml_buf_1
-     - A, A_N (block ports)
-     - mid, mid_n
-   * - u_buf1
-     - cml_buf_1
-     - mid, mid_n
+     - A, A_N (block ports), then mid0 and mid1
      - Y, Y_N (block ports)
-   * - u_master
+   * - u_ck
+     - cml_buf_1
+     - CK, CK_N (block ports)
+     - clk, clk_n
+   * - u_master, u_slave
      - cml_dlat_1
-     - D = Q_N, D_N = Q, CK, CK_N (block ports)
-     - master_q, master_q_n
-   * - u_slave
-     - cml_dlat_1
-     - D = master_q, D_N = master_q_n, CK = CK_N, CK_N = CK
-     - Q, Q_N (block ports)
+     - clk and clk_n, in opposite senses
+     - half, half_n (divided by two)
+   * - u_half
+     - cml_buf_1
+     - half, half_n
+     - half_b, half_b_n
+   * - u_d0_master, u_d0_slave, u_out0
+     - cml_dlat_1, cml_buf_1
+     - D0, D0_N (block ports), half_b
+     - Q0, Q0_N (block ports)
+   * - u_d1_master, u_d1_slave, u_out1
+     - cml_dlat_1, cml_buf_1
+     - D1, D1_N (block ports), half_b in the other sense
+     - Q1, Q1_N (block ports)
+   * - u_quarter_master, u_quarter_slave, u_quarter
+     - cml_dlat_1, cml_buf_1
+     - half_b
+     - DIV4, DIV4_N (block ports, divided by four)
+
+No two nets or instances of a netlist may differ only in case. Magic and netgen read names without case,
+so an internal net clk beside the port CK is one net to the routed LVS: a first version of this netlist
+with nets ck, q0 and q1 beside the ports CK, Q0 and Q1 failed it with 94 nets in the layout against 88 in
+the schematic, although the layout was connected.
 
 10.2 Place and route
 --------------------
 
-``make block`` runs ``block/place_route.tcl`` in OpenROAD with one thread: the kit's technology LEF and
-sg13g2_stdcell LEF, the committed cell LEFs, the netlist, a floorplan of four CoreSite rows, the tracks
-of ``block/tracks.tcl`` (Metal2 and Metal4 at 0.48 um on the site grid, Metal1, Metal3 and Metal5 at 0.42
-um from the row origin), cml_tap end cells, the grid of ``block/grid.tcl``, pin placement, global and
-detailed placement, fillers, and routing on Metal2 to Metal5. It fails on any error, any DRT-0073
-message, any violation that detailed routing leaves and any unrouted net. ``python -m tailcheck.block
-merge`` then writes the GDS from the DEF with the flow's def2stream.py, the cells' GDS under build/gds
-and the kit's GDS for the fillers, and ``python -m tailcheck.block check`` reads the DEF back. The
+``make block NETLIST=FILE DESIGN=NAME ROWS=N`` serves any structural netlist of the library's cells, the
+project's block being the default, and writes build/block/NAME/. ``python -m tailcheck.block validate``
+first judges the netlist and stops before OpenROAD starts on a missing netlist, a master that neither
+the library's LEF nor the kit's sg13g2_stdcell LEF defines, a missing or unreadable bias table, a bias
+net that fails the block form of R2 (an unconnected IREF, say) and names that differ only in case
+(``tests/test_block_script.py``). ``block/place_route.tcl`` then reads the kit's technology LEF and
+sg13g2_stdcell LEF, the committed cell LEFs and the netlist, and floorplans CoreSite rows at a cell usage
+of 0.55, as many as ROWS gives or else for a core that is about square. It makes the tracks of
+``block/tracks.tcl`` (Metal2 and Metal4 at 0.48 um on the site grid, Metal1, Metal3 and Metal5 at 0.42
+um from the row origin), places cml_tap end cells, draws the grid of ``block/grid.tcl``, places the pins,
+places the cells globally and in detail, sets their orientations, adds fillers and routes on Metal2 to
+Metal5 with one router thread a core. It fails on any error, any DRT-0073 message, any violation that
+detailed routing leaves and any unrouted net. ``python -m tailcheck.block merge`` writes the GDS from
+the DEF with the flow's def2stream.py, and ``python -m tailcheck.block check`` reads the DEF back. The
 sign-off's routed check runs DRC and LVS on the merged GDS.
+
+Detailed placement sets every cell to its row's orientation, R0 in a plain row and MX in a flipped one.
+The router finds pin access once for each master and orientation, so the script then gives each master
+all four: while a master has more than two instances in one kind of row and fewer than two in the other,
+its last instance by name moves to the nearest free site of the other kind, and the second instance by
+name in each kind of row is mirrored about its vertical axis (MY or R180). A master with four or more
+instances is thus placed in every orientation. The router-access test reads this run: every master of
+the catalogue is placed in R0, MX, MY and R180, every signal pin is routed on an instance of each
+orientation, and the log holds no DRT-0073 message (``tests/test_access.py``). A second netlist, the
+five-gate divider of ``tests/cases/block/divider.v``, is routed through the same script and checks in
+pytest.
 
 10.3 Size and wiring
 --------------------
 
-The block's figures are given below, from ``python -m tailcheck.block check`` in the ``make test`` run of
-section 6 (commit 3c86f6b). The block is built the same way in every run, so they do not change from run
-to run.
+The block's figures are given below, from ``make block`` in the CI run of section 8 (commit 7869c94).
+The block is built the same way in every run.
 
 .. list-table::
    :header-rows: 1
@@ -1489,24 +1527,22 @@ to run.
    * - Figure
      - Value
    * - Die
-     - 108.48 um x 22.68 um, 2460.3 um2
+     - 89.28 um x 83.16 um, 7424.5 um2
    * - Rows
-     - 4 rows of 206 sites (98.88 um), plain and flipped in turn
+     - 20 rows of 166 sites (79.68 um), plain and flipped in turn
    * - Instances
-     - 5 of the netlist, 8 cml_tap end cells, 177 sg13g2_fill_2, 7 sg13g2_fill_1
-   * - Signal wire on Metal2
-     - 31.20 um
-   * - Signal wire on Metal3
-     - 142.26 um
-   * - Signal wire on Metal4
-     - 120.54 um
+     - 20 of the netlist, 40 cml_tap end cells, 716 sg13g2_fill_2, 12 sg13g2_fill_1
+   * - Orientations
+     - R0, MX, MY and R180 for each of cml_buf_1, cml_dlat_1, cml_ibias_4 and cml_tap
+   * - Signal wire on Metal2, Metal3, Metal4, Metal5
+     - 149.33 um, 730.00 um, 902.70 um, 30.24 um
    * - Signal vias
-     - 20 Via1, 31 Via2, 32 Via3
+     - 80 Via1, 106 Via2, 121 Via3, 4 Via4
 
 The two nets of each differential pair are given below, from ``python -m tailcheck.block pairs`` in the
-same run: the routed length of each net on Metal2 to Metal4 from the DEF, and its wire capacitance from
-OpenRCX with the platform's extraction rules (``block/parasitics.tcl``). Each difference is taken
-against the larger of the two. The wiring inside the cells is not included.
+same run: the routed length of each net from the DEF, and its wire capacitance from OpenRCX with the
+platform's extraction rules (``block/parasitics.tcl``). Each difference is taken against the larger of
+the two. The wiring inside the cells is not included.
 
 .. list-table::
    :header-rows: 1
@@ -1518,43 +1554,107 @@ against the larger of the two. The wiring inside the cells is not included.
      - Wire capacitance, difference
    * - A / A_N
      - block ports to u_buf0
-     - 34.50 / 30.90 um, 10.4 %
-     - 3.565 / 3.018 fF, 15.3 %
-   * - mid / mid_n
+     - 43.62 / 27.30 um, 37.4 %
+     - 7.411 / 3.150 fF, 57.5 %
+   * - mid0 / mid0_n
      - u_buf0 to u_buf1
-     - 6.36 / 7.20 um, 11.7 %
-     - 0.907 / 1.078 fF, 15.9 %
+     - 5.10 / 6.24 um, 18.3 %
+     - 0.711 / 0.741 fF, 4.0 %
+   * - mid1 / mid1_n
+     - u_buf1 to u_buf2
+     - 42.60 / 43.08 um, 1.1 %
+     - 4.181 / 5.079 fF, 17.7 %
    * - Y / Y_N
-     - u_buf1 to block ports
-     - 29.82 / 22.62 um, 24.1 %
-     - 4.058 / 2.430 fF, 40.1 %
-   * - Q / Q_N
-     - u_slave to u_master and block ports
-     - 19.26 / 16.56 um, 14.0 %
-     - 3.621 / 3.011 fF, 16.8 %
+     - u_buf2 to block ports
+     - 26.79 / 46.56 um, 42.5 %
+     - 4.355 / 7.495 fF, 41.9 %
    * - CK / CK_N
-     - block ports to both latches
-     - 23.57 / 25.01 um, 5.8 %
-     - 3.825 / 3.813 fF, 0.3 %
+     - block ports to u_ck
+     - 73.14 / 76.50 um, 4.4 %
+     - 11.099 / 9.106 fF, 18.0 %
+   * - clk / clk_n
+     - u_ck to the divider
+     - 43.19 / 43.37 um, 0.4 %
+     - 7.019 / 6.902 fF, 1.7 %
+   * - half / half_n
+     - u_slave to u_master and u_half
+     - 24.95 / 22.07 um, 11.5 %
+     - 3.279 / 3.436 fF, 4.6 %
    * - master_q / master_q_n
      - u_master to u_slave
-     - 6.60 / 6.60 um, 0.0 %
-     - 0.886 / 1.309 fF, 32.3 %
+     - 8.46 / 7.56 um, 10.6 %
+     - 1.036 / 0.814 fF, 21.4 %
+   * - half_b / half_b_n
+     - u_half to six latches
+     - 58.65 / 54.87 um, 6.4 %
+     - 8.678 / 9.450 fF, 8.2 %
+   * - D0 / D0_N
+     - block ports to u_d0_master
+     - 23.34 / 17.46 um, 25.2 %
+     - 3.687 / 2.836 fF, 23.1 %
+   * - d0_q / d0_q_n
+     - u_d0_master to u_d0_slave
+     - 46.08 / 46.20 um, 0.3 %
+     - 5.485 / 10.544 fF, 48.0 %
+   * - data0 / data0_n
+     - u_d0_slave to u_out0
+     - 69.36 / 67.20 um, 3.1 %
+     - 11.774 / 9.387 fF, 20.3 %
+   * - D1 / D1_N
+     - block ports to u_d1_master
+     - 25.02 / 22.14 um, 11.5 %
+     - 3.166 / 3.533 fF, 10.4 %
+   * - d1_q / d1_q_n
+     - u_d1_master to u_d1_slave
+     - 51.36 / 48.24 um, 6.1 %
+     - 8.849 / 6.869 fF, 22.4 %
+   * - data1 / data1_n
+     - u_d1_slave to u_out1
+     - 10.08 / 10.56 um, 4.5 %
+     - 0.992 / 1.223 fF, 18.9 %
+   * - Q0 / Q0_N
+     - u_out0 to block ports
+     - 66.54 / 65.10 um, 2.2 %
+     - 8.293 / 13.516 fF, 38.6 %
+   * - Q1 / Q1_N
+     - u_out1 to block ports
+     - 57.54 / 47.46 um, 17.5 %
+     - 7.829 / 6.704 fF, 14.4 %
+   * - quarter / quarter_n
+     - u_quarter_slave to u_quarter_master and u_quarter
+     - 17.88 / 12.59 um, 29.6 %
+     - 2.190 / 1.397 fF, 36.2 %
+   * - quarter_q / quarter_q_n
+     - u_quarter_master to u_quarter_slave
+     - 7.08 / 7.56 um, 6.4 %
+     - 0.868 / 1.066 fF, 18.6 %
+   * - DIV4 / DIV4_N
+     - u_quarter to block ports
+     - 32.94 / 41.10 um, 19.9 %
+     - 4.331 / 7.080 fF, 38.8 %
 
-With the pins of each pair side by side, the routes between two cells differ by at most 11.7 % in
-length, but the router still takes the two nets of a pair by different layers and ways: the worst pair,
-Y and Y_N to the block's ports, differs by 40.1 % in wire capacitance, and master_q and master_q_n by
-32.3 % at equal length. Nothing in the flow yet asks the router for equal routes, and the block form of
-R4, which is to judge these differences, is not built (pending row rule:R4).
+The pins of each pair sit side by side, but the router still takes the two nets of a pair by different
+layers and ways. The worst pair by length is Y and Y_N to the block's ports (42.5 %), and by capacitance
+A and A_N from them (57.5 %); d0_q and d0_q_n differ by 48.0 % in capacitance at equal length, because
+one of them runs 17.8 um on Metal5. Nothing in the flow yet asks the router for equal routes, and the
+block form of R4, which is to judge these differences, is not built (pending row rule:R4).
 
 10.4 Grid
 ---------
 
 ``block/grid.tcl`` draws 0.44 um Metal1 followpins on the rails and pairs of TopMetal1 straps, 3.1 um
-wide, VDD and VSS 2 um apart edge to edge, at a pitch of 12.95 um for each net. The first VDD strap is
-1.55 um from the left row end and the last VSS strap 1.58 um from the right one, and each net has a strap
-within 6.7 um of either end, against 7 um. Every strap meets every rail of its net through a stack of
-Via1 to TopVia1. The cuts at the 40 crossings are given below.
+wide, VDD and VSS 2 um apart edge to edge, and every strap meets every rail of its net through a stack of
+Via1 to TopVia1. The plan of ``block/grid_plan.tcl`` takes the fewest pairs that keep the pitch within 14
+um, puts the first VDD strap 1.55 um from the left row end and the last VSS strap 1.55 um from the right
+one, and rounds each pair's position onto the 5 nm grid on its own, so no rounding adds up across the
+core. pdngen silently drops a strap of one stripe whose spacing margin meets another net's strap of
+another stripe, so pairs of two stripes must stand at least 11.485 um apart. In cores of five gaps or
+fewer whose even gaps differ, the first gap is therefore widened to part the stripes; of the core widths
+of whole sites from 50.40 um to 2400 um, 64.32 um and 65.28 um are planned that way. The sweep of
+``tests/test_grid.py`` holds every plan of that range to ends within 7 um and pitches within 14 um, and
+``grid.tcl`` stops when pdngen's straps are not where the plan put them. The block of section 10.3 has 7
+strap pairs in 3 stripes at pitches of 11.910 um to 11.915 um. The cuts at its 147 crossings are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1573,25 +1673,49 @@ Via1 to TopVia1. The cuts at the 40 crossings are given below.
 10.5 Checks and run time
 ------------------------
 
-The block passes the sign-off's routed check: the merged GDS is clean in the kit's KLayout DRC and its
-layout matches the netlist in LVS (41 devices), and every row cell in it is the cell as now drawn. The
-QA decks judge each placed master of the block's GDS once and find nothing, and the block form of R2
-finds each of the five bias nets joined to one IREF input and one supply (doc/qa_rules.rst, section 9).
-The wall time of each step of ``make block`` in the CI run of section 8 (commit 3c86f6b) is given below.
+The block passes the sign-off's routed check in the CI run of section 8: the merged GDS is clean in the
+kit's KLayout DRC, its layout matches the netlist in LVS, and every row cell in it is the cell as now
+drawn. The QA decks judge each placed master of the block's GDS once and find nothing. R2 on the top's
+own Metal3 judges the IREF bands of the 20 placed gates and bias cells and finds no Metal3 of another
+net on them, and the block form of R2 finds each of the 20 bias nets joined to one IREF input and one
+supply (doc/qa_rules.rst, section 5). ``make block`` took 29.5 s in that run, against a budget of 10 min
+on two cores, and its place and route 25.2 s of it.
+
+10.6 Scale case
+---------------
+
+``block/make_scale.py`` writes ``block/cml_scale32.v``: a shift slice of 32 master and slave latch pairs
+on complementary clocks, a cml_buf_1 on the clock for every four pairs, and a cml_ibias_4 for every four
+gates, 90 instances in all. ``make block_scale`` routes it through the same script and then runs the
+sign-off's routed check in ``signoff/scale.toml``, which names its GDS. It is not part of CI. The figures
+of its run on the working tree that became commit 7869c94, on 2026-12-23, with two router threads on two
+cores of a shared machine, are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 50 50
 
-   * - Step
-     - Wall time
-     - Budget
-   * - Place and route, ``block/place_route.tcl``, one thread
-     - 13.7 s
-     -
-   * - ``make block`` in all, with the GDS merge, the DEF check and the pair figures
-     - 17.3 s
-     - 6 min
+   * - Figure
+     - Value
+   * - Die
+     - 183.36 um x 181.44 um
+   * - Rows
+     - 46 rows of 362 sites (173.76 um), 13 strap pairs in 5 stripes
+   * - Pin access
+     - 16 unique instance patterns, four masters in four orientations
+   * - Signal wire
+     - 7689 um (598 um Metal2, 2801 um Metal3, 4279 um Metal4, 4 um Metal5, at the last iterations)
+   * - Violations after detailed routing
+     - 5 Metal2 shorts, each at the D pin of a cml_dlat_1
+   * - Place and route wall time
+     - 56.7 min, 3403 s of it before the outputs
+   * - Peak memory
+     - 0.85 GB
 
-Nearly all of the place and route time is detailed routing. It took 87.7 s at commit b401ef7, most of
-it the router's pin access analysis of the four masters, and 13.7 s with the redrawn cells.
+The slice does not route clean. Detailed routing came down from 234 violations after its first iteration
+to 5 after its tenth, and its 46 further iterations never went below 5. Each short joins a route to the D
+pin of a latch with that latch's own Metal2 line NH, which runs at y = 0.845 um to 1.045 um across x =
+27.07 um to 51.99 um just above the D pin (y = 0.43 um to 0.64 um): a route can leave the pin's landings
+only downward, and where latches are stacked in adjacent rows the row below is crowded too. The script
+therefore stopped, so the sign-off's routed check and the pair figures were not produced (pending rows
+block:scale_32 and layout:dlat_d_access). The block of section 10.3, with eight latches, routes clean.

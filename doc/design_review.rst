@@ -261,6 +261,22 @@ The table below gives what the build of the central cells found beyond the two r
      - minor
      - The tail testbench reads the end of a 4 ns transient that starts from the held state.
      - The row dlat_tail_held.
+   * - B3
+     - Magic and netgen read net names without case. A first version of the 16-gate block with internal
+       nets ck, q0 and q1 beside the ports CK, Q0 and Q1 routed clean and was connected in KLayout, but
+       the routed LVS found 94 nets in the layout against 88 in the schematic.
+     - major
+     - The netlist's nets renamed (clk, data0, data1); ``python -m tailcheck.block validate`` stops on
+       nets or instances that differ only in case.
+     - ``tests/test_block_script.py`` (nets Y and y, instances u_buf0 and U_BUF0); the routed check of
+       the block in CI.
+   * - B4
+     - The 32-pair scale slice leaves 5 Metal2 shorts at the D pins of cml_dlat_1, whose landings the
+       cell's own Metal2 line NH bounds from above, where latches stand in adjacent rows.
+     - major
+     - Not fixed: the D landings need room to leave upward on Metal2.
+     - The run of ``make block_scale`` (datasheet section 10.6); pending rows block:scale_32 and
+       layout:dlat_d_access.
 
 5 Findings of the review of the first cells
 ===========================================
@@ -492,8 +508,8 @@ the reading of the revised plan that followed it.
        leaves open nearer (``tests/test_landing.py``, cuts at 0.22 and 0.225 um). In
        ``tests/test_routed_landing.py`` the block is routed with a Q cut of cml_dlat_1 0.22 um beside the
        Q_N landing that the router takes: the sign-off's routed LVS passes on the grown obstructions and
-       finds Q and Q_N shorted with the cuts as drawn. The 32-pair scale run is not built (pending row
-       block:scale_32).
+       finds Q and Q_N shorted with the cuts as drawn. The 32-pair scale run of ``make block_scale`` does
+       not route clean, for another reason (finding B4, pending row block:scale_32).
    * - 43
      - The grid script could not strap many cores wider than 520 um.
      - major

@@ -393,8 +393,8 @@ tests passed. No case of the decks is a listed miss.
 ======
 
 Every CI run puts the decks on the library, on the kit's sg13g2_stdcell, on the routed block and on the
-block's netlist. The results are given below, from ``make qa``, ``make qa_stdcell`` and ``make qa_block``
-at commit 48062d4 on 2026-12-22.
+block's netlist. The results are given below, from ``make qa`` and ``make qa_stdcell`` at commit 48062d4
+on 2026-12-22, and for the block from ``make qa_block`` in the CI run of commit 7869c94 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -412,18 +412,19 @@ at commit 48062d4 on 2026-12-22.
      - 84 cells
      - none
      - 0
-   * - build/block/cml_block.gds, the routed block
-     - 4 masters, each at every placement
-     - 9 via cells, 2 fillers, the block's own region
+   * - build/block/cml_block/cml_block.gds, the routed block
+     - 4 masters, each at every placement, and the IREF bands of its 20 biased instances against the
+       top's own Metal3
+     - 12 via cells, 2 fillers, the block's own region
      - 0
    * - block/cml_block.v, the block form of R2
-     - 5 bias nets
+     - 20 bias nets
      - none
      - 0
 
 In the routed block the decks judge cml_ibias_4, cml_buf_1, cml_dlat_1 and cml_tap once each in their own
-frame and point their markers at every placement, including the end cells placed mirrored at the right
-row ends. The block's own shapes form one region without gates, which is listed. The fault
-shared_bias_net of the sign-off's faults check feeds both latches from IOUT2 and leaves IOUT3 open; the
-block form of R2 reports "bias net bias_master: joins 2 bias inputs (u_master.IREF, u_slave.IREF)" and
-exits 1, and its twin, which gives the latches IOUT3 and IOUT2, passes (``tests/test_twins.py``).
+frame and point their markers at every placement, in all four orientations of each. The block's own
+shapes form one region without gates, which is listed. The fault shared_bias_net of the sign-off's
+faults check feeds both divider latches from IOUT0 of u_bias1 and leaves IOUT1 open; the block form of R2
+reports "bias net bias_master: joins 2 bias inputs (u_master.IREF, u_slave.IREF)" and exits 1, and its
+twin, which gives the latches IOUT1 and IOUT0, passes (``tests/test_twins.py``).

@@ -311,16 +311,17 @@ def test_lef_sizes_are_the_drawn_frames(library, rules):
 
 @pytest.mark.parametrize("old, new, text", [
     (None, None, "cml_tap.lef: file not found, so the size of cml_tap is unknown"),
-    ("  SIZE 1.44 BY 3.78 ;\n", "", "expected one SIZE line in MACRO cml_tap, found 0"),
+    ("  SIZE 1.44 BY 3.78 ;\n", "", "MACRO cml_tap has no SIZE"),
     ("  SIZE 1.44 BY 3.78 ;\n", "  SIZE 1.44 BY 3.78 ;\n  SIZE 1.44 BY 3.78 ;\n",
-     "expected one SIZE line in MACRO cml_tap, found 2"),
-    ("SIZE 1.44 BY 3.78 ;", "SIZE 1.44 3.78 ;", "cannot read 'SIZE 1.44 3.78 ;', expected 'SIZE W BY H ;'"),
-    ("SIZE 1.44 BY 3.78 ;", "SIZE 1.44 BY 3.78", "cannot read 'SIZE 1.44 BY 3.78', expected 'SIZE W BY H ;'"),
-    ("SIZE 1.44 BY", "SIZE 1,44 BY", "SIZE value '1,44' is not a number"),
-    ("SIZE 1.44 BY", "SIZE NaN BY", "SIZE value 'NaN' is not a positive whole number of nm"),
-    ("SIZE 1.44 BY", "SIZE 1.4405 BY", "SIZE value '1.4405' is not a positive whole number of nm"),
-    ("BY 3.78 ;", "BY 0 ;", "SIZE value '0' is not a positive whole number of nm"),
-    ("MACRO cml_tap", "MACRO cml_tab", "expected one MACRO cml_tap, found cml_tab")])
+     "MACRO cml_tap: SIZE given twice"),
+    ("SIZE 1.44 BY 3.78 ;", "SIZE 1.44 3.78 ;", "SIZE must read 'SIZE width BY height'"),
+    ("SIZE 1.44 BY 3.78 ;", "SIZE 1.44 BY 3.78", "SIZE must read 'SIZE width BY height'"),
+    ("SIZE 1.44 BY", "SIZE 1,44 BY", "'1,44' is not a number"),
+    ("SIZE 1.44 BY", "SIZE NaN BY", "'NaN' is not a whole number of nm"),
+    ("SIZE 1.44 BY", "SIZE 1.4405 BY", "'1.4405' is not a whole number of nm"),
+    ("BY 3.78 ;", "BY 0 ;", "SIZE of cml_tap, 1440 x 0 nm, has no area"),
+    ("MACRO cml_tap\n", "MACRO cml_tab\n", "END cml_tap closes MACRO cml_tab"),
+    ("END cml_tap", "END cml_tap\nMACRO cml_tab\n  SIZE 1 BY 1 ;\nEND cml_tab", "expected one MACRO cml_tap, found cml_tap, cml_tab")])
 def test_garbled_lef_size(library, tmp_path, capsys, old, new, text):
     folder = tmp_path / "lef"
     shutil.copytree(resolve.LEFS, folder)

@@ -1,9 +1,8 @@
 # ==============================================================================
 # resolve.py : cells and placements judged in a GDS top
 # ==============================================================================
-import re
 from dataclasses import dataclass, field
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,13 +10,13 @@ import klayout.db as kdb
 from tailcheck import ROOT
 from tailcheck.qa import QaError
 from tailcheck.qa import extract
+from tailcheck.views import landing
 
 ROTATIONS = (0, 1, 2, 3)                # r0, r90, r180, r270
 TEXTS     = ("Metal1_txt", "Metal3_txt")
 GROUND    = "VSS"
 POWER     = "VDD"
 LEFS      = ROOT / "lef"                # NAME.lef, the library's committed abstracts
-SIZE      = re.compile(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
 
 
 # ------------------------------------------------------------------------------
@@ -66,37 +65,23 @@ def _um(value):
     return f"{Decimal(value) / 1000:f}"
 
 
-def _length(path, text):
-    try:
-        value = Decimal(text) * 1000
-    except InvalidOperation:
-        raise QaError(f"LEF {path}: SIZE value '{text}' is not a number") from None
-    if not value.is_finite() or value <= 0 or value != value.to_integral_value():
-        raise QaError(f"LEF {path}: SIZE value '{text}' is not a positive whole number of nm")
-    return int(value)
-
-
 def lef_size(path, name):
-    """Width and height in nm of one macro from its LEF's SIZE line."""
+    """Width and height in nm of one macro, from its LEF as the landing check reads it."""
     path = Path(path)
+    if not path.is_file():
+        raise QaError(f"LEF {path}: file not found, so the size of {name} is unknown")
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise QaError(f"LEF {path}: file not found, so the size of {name} is unknown") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise QaError(f"LEF {path}: cannot read ({error})") from None
-    lines  = [line.strip() for line in text.splitlines()]
-    macros = [line.split()[1:2] for line in lines if line.split()[:1] == ["MACRO"]]
-    if macros != [[name]]:
-        found = ", ".join(m[0] if m else "(no name)" for m in macros) or "none"
-        raise QaError(f"LEF {path}: expected one MACRO {name}, found {found}")
-    sizes = [line for line in lines if line.split()[:1] == ["SIZE"]]
-    if len(sizes) != 1:
-        raise QaError(f"LEF {path}: expected one SIZE line in MACRO {name}, found {len(sizes)}")
-    match = SIZE.fullmatch(sizes[0])
-    if match is None:
-        raise QaError(f"LEF {path}: cannot read '{sizes[0]}', expected 'SIZE W BY H ;'")
-    return _length(path, match.group(1)), _length(path, match.group(2))
+        macros = landing.read_lef(path)
+    except landing.LandingError as error:
+        raise QaError(str(error)) from None
+    if [macro.name for macro in macros] != [name]:
+        raise QaError(f"LEF {path}: expected one MACRO {name}, found {', '.join(m.name for m in macros)}")
+    size = macros[0].size
+    if size is None:
+        raise QaError(f"LEF {path}: MACRO {name} has no SIZE")
+    if min(size) <= 0:
+        raise QaError(f"LEF {path}: SIZE of {name}, {size[0]} x {size[1]} nm, has no area")
+    return size
 
 
 class Sizes:

@@ -365,6 +365,8 @@ def _macro(tokens, path, name):
             tokens.end(name, where)
             break
         if word == "SIZE":
+            if macro.size is not None:
+                raise tokens.fail(f"{where}: SIZE given twice")
             words = tokens.statement(where)
             if len(words) != 3 or words[1] != "BY":
                 raise tokens.fail(f"{where}: SIZE must read 'SIZE width BY height'")
