@@ -86,7 +86,8 @@ drive a 0.25 V input swing.
      - 0.25 V to 0.40 V; 0.30 V nominal for the buffer, 0.36 V for the latch
    * - Buffer delay, fanout of one with 2 fF of wiring
      - at most 25 ps at tt; stretch 20 ps at tt; reported at ss
-   * - Divide-by-two of two cml_dlat_1, input frequency
+   * - Divide-by-two of two cml_dlat_1 alone (Q and Q_N load only each other), ideal sine clock, input
+       frequency
      - at least 4 GHz at tt and 3 GHz at ss; stretch 6 GHz at tt
    * - Extracted wiring on each signal output
      - at most 1 fF for the buffer, 3 fF for the latch
@@ -467,7 +468,8 @@ Two extracted cml_dlat_1 make a divide-by-two in ``benches/div2.sp``: master and
 fed back inverted, clocked by an ideal differential sine at the library's levels (0.25 V swing, high at
 vdd - 0.03 V). A frequency passes when the output toggles at exactly half the clock over the last 16 of
 40 periods with at least 0.25 V single-ended swing; fmax is found by bisection in 8 steps between 1 and 40
-GHz on a log scale, so the bracket ends 1.5 % apart. The same bench is run once on the kit's
+GHz on a log scale, so the bracket ends 1.5 % apart. Q and Q_N carry no other load. With one cml_buf_1
+and 2 fF of wiring on each, the divider reaches neither row. The same bench is run once on the kit's
 sg13g2_dfrbp_1 with QN fed to D and a rail-to-rail clock (``benches/probes/div2_dfrbp.sp``), on its
 netlist from ``signoff extract``. The figures are given below.
 
@@ -1478,6 +1480,9 @@ sg13g2_fill_1 and sg13g2_fill_2 fillers, and nothing else (``tests/test_block.py
      - cml_dlat_1, cml_buf_1
      - half_b
      - DIV4, DIV4_N (block ports, divided by four)
+
+u_half drives the clock pins of six latches, about four times the Liberty's max_capacitance on Y, and with
+a 2 GHz clock on CK the second divide-by-two does not divide at tt or at ss.
 
 No two nets or instances of a netlist may differ only in case. Magic and netgen read names without case,
 so an internal net clk beside the port CK is one net to the routed LVS: a first version of this netlist

@@ -277,6 +277,12 @@ The table below gives what the build of the central cells found beyond the two r
      - Not fixed: the D landings need room to leave upward on Metal2.
      - The run of ``make block_scale`` (datasheet section 10.6); pending rows block:scale_32 and
        layout:dlat_d_access.
+   * - B5
+     - The divider rows named no load on Q and Q_N. The block's second divide-by-two, clocked by u_half
+       on six latches, does not divide at a 2 GHz clock.
+     - minor
+     - Datasheet sections 1.2, 3.5 and 10.1 narrowed.
+     - None. The block is not simulated.
 
 5 Findings of the review of the first cells
 ===========================================
