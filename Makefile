@@ -16,7 +16,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 LIBS     := build/lib/cml_tt.lib build/lib/cml_ss.lib
 MODELS   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all install gds lef extract char models views block block_scale qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs \
+.PHONY: all install gds lef extract driver char models views block block_scale qa cell qa_cell qa_stdcell qa_block qa_netlist kitlvs \
         pytest signoff test clean
 
 all: gds lef
@@ -53,6 +53,11 @@ lef: gds
 
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
+
+# the characterisation's input edge, signoff/driver.toml, from the chain of
+# eleven cml_buf_1; exits 1 when the output share differs from edges.OUTPUT_AT
+driver: extract
+	$(BIN)/python -m tailcheck.char.driver
 
 # one ngspice run a worker, one thread a run
 char: lef extract

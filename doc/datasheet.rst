@@ -883,10 +883,10 @@ The Liberty files ``lib/cml_tt.lib`` and ``lib/cml_ss.lib`` are written by ``mak
 and copied into ``lib/`` by ``make views``. The Verilog models in ``verilog/`` are the hand-written models
 of ``cells/`` with a specify block that ``make models`` (``tailcheck verilog``) takes from the typical
 Liberty, at the middle slew and load of each table. Each generated file names its generator in its first
-line. The tables of this section come from ``make char`` in the ``make test`` run of section 6 (commit
-3c86f6b, 8 workers), whose Liberty files are byte for byte the committed ones, and the cross-checks from
-``pytest -s`` of ``tests/test_char_runs.py``, ``tests/test_constraints.py`` and
-``tests/test_sta_chain.py`` at the same commit.
+line. The tables of this section come from ``make char`` (7 workers) at the commit that added
+``signoff/driver.toml``, whose Liberty files are byte for byte the committed ones, and the cross-checks
+from ``pytest -s`` of ``tests/test_char_runs.py``, ``tests/test_constraints.py``,
+``tests/test_sta_chain.py`` and ``tests/test_sta_path.py`` on the same tree.
 
 7.1 Thresholds and driver
 -------------------------
@@ -900,9 +900,12 @@ Every threshold is a share of the pin's own swing, as given below. Both files ca
    * - Threshold
      - Share of the swing
      - Liberty attributes
-   * - Delay, inputs and outputs
+   * - Delay, inputs
      - 50 %
-     - ``input_threshold_pct_*``, ``output_threshold_pct_*``
+     - ``input_threshold_pct_*``
+   * - Delay, outputs
+     - 53.8 %
+     - ``output_threshold_pct_*``
    * - Slew, lower
      - 30 %
      - ``slew_lower_threshold_pct_*``
@@ -910,25 +913,30 @@ Every threshold is a share of the pin's own swing, as given below. Both files ca
      - 70 %
      - ``slew_upper_threshold_pct_*``
 
-An input is driven by a straight ramp between its configured levels (vdd - 0.28 V and vdd - 0.03 V, a
-0.25 V swing), as the sign-off drives it. A Liberty slew s is the time between 30 % and 70 % of that
-swing, so the ramp from level to level lasts s / 0.4: 25, 75 and 250 ps for the table's slews of 10, 30
-and 100 ps. The complementary pin ramps the other way at the same time, so the pair crosses at the
-middle of the swing, which is the input's reference for delays and constraints.
+An input is driven between its configured levels (vdd - 0.28 V and vdd - 0.03 V, a 0.25 V swing) by the
+edge of ``signoff/driver.toml``, the sign-off's ``[models] waveform``, as the sign-off drives it. The edge
+is the difference of the ninth output pair of the chain of section 7.4 at tt, as a share of its settled
+swing, and is written by ``python -m tailcheck.char.driver``. Its time is scaled so that it passes 30 %
+and 70 % one Liberty slew apart, and it runs from 2.40 slews before its middle to 3.62 slews after it.
+The complementary pin moves the opposite way at the same times, so the pair crosses at the middle of the
+swing, which is the input's reference for delays and constraints.
 
 An output is measured against its own levels in the same run, the value it starts from and the value it
-settles to. Its delay is taken where it passes the middle of these levels, and its slew between 30 % and
-70 % of them. An output slew of s is therefore the same edge as an input slew of s on the next cell, and a
-timing run that chains the cells keeps its slews in the table (section 7.4). The two outputs of a pair
-cross at the middle of their own swing, which is where the differential pair of the next cell switches.
+settles to. Its delay is taken where it passes 53.8 % of these levels, and its slew between 30 % and 70 %
+of them. The two outputs of a pair are not mirrors of each other: a rising output leaves its low level
+earlier and more slowly than the falling one leaves its high level. In the chain the pair therefore
+meets where the rising output has covered 53.8 % of its swing and the falling one 46.2 %, which is where
+the next cell switches. The share is the mean over the tenth pair of the chain, both edges, at tt (54.1 %
+and 54.3 %) and ss (53.2 % and 53.5 %); ``tests/test_sta_path.py`` makes it again from its own runs.
 
-The outputs of cml_dlat_1 swing 0.36 V and those of cml_buf_1 0.305 V, against the 0.25 V input swing of
-the tables. Such an output crosses its receiver's threshold at the time the Liberty gives, because both
-are at the middle of the pair's swing. Near the crossing, however, an output of slew s moves 0.4 x 0.36
-V / s, which is 1.44 times the slope of the 0.25 V ramp with the same slew (1.22 times for 0.305 V). A
-timing run therefore reads the receiver's table at an edge slower than the one it gets. For cml_buf_1 at
-8 fF and tt, the delay of a rising Y moves by at most 1.3 ps between the table's slews, and that of a
-falling Y grows from 23.5 ps at 10 ps to 37.3 ps at 100 ps.
+An output slew of s is not the same edge as an input slew of s on the next cell. In the chain at tt a
+rising Y takes 1.11 times, and a falling Y_N 0.89 times, as long as the pair's difference from 30 % to
+70 %, while the mirrored drive gives both pins the difference's own edge. A timing run therefore reads
+the table of a rising input at a pair 11 % slower than the one the cell gets, and that of a falling input
+at one 11 % faster. The outputs also swing more than the 0.25 V of the tables: cml_buf_1 gives 0.275 V
+into the next buffer at tt and 0.258 V at ss, and cml_dlat_1 0.36 V. Along the chain of section 7.4 the
+slew of a rising Y grows in OpenSTA where it settles in ngspice, and the arrivals stay within 4.1 % of
+ngspice.
 
 7.2 Tables and figures
 ----------------------
@@ -968,7 +976,7 @@ vdd - 0.28 V the clock device that should be off still passes current into the t
 tt and 8 uA at ss, from the shift of the held levels over R_load), so a change of D moves both held
 outputs by 15.6 and 17.2 mV at tt and 27.6 and 30.5 mV at ss (DC operating points with CK low; with CK at
 vdd - 0.6 V the outputs do not move). Judged at every moment of the run, the 10 % band (37.4 mV at ss) is
-met only by a data change 362.3 ps or more after the closing edge at ss and 133.6 ps or more at tt
+met only by a data change 142.6 ps or more after the closing edge at tt and by none up to 400 ps at ss
 (``tests/test_constraints.py``), since the held outputs move with D by most of that band. The settled
 outputs at ss stay 8.2 % of their swing away from the run with no data change, so the hold criterion has
 1.8 % of the swing to spare there.
@@ -987,17 +995,17 @@ Y_N give the same figures to 0.1 ps.
      - tt
      - ss
    * - Delay A to Y, rising output
-     - 25.0 ps
-     - 28.2 ps
+     - 29.0 ps
+     - 32.5 ps
    * - Delay A to Y, falling output
-     - 29.6 ps
-     - 32.1 ps
+     - 27.9 ps
+     - 30.5 ps
    * - Slew of Y, rising
-     - 37.9 ps
-     - 39.5 ps
+     - 41.2 ps
+     - 43.6 ps
    * - Slew of Y, falling
-     - 26.4 ps
-     - 28.4 ps
+     - 32.5 ps
+     - 35.1 ps
 
 The capacitance, static power and energy of cml_buf_1 are given below. The energies are those of one
 transition at 30 ps and 8 fF, which rises one output and lowers the other.
@@ -1016,30 +1024,51 @@ transition at 30 ps and 8 fF, which rises one output and lowers the other.
      - 179.4 uW (149.5 uA)
      - 153.9 uW (142.5 uA)
    * - Supply energy of a transition beyond static
-     - -0.10 fJ
-     - -0.09 fJ
+     - -0.14 fJ
+     - -0.11 fJ
    * - Internal energy in Liberty, each of Y and Y_N, rise or fall
-     - -5.81 fJ
-     - -4.71 fJ
+     - -5.83 fJ
+     - -4.72 fJ
 
 OpenSTA (``sta``) times ten cml_buf_1 in a row, each driving the next and the tenth driving an eleventh,
-from a 30 ps edge on A and A_N (``tests/test_sta_chain.py``). The slews and arrival times at the first
-and the tenth output are given below.
+from a 30 ps edge on A and A_N (``tests/test_sta_chain.py``). ``tests/test_sta_path.py`` runs the same
+chain of extracted netlists in ngspice, every IREF fed by a cml_ibias_4 that sinks 50 uA and A and A_N
+driven by mirrored straight ramps at the library's levels, and reads each Y at the Liberty's thresholds
+from the input pair's crossing. The slews at the first and the tenth output and the tenth arrival of
+both are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 16 21 21 21 21
 
    * - Path
-     - tt, first and tenth Y
-     - ss, first and tenth Y
-   * - A rising
-     - 34.6 and 55.8 ps, at 16.1 and 157.1 ps
-     - 35.4 and 63.6 ps, at 18.2 and 176.9 ps
-   * - A falling
-     - 24.1 and 18.4 ps, at 22.5 and 202.5 ps
-     - 25.5 and 21.2 ps, at 24.2 and 223.3 ps
+     - OpenSTA, first and tenth slew
+     - ngspice, first and tenth slew
+     - Tenth arrival, OpenSTA and ngspice
+     - Difference
+   * - A rising, tt
+     - 36.0 and 58.9 ps
+     - 37.6 and 41.9 ps
+     - 205.8 and 199.0 ps
+     - +6.7 ps (+3.4 %)
+   * - A falling, tt
+     - 27.8 and 24.6 ps
+     - 23.5 and 32.8 ps
+     - 199.6 and 199.7 ps
+     - -0.1 ps (-0.1 %)
+   * - A rising, ss
+     - 37.3 and 68.7 ps
+     - 38.1 and 50.9 ps
+     - 230.8 and 221.7 ps
+     - +9.1 ps (+4.1 %)
+   * - A falling, ss
+     - 29.5 and 28.7 ps
+     - 24.6 and 42.1 ps
+     - 220.0 and 220.8 ps
+     - -0.8 ps (-0.3 %)
 
+Every tenth arrival is within 5 % or 2 ps of ngspice. In OpenSTA the slew of a rising Y grows along the
+path and that of a falling Y shrinks, where both settle in ngspice, for the reason given in section 7.1.
 The slews stay inside the table's 10 to 100 ps and within twice the first stage's, and every arrival is
 later than the one before. The Liberty files of commit 942a872, whose thresholds were shares of vdd,
 fail the same run at both corners; they are kept as ``tests/cases/char/vdd_shares_tt.lib`` and
@@ -1060,23 +1089,23 @@ Q_N give the same figures to 0.3 ps.
      - tt
      - ss
    * - Delay D to Q, rising output
-     - 74.9 ps
-     - 84.8 ps
+     - 85.3 ps
+     - 96.5 ps
    * - Delay D to Q, falling output
-     - 73.4 ps
-     - 84.9 ps
+     - 72.2 ps
+     - 81.9 ps
    * - Delay CK to Q, rising output
-     - 100.6 ps
-     - 114.5 ps
+     - 110.2 ps
+     - 125.3 ps
    * - Delay CK to Q, falling output
-     - 133.2 ps
-     - 146.3 ps
+     - 125.8 ps
+     - 137.9 ps
    * - Slew of Q from D, rising and falling
-     - 88.9 ps, 83.5 ps
-     - 97.9 ps, 98.3 ps
+     - 93.7 ps, 81.0 ps
+     - 102.3 ps, 95.1 ps
    * - Slew of Q from CK, rising and falling
-     - 91.3 ps, 98.6 ps
-     - 101.7 ps, 109.7 ps
+     - 92.8 ps, 97.4 ps
+     - 103.2 ps, 108.7 ps
 
 The capacitances, static power, energy and constraints of cml_dlat_1 are given below. The static power
 is higher with CK low than with CK high.
@@ -1093,7 +1122,7 @@ is higher with CK low than with CK high.
      - 7.33 fF
    * - Capacitance of CK
      - 16.87 fF
-     - 15.89 fF
+     - 15.90 fF
    * - Capacitance of CK_N
      - 14.29 fF
      - 13.89 fF
@@ -1104,21 +1133,21 @@ is higher with CK low than with CK high.
      - 183.9 to 184.4 uW
      - 155.6 to 156.4 uW
    * - Internal energy in Liberty, from D, each of Q and Q_N, rise or fall
-     - -5.78 fJ
-     - -4.68 fJ
+     - -5.80 fJ
+     - -4.69 fJ
    * - Internal energy in Liberty, from CK, each of Q and Q_N, rise or fall
-     - -7.21 fJ
-     - -5.66 fJ
+     - -7.22 fJ
+     - -5.67 fJ
    * - Setup of D, rising and falling
-     - 38.5 ps, 38.7 ps
-     - 41.8 ps, 41.8 ps
+     - 40.6 ps, 40.8 ps
+     - 44.3 ps, 44.3 ps
    * - Hold of D, rising and falling
      - -5.7 ps, -5.7 ps
-     - -1.0 ps, -1.0 ps
+     - -0.4 ps, -0.4 ps
 
-A data edge must therefore reach the latch about 38.5 ps before the clock pair crosses at tt, and may
+A data edge must therefore reach the latch about 40.6 ps before the clock pair crosses at tt, and may
 change again from 5.7 ps before it, since the hold is negative. Setup and hold together leave an
-aperture of 32.8 ps at tt and 40.8 ps at ss. The clock-to-output delay of a preceding latch (100.6 ps at
+aperture of 35.0 ps at tt and 44.0 ps at ss. The clock-to-output delay of a preceding latch (110.2 ps at
 tt) is far longer than the hold, so a chain of latches on opposite clock phases meets hold.
 
 7.6 Cross-checks
@@ -1137,53 +1166,53 @@ is shown to fail on a wrong input in the tests named in section 7. The compariso
      - Tolerance
    * - Delays and slews of both outputs at 10 ps and 8 fF, both cells, greatest difference
      - table
-     - within 0.11 ps of a run with 4x the steps
+     - within 0.04 ps of a run with 4x the steps
      - 1 ps
    * - Whole delay A to Y of cml_buf_1, 10 ps and 8 fF
-     - 23.59 ps
-     - 21.61 ps, 0.69 x 3050.9 ohm x 10.26 fF
+     - 26.92 ps
+     - 24.18 ps, 0.772 x 3050.9 ohm x 10.26 fF
      - 20 %
    * - Whole delay D to Q of cml_dlat_1, 10 ps and 8 fF (listed miss)
-     - 75.13 ps
-     - 50.35 ps, 0.69 x 3600.7 ohm x 20.27 fF
+     - 83.65 ps
+     - 56.35 ps, 0.772 x 3600.7 ohm x 20.27 fF
      - 20 %
    * - Delay added to Y of cml_buf_1 from 8 to 24 fF, 10 ps
-     - 31.99 ps
-     - 33.85 ps, 0.69 x 3050.9 ohm x 16.01 fF
+     - 35.42 ps
+     - 37.71 ps, 0.772 x 3050.9 ohm x 16.01 fF
      - 20 %
    * - Delay added to Q of cml_dlat_1 from 8 to 24 fF, 10 ps
-     - 39.97 ps
-     - 39.94 ps, 0.69 x 3600.7 ohm x 16.00 fF
+     - 44.34 ps
+     - 44.49 ps, 0.772 x 3600.7 ohm x 16.00 fF
      - 20 %
    * - Capacitance of A, D and CK
      - 4.39, 7.60, 16.87 fF
      - 4.41, 8.79, 16.25 fF, small-signal
      - 30 %
    * - Supply energy of a rise of Y, 24 fF on Y alone
-     - 7.38 fJ
+     - 7.37 fJ
      - 7.43 fJ, 24 fF x 0.258 V x 1.2 V
      - 20 %
    * - Supply energy of a rise of Q, 24 fF on Q alone
-     - 9.66 fJ
+     - 9.65 fJ
      - 9.69 fJ, 24 fF x 0.336 V x 1.2 V
      - 20 %
    * - Internal energy of both pins over a rise and a fall plus 4 x 0.5 C_L vdd^2, both cells, 30 ps
        and 8 fF
-     - -0.21 fJ and -0.11 fJ
+     - -0.28 fJ and -0.18 fJ
      - the supply energy of a second pair of runs, equal to 0.001 fJ
      - 20 %
    * - Power of the chain of ten cml_buf_1 toggling at 1 Gb/s (``benches/chain_power.sp``), OpenSTA
        report_power against ngspice
-     - 1793.1 uW
+     - 1792.6 uW
      - 1797.5 uW
      - 35 %
    * - The same, internal plus switching power against the supply power beyond static
-     - -1.19 uW (-64.40 plus 63.22 uW)
+     - -1.75 uW (-64.97 plus 63.22 uW)
      - -1.88 uW
      - 35 % of the switching power, 22.1 uW
    * - Setup of a rising D at tt
-     - 38.48 ps
-     - 38.48 ps, a search with 4x the steps and 0.04 ps bisection
+     - 40.63 ps
+     - 40.63 ps, a search with 4x the steps and 0.04 ps bisection
      - 1 ps
    * - Hold of a rising D at tt
      - -5.66 ps
@@ -1191,19 +1220,19 @@ is shown to fail on a wrong input in the tests named in section 7. The compariso
      - 1 ps
 
 The latch also works with its data 2 ps inside each value, and fails the same criterion 30 % short of
-it. The whole delay of the latch against 0.69 x R_load x C fails at 10 ps and 8 fF; it is a listed
-miss in ``signoff/pending``. The same check on the buffer passes within 9 %, so the extra 25 ps of the
-latch lies in its own path from D to Q, which the single pole of Q does not model. The single pole is
-therefore also held against the delay that a load adds, with the factor ln 2 for both cells, since
-both are measured at the middle of their own swing. The capacitances on the output are small-signal
+it. The factor 0.772 is -ln(1 - 0.538), the time a single pole takes to cover the output share of
+section 7.1. The whole delay of the latch against 0.772 x R_load x C fails at 10 ps and 8 fF; it is a
+listed miss in ``signoff/pending``. The same check on the buffer passes within 12 %, so the extra 27 ps
+of the latch lies in its own path from D to Q, which the single pole of Q does not model. The single pole
+is therefore also held against the delay that a load adds, with the same factor for both cells. The capacitances on the output are small-signal
 capacitances of the extracted netlist with the load. The second value of a pin capacitance is the
 small-signal capacitance of the extracted netlist on that net, taken at the ends and the middle of the
 swing and averaged by Simpson's rule, because the extracted capacitors alone (0.66 fF on A, 0.98 fF on
 D and 1.67 fF on CK) hold only the wiring and not the gates.
 
 The power of a chain of CML cells is almost all static. In the chain the switching power that a power
-run adds for the output nets (63.22 uW) and the internal power of the pins (-64.40 uW) cancel to within
-1.2 uW, as the supply does to within 1.9 uW. The Liberty files of commit 942a872, which gave each pin
+run adds for the output nets (63.22 uW) and the internal power of the pins (-64.97 uW) cancel to within
+1.8 uW, as the supply does to within 1.9 uW. The Liberty files of commit 942a872, which gave each pin
 the whole internal energy, fail the second comparison.
 
 7.7 Run time

@@ -95,8 +95,8 @@ first plan.
        and benches that measure at those voltages (section 6). The revised plan takes the thresholds as
        shares of each pin's own swing instead (finding 38).
      - The sign-off's arcs and liberty checks at tt and ss on lib/cml_tt.lib and lib/cml_ss.lib, whose
-       thresholds are 50 %, 30 % and 70 % of each pin's swing, so every cell's outputs cross them
-       whatever its swing.
+       thresholds are shares of each pin's swing (delays at 50 % in and 53.8 % out, slews at 30 % and
+       70 %), so every cell's outputs cross them whatever its swing.
    * - 8
      - The block form of R2 failed every legal bias net, because each such net joins two cells.
      - major
@@ -283,6 +283,12 @@ The table below gives what the build of the central cells found beyond the two r
      - minor
      - Datasheet sections 1.2, 3.5 and 10.1 narrowed.
      - None. The block is not simulated.
+   * - B6
+     - OpenSTA timed a rising path of ten cml_buf_1 19 % early: arcs ended at Y's 50 % point, which a
+       rising Y passes before it meets Y_N.
+     - major
+     - Driver edge from the chain; outputs timed at 53.8 %.
+     - ``tests/test_sta_path.py``.
 
 5 Findings of the review of the first cells
 ===========================================
@@ -475,8 +481,8 @@ the reading of the revised plan that followed it.
      - The Liberty thresholds were shares of vdd while the sign-off reads them as shares of the input
        swing, and OpenSTA timing ten cml_buf_1 in a row grew the slews to milliseconds.
      - critical
-     - Thresholds at 50 %, 30 % and 70 % of each pin's own swing, outputs measured against their own
-       levels, largest table slew at least 100 ps (section 6).
+     - Thresholds as shares of each pin's own swing (finding B6 moved the output share to 53.8 %),
+       outputs measured against their own levels, largest table slew at least 100 ps (section 6).
      - ``tests/test_sta_chain.py`` times ten cml_buf_1 in OpenSTA at tt and ss: the tenth slew stays
        inside the table and within twice the first, and the arrivals rise; the Liberty of commit 942a872
        fails the same run. The sign-off's arcs check passes at tt and ss. The threshold limits and a

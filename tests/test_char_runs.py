@@ -116,7 +116,7 @@ def pole_check(tables, runs, cell, rules, factor=1.0):
     arc   = plan.plan(cell).arcs[0]
     true  = plan.setting(cell).outputs[0]
     rises = table(tables, cell, true, arc.related, "cell_rise")[0]
-    share = tables["thresholds"]["delay"]
+    share = tables["thresholds"]["output"]
     r_load = hand.load_on(rules, cell, true)
     nodes  = [runs[cell]["node"][load].result() for load in plan.LOADS]
     added  = factor * (nodes[-1] - nodes[len(nodes) // 2])
@@ -142,16 +142,17 @@ def test_doubled_capacitance_fails(tables, runs, rules, cell):
 
 
 def rc_check(tables, runs, cell, rules, factor=1.0):
-    """The whole table delay at the first slew and middle load against 0.69 x R_load x C, C the
-    small-signal capacitance of the extracted netlist on the output with that load."""
+    """The whole table delay at the first slew and middle load against -ln(1 - share) x R_load x C, C
+    the small-signal capacitance of the extracted netlist on the output with that load."""
     arc   = plan.plan(cell).arcs[0]
     true  = plan.setting(cell).outputs[0]
     entry = table(tables, cell, true, arc.related, "cell_rise")[0][len(plan.LOADS) // 2]
     r_load = hand.load_on(rules, cell, true)
     c_node = factor * runs[cell]["node"][plan.middle(plan.LOADS)].result()
+    share  = tables["thresholds"]["output"]
     name = (f"{cell} {arc.related} to {true} rise, whole delay (R_load {r_load:.1f} ohm, "
-            f"C on {true} {c_node * 1e15:.2f} fF)")
-    return hand.relative(name, entry * 1e12, 0.69 * r_load * c_node * 1e12, RC_TOL, "ps")
+            f"C on {true} {c_node * 1e15:.2f} fF, -ln(1 - share) = {-math.log(1 - share):.3f})")
+    return hand.relative(name, entry * 1e12, hand.pole_delay(r_load, c_node, share) * 1e12, RC_TOL, "ps")
 
 
 @pytest.mark.parametrize("cell", CELLS)

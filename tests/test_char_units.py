@@ -10,35 +10,40 @@ from tailcheck.char import arcs, edges, library, plan, runner, waves
 
 CASES = ROOT / "tests" / "cases" / "char"
 TT    = edges.thresholds()
+HALF  = edges.Thresholds(input=0.5, output=0.5, lower=0.3, upper=0.7)
 
 
 # ------------------------------------------------------------------------------
 # Thresholds and levels
 # ------------------------------------------------------------------------------
 def test_thresholds_are_shares_of_the_swing():
-    assert (TT.delay, TT.lower, TT.upper) == (0.5, 0.3, 0.7)
+    assert (TT.input, TT.output, TT.lower, TT.upper) == (0.5, edges.OUTPUT_AT, 0.3, 0.7)
     assert TT.span == pytest.approx(0.4)
 
 
-@pytest.mark.parametrize("delay, lower, upper", [
+@pytest.mark.parametrize("share, lower, upper", [
     (0.5, 0.0, 0.7), (0.5, 0.3, 1.0), (0.3, 0.3, 0.7), (0.7, 0.3, 0.7), (0.2, 0.3, 0.7), (0.8, 0.3, 0.7)],
-    ids=["lower_at_0", "upper_at_1", "delay_at_lower", "delay_at_upper", "delay_below", "delay_above"])
-def test_thresholds_at_each_limit_fail(delay, lower, upper):
-    with pytest.raises(edges.EdgeError, match="expected 0 < lower < delay < upper < 1"):
-        edges.Thresholds(delay=delay, lower=lower, upper=upper)
+    ids=["lower_at_0", "upper_at_1", "share_at_lower", "share_at_upper", "share_below", "share_above"])
+@pytest.mark.parametrize("which", ["input", "output"])
+def test_thresholds_at_each_limit_fail(share, lower, upper, which):
+    shares = {"input": 0.5, "output": 0.5, which: share}
+    with pytest.raises(edges.EdgeError, match=r"expected 0 < lower < (input|output) < upper < 1"):
+        edges.Thresholds(**shares, lower=lower, upper=upper)
 
 
-@pytest.mark.parametrize("delay, lower, upper", [
+@pytest.mark.parametrize("share, lower, upper", [
     (0.5, 0.001, 0.7), (0.5, 0.3, 0.999), (0.301, 0.3, 0.7), (0.699, 0.3, 0.7)],
-    ids=["lower_just_above_0", "upper_just_below_1", "delay_just_above_lower", "delay_just_below_upper"])
-def test_thresholds_just_inside_each_limit(delay, lower, upper):
-    assert edges.Thresholds(delay=delay, lower=lower, upper=upper).span == pytest.approx(upper - lower)
+    ids=["lower_just_above_0", "upper_just_below_1", "share_just_above_lower", "share_just_below_upper"])
+@pytest.mark.parametrize("which", ["input", "output"])
+def test_thresholds_just_inside_each_limit(share, lower, upper, which):
+    shares = {"input": 0.5, "output": 0.5, which: share}
+    assert edges.Thresholds(**shares, lower=lower, upper=upper).span == pytest.approx(upper - lower)
 
 
-@pytest.mark.parametrize("delay", ["half", None, True])
-def test_garbled_threshold_fails(delay):
+@pytest.mark.parametrize("share", ["half", None, True])
+def test_garbled_threshold_fails(share):
     with pytest.raises(edges.EdgeError, match="not all numbers"):
-        edges.Thresholds(delay=delay, lower=0.3, upper=0.7)
+        edges.Thresholds(input=0.5, output=share, lower=0.3, upper=0.7)
 
 
 @pytest.mark.parametrize("text, value", [("vdd - 0.28", 0.92), ("vdd-0.03", 1.17), ("vdd", 1.2),
@@ -63,34 +68,67 @@ def value_at(points, t):
     return points[-1][1]
 
 
-def test_ramp_spans_slew_over_threshold_share():
-    assert edges.ramp_time(10e-12, TT) == pytest.approx(25e-12)
-    with pytest.raises(edges.EdgeError):
-        edges.ramp_time(0.0, TT)
+SHAPED = edges.Driver(((-2.0, 0.0), (-0.5, 0.3), (0.0, 0.5), (0.5, 0.7), (3.0, 1.0)))
 
 
+def test_straight_ramp_spans_slew_over_threshold_share():
+    assert edges.STRAIGHT.length(10e-12, TT) == pytest.approx(25e-12)
+    with pytest.raises(edges.EdgeError, match="not positive"):
+        edges.STRAIGHT.scale(0.0, TT)
+
+
+def test_driver_is_scaled_by_its_slew_thresholds():
+    assert SHAPED.scale(30e-12, TT) == pytest.approx(30e-12)
+    assert SHAPED.length(30e-12, TT) == pytest.approx(150e-12)
+    assert SHAPED.lead(30e-12, TT) == pytest.approx(60e-12)
+
+
+@pytest.mark.parametrize("points, message", [
+    (((0, 0), (1, 0.5)), "not 0 to 1"),
+    (((0, 0.1), (1, 1)), "not 0 to 1"),
+    (((0, 0), (1, 0.5), (1, 0.7), (2, 1)), "does not rise"),
+    (((0, 0), (1, 0.5), (2, 0.5), (3, 1)), "does not rise"),
+    (((0, 0), (2, 0.5), (1, 1)), "does not rise"),
+    (((0, 0), ("late", 1)), "not a list"),
+    (((0, 0),), "not a list"),
+    (((0, 0), (True, 1)), "not a list"),
+    ("ramp", "not a list")],
+    ids=["short_of_1", "not_from_0", "step", "flat", "back_in_time", "garbled", "one_point", "bool", "text"])
+def test_bad_driver_fails(points, message):
+    with pytest.raises(edges.EdgeError, match=message):
+        edges.Driver(points)
+
+
+@pytest.mark.parametrize("driver", [edges.STRAIGHT, SHAPED], ids=["straight", "shaped"])
 @pytest.mark.parametrize("rising", [True, False])
-def test_pair_crosses_at_delay_share(rising):
+def test_pair_crosses_at_input_share(rising, driver):
     edge = edges.Edge("A", rising, 300e-12, 30e-12)
-    true, comp = edges.waveforms([edge], not rising, 0.92, 1.17, TT)
-    at = 0.92 + 0.5 * 0.25
+    true, comp = edges.waveforms([edge], not rising, 0.92, 1.17, TT, driver)
+    at = 0.92 + TT.input * 0.25
     assert value_at(true, 300e-12) == pytest.approx(at)
     assert value_at(comp, 300e-12) == pytest.approx(at)
-    length = edges.ramp_time(30e-12, TT)
-    slope = (value_at(true, 300e-12 + 1e-12) - value_at(true, 300e-12)) / 1e-12
-    assert abs(slope) == pytest.approx(0.25 / length)
+    lower, upper = (0.92 + share * 0.25 for share in (TT.lower, TT.upper))
+    first, second = (lower, upper) if rising else (upper, lower)
+    assert crossing_of(true, second) - crossing_of(true, first) == pytest.approx(30e-12)
+
+
+def crossing_of(points, level):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level}")
 
 
 def test_edge_that_does_not_flip_fails():
     with pytest.raises(edges.EdgeError, match="rising edge"):
-        edges.waveforms([edges.Edge("A", True, 300e-12, 30e-12)], 1, 0.92, 1.17, TT)
+        edges.waveforms([edges.Edge("A", True, 300e-12, 30e-12)], 1, 0.92, 1.17, TT, edges.STRAIGHT)
 
 
-def test_overlapping_ramps_fail():
+def test_overlapping_edges_fail():
     first  = edges.Edge("A", True, 300e-12, 30e-12)
     second = edges.Edge("A", False, 350e-12, 30e-12)
     with pytest.raises(edges.EdgeError, match="starts before"):
-        edges.waveforms([first, second], 0, 0.92, 1.17, TT)
+        edges.waveforms([first, second], 0, 0.92, 1.17, TT, edges.STRAIGHT)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["early_first", "late_first"])
@@ -98,9 +136,20 @@ def test_first_start_and_last_end_in_both_orders(order):
     early = edges.Edge("A", True, 100e-12, 10e-12)
     late  = edges.Edge("CK", False, 500e-12, 30e-12)
     found = [early, late][::order]
-    assert edges.first_start(found, TT) == pytest.approx(min(edges.pair_ramps(early, TT)[:2]))
-    up, down, length = edges.pair_ramps(late, TT)
-    assert edges.last_end(found, TT) == pytest.approx(max(up, down) + length)
+    assert edges.first_start(found, TT, SHAPED) == pytest.approx(edges.edge_span(early, TT, SHAPED)[0])
+    assert edges.last_end(found, TT, SHAPED) == pytest.approx(edges.edge_span(late, TT, SHAPED)[1])
+
+
+def test_config_with_garbled_driver_fails():
+    config = plan.read_config()
+    config["models"] = {"waveform": [[0, 0], [1, 0.5]]}
+    with pytest.raises(plan.PlanError, match=r"\[models\] driver waveform"):
+        plan.setting("cml_buf_1", config)
+
+
+def test_config_driver_is_the_committed_waveform():
+    assert plan.setting("cml_buf_1").driver.points == edges.Driver(plan.read_config()["models"]["waveform"]).points
+    assert plan.setting("cml_buf_1").driver != edges.STRAIGHT
 
 
 # ------------------------------------------------------------------------------
@@ -172,7 +221,7 @@ def trace(**columns):
 def test_output_edge():
     # 0.90 V to 1.20 V: delay at 1.05 V, slew from 0.99 V to 1.11 V
     found = trace(**{"v(y)": RAMP})
-    delay, slew = arcs.output_edge(found, "Y", True, 1e-12, TT, "case")
+    delay, slew = arcs.output_edge(found, "Y", True, 1e-12, HALF, "case")
     assert delay == pytest.approx(4e-12)
     assert slew == pytest.approx(4e-12)
 
@@ -180,14 +229,14 @@ def test_output_edge():
 def test_output_edge_against_own_levels():
     # the same edge, 0.27 V from 0.93 V: delay at 1.065 V
     found = trace(**{"v(y)": [0.93] + RAMP[1:]})
-    delay, slew = arcs.output_edge(found, "Y", True, 0.0, TT, "case")
+    delay, slew = arcs.output_edge(found, "Y", True, 0.0, HALF, "case")
     assert delay == pytest.approx(5.5e-12)
     assert slew == pytest.approx(0.108 / 0.03 * 1e-12)
 
 
 def test_falling_output_edge():
     found = trace(**{"v(y)": RAMP[::-1]})
-    delay, slew = arcs.output_edge(found, "Y", False, 0.0, TT, "case")
+    delay, slew = arcs.output_edge(found, "Y", False, 0.0, HALF, "case")
     assert delay == pytest.approx(5e-12)
     assert slew == pytest.approx(4e-12)
 
@@ -196,7 +245,7 @@ def test_falling_output_edge():
 def test_output_edge_in_the_wrong_sense_fails(rising):
     found = trace(**{"v(y)": RAMP[::-1] if rising else RAMP})
     with pytest.raises(arcs.CharError, match="not up" if rising else "not down"):
-        arcs.output_edge(found, "Y", rising, 0.0, TT, "case")
+        arcs.output_edge(found, "Y", rising, 0.0, HALF, "case")
 
 
 def test_flat_output_fails():
@@ -268,13 +317,6 @@ def test_setting_follows_configuration():
     assert setting.outputs == ("Q", "Q_N")
     assert setting.level("D", 1.2) == pytest.approx((0.92, 1.17))
     assert setting.fixture == ("iref VDD IREF 50u",)
-
-
-def test_configuration_with_waveform_fails():
-    config = plan.read_config()
-    config["models"] = {"waveform": [[0, 0], [1, 1]]}
-    with pytest.raises(plan.PlanError, match="waveform"):
-        plan.setting("cml_buf_1", config)
 
 
 def test_cell_without_levels_fails():

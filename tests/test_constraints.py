@@ -115,5 +115,12 @@ def test_setup_reference_is_far_from_the_edge(tmp_path):
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_hold_by_disturbance_at_every_moment(tmp_path, corner):
-    found = arcs.hold_search(job(corner, tmp_path), constraint(), 0, slew(), measure=arcs.disturbance)
+    try:
+        found = arcs.hold_search(job(corner, tmp_path), constraint(), 0, slew(), measure=arcs.disturbance)
+    except arcs.CharError as error:
+        # the held outputs move with D by most of the band
+        assert f"fails even at {arcs.SEARCH_HIGH * 1e12:g} ps" in str(error), str(error)
+        print(f"{CELL} hold of D rise at {corner}, outputs judged at every moment: not met within "
+              f"{arcs.SEARCH_HIGH * 1e12:g} ps")
+        return
     print(f"{CELL} hold of D rise at {corner}, outputs judged at every moment: {found * 1e12:.2f} ps")

@@ -1,12 +1,13 @@
 # ==============================================================================
 # test_sta_path.py : OpenSTA's chain of ten against ngspice
 # ==============================================================================
+import math
 import re
 
 import pytest
 
 from tailcheck import ROOT
-from tailcheck.char import chain, edges, runner
+from tailcheck.char import chain, driver, edges, runner
 from tailcheck.views import liberty
 from test_sta_chain import paths, sta
 
@@ -20,7 +21,7 @@ SENSES   = {True: "^", False: "v"}
 # Comparison
 # ------------------------------------------------------------------------------
 def library_thresholds(lib):
-    """Delay and slew shares of a Liberty file, which must agree for rise and fall."""
+    """Delay and slew shares of a Liberty file, each the same for rise and fall."""
     attributes = liberty.read(lib).attributes
     shares = {}
     for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
@@ -35,10 +36,8 @@ def library_thresholds(lib):
         if len(values) != 1:
             raise ValueError(f"{lib}: {name} differs between rise and fall")
         shares[name] = values.pop()
-    if shares["input_threshold_pct"] != shares["output_threshold_pct"]:
-        raise ValueError(f"{lib}: input and output thresholds differ")
-    return edges.Thresholds(delay=shares["output_threshold_pct"], lower=shares["slew_lower_threshold_pct"],
-                            upper=shares["slew_upper_threshold_pct"])
+    return edges.Thresholds(input=shares["input_threshold_pct"], output=shares["output_threshold_pct"],
+                            lower=shares["slew_lower_threshold_pct"], upper=shares["slew_upper_threshold_pct"])
 
 
 def path_fault(timed, simulated):
@@ -55,10 +54,15 @@ def path_fault(timed, simulated):
 # ------------------------------------------------------------------------------
 # Chain
 # ------------------------------------------------------------------------------
-@pytest.fixture(scope="module", params=["tt", "ss"])
-def simulated(request, tmp_path_factory):
-    corner = runner.corners()[request.param]
-    return request.param, chain.run(corner, tmp_path_factory.mktemp(f"chain_{request.param}"))
+@pytest.fixture(scope="module")
+def traces(tmp_path_factory):
+    corners = runner.corners()
+    return {name: chain.run(corners[name], tmp_path_factory.mktemp(f"chain_{name}")) for name in ("tt", "ss")}
+
+
+@pytest.fixture(params=["tt", "ss"])
+def simulated(request, traces):
+    return request.param, traces[request.param]
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
@@ -67,9 +71,22 @@ def test_tenth_arrival_against_ngspice(simulated, rising, tmp_path):
     lib    = LIBS / f"cml_{corner}.lib"
     timed  = paths(sta(lib, tmp_path))[SENSES[rising]]
     found  = chain.arrivals(trace, library_thresholds(lib), rising)
-    print(f"{corner} {SENSES[rising]}: " + ", ".join(
+    print(f"{corner} {SENSES[rising]}, OpenSTA against ngspice: " + ", ".join(
         f"x{k + 1} {t * 1e12:.1f}/{a * 1e12:.1f} ps" for k, ((_, t), (a, _)) in enumerate(zip(timed, found))))
     assert path_fault(timed[-1][1], found[-1][0]) is None, path_fault(timed[-1][1], found[-1][0])
+
+
+# ------------------------------------------------------------------------------
+# The characterisation's driver, from the same runs
+# ------------------------------------------------------------------------------
+def test_driver_waveform_is_the_generated_one(traces):
+    made, committed = driver.shape(traces[driver.SHAPE_AT]), driver.read_waveform()
+    assert [share for _, share in made] == [share for _, share in committed]
+    assert all(abs(a - b) <= 2 * 10 ** -driver.DIGITS for (a, _), (b, _) in zip(made, committed))
+
+
+def test_output_share_is_the_generated_one(traces):
+    assert driver.crossing(traces.values()) == pytest.approx(edges.OUTPUT_AT, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -97,7 +114,7 @@ def test_arrival_that_is_not_positive_fails(simulated):
 
 def test_thresholds_of_the_library():
     limits = library_thresholds(LIBS / "cml_tt.lib")
-    assert 0 < limits.lower < limits.delay < limits.upper < 1
+    assert 0 < limits.lower < min(limits.input, limits.output) <= max(limits.input, limits.output) < limits.upper < 1
 
 
 def test_thresholds_that_differ_between_edges_fail(tmp_path):
@@ -126,3 +143,61 @@ def test_garbled_chain_waveforms_fail(tmp_path):
     trace = {"time": [0.0, 1e-12], **{name: [1.0, 1.0] for name in chain.vectors()}}
     with pytest.raises(chain.ChainError, match="does not move"):
         chain.arrivals(trace, edges.thresholds(), True)
+
+
+# ------------------------------------------------------------------------------
+# Driver generator
+# ------------------------------------------------------------------------------
+def synthetic(width=5e-12):
+    """A chain trace whose ninth pair has a tanh edge at RISE_AT and a flat tenth stage."""
+    import math
+    time  = [k * 0.1e-12 for k in range(int(chain.STOP / 0.1e-12) + 1)]
+    trace = {"time": time, **{name: [1.0] * len(time) for name in chain.vectors()}}
+    true, comp = chain.nets(driver.SHAPE_STAGE)
+    trace[f"v({true})"] = [1.0 + 0.1 * math.tanh((t - chain.RISE_AT) / width) for t in time]
+    trace[f"v({comp})"] = [1.0 - 0.1 * math.tanh((t - chain.RISE_AT) / width) for t in time]
+    return trace
+
+
+def test_shape_of_a_known_edge():
+    points = dict((share, t) for t, share in driver.shape(synthetic()))
+    assert points[0.5] == pytest.approx(0.0, abs=1e-3)
+    assert points[0.7] - points[0.3] == pytest.approx(1.0, abs=1e-3)
+    # tanh: the 10 % to 90 % time is ln 9 / ln (7 / 3) of the 30 % to 70 % time
+    assert points[0.9] - points[0.1] == pytest.approx(math.log(9) / math.log(7 / 3), rel=1e-3)
+
+
+def test_pair_that_does_not_rise_fails():
+    trace = synthetic()
+    true, comp = chain.nets(driver.SHAPE_STAGE)
+    trace[f"v({true})"], trace[f"v({comp})"] = trace[f"v({comp})"], trace[f"v({true})"]
+    with pytest.raises(driver.DriverError, match="does not rise"):
+        driver.shape(trace)
+
+
+def test_file_without_waveform_fails(tmp_path):
+    path = tmp_path / "driver.toml"
+    path.write_text("[models]\n")
+    with pytest.raises(driver.DriverError, match="no \\[models\\] waveform"):
+        driver.read_waveform(path)
+
+
+@pytest.mark.parametrize("text, message", [("[models\n", "cannot read"),
+                                           ("[models]\nwaveform = [[0, 0], [1, 0.5]]\n", "not 0 to 1")],
+                         ids=["garbled", "bad_edge"])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "driver.toml"
+    path.write_text(text)
+    with pytest.raises(driver.DriverError, match=message):
+        driver.read_waveform(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(driver.DriverError, match="not found"):
+        driver.read_waveform(tmp_path / "none.toml")
+
+
+def test_written_file_reads_back(tmp_path):
+    path = tmp_path / "driver.toml"
+    path.write_text(driver.toml(driver.shape(synthetic())))
+    assert driver.read_waveform(path) == edges.Driver(driver.shape(synthetic())).points

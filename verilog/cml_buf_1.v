@@ -13,8 +13,8 @@ module cml_buf_1 (A, A_N, Y, Y_N, IREF, VDD, VSS);
     assign Y   = A;
     assign Y_N = A_N;
     specify
-        (A => Y) = (0.024985, 0.02961);
-        (A => Y_N) = (0.024985, 0.029611);
+        (A => Y) = (0.029001, 0.027917);
+        (A => Y_N) = (0.029001, 0.027918);
     endspecify
 endmodule
 `endcelldefine

@@ -17,12 +17,12 @@ module cml_dlat_1 (D, D_N, CK, CK_N, Q, Q_N, IREF, VDD, VSS);
     assign Q   = state;
     assign Q_N = !state;
     specify
-        (D => Q) = (0.074906, 0.073409);
-        (CK => Q) = (0.10063, 0.13315);
-        (D => Q_N) = (0.075159, 0.073678);
-        (CK => Q_N) = (0.1008, 0.13342);
-        $setuphold(negedge CK, posedge D, 0.038477, -0.0056641);
-        $setuphold(negedge CK, negedge D, 0.038672, -0.0056641);
+        (D => Q) = (0.085345, 0.072208);
+        (CK => Q) = (0.11023, 0.12576);
+        (D => Q_N) = (0.08562, 0.072427);
+        (CK => Q_N) = (0.11041, 0.12601);
+        $setuphold(negedge CK, posedge D, 0.040625, -0.0056641);
+        $setuphold(negedge CK, negedge D, 0.04082, -0.0056641);
     endspecify
 endmodule
 `endcelldefine

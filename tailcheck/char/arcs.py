@@ -64,7 +64,7 @@ def drive(setting, corner, limits, values, edges_by_pin):
         if pin not in values:
             raise PlanError(f"{setting.name}: no value for input {pin}")
         low, high = setting.level(pin, corner.vdd)
-        true, other = edges.waveforms(edges_by_pin.get(pin, []), values[pin], low, high, limits)
+        true, other = edges.waveforms(edges_by_pin.get(pin, []), values[pin], low, high, limits, setting.driver)
         lines += [f"v{pin} {pin} 0 {edges.pwl(true)}", f"v{comp} {comp} 0 {edges.pwl(other)}"]
     return lines
 
@@ -100,11 +100,11 @@ def transient(job, title, values, edges_by_pin, load, stop, steps=STEPS, state=N
         raise CharError(f"{title}: {error}") from None
 
 
-def placed(edge_list, limits):
-    """Edges moved so that the first ramp starts at LEAD; and the time the last one ends."""
-    shift = LEAD - edges.first_start(edge_list, limits)
+def placed(edge_list, limits, driver):
+    """Edges moved so that the first one starts at LEAD; and the time the last one ends."""
+    shift = LEAD - edges.first_start(edge_list, limits, driver)
     moved = [edges.Edge(e.pin, e.rising, e.cross + shift, e.slew) for e in edge_list]
-    return moved, edges.last_end(moved, limits)
+    return moved, edges.last_end(moved, limits, driver)
 
 
 # ------------------------------------------------------------------------------
@@ -120,7 +120,7 @@ def output_edge(trace, pin, rising, reference, limits, title):
         raise CharError(f"{what} settles from {values[0]:.4f} V to {values[-1]:.4f} V, "
                         f"not {'up' if rising else 'down'}")
     at    = lambda share: low + share * (high - low)
-    delay = waves.crossing(time, values, at(limits.delay), rising, what=what) - reference
+    delay = waves.crossing(time, values, at(limits.output), rising, what=what) - reference
     first, second = (limits.lower, limits.upper) if rising else (limits.upper, limits.lower)
     start = waves.crossing(time, values, at(first), rising, what=what)
     end   = waves.crossing(time, values, at(second), rising, after=start, what=what)
@@ -182,7 +182,7 @@ def arc_run(job, arc, value, slew, load, steps=STEPS, alone=False):
     title = (f"{setting.name} {arc.related} to {value}, slew {slew * 1e12:g} ps, load {load * 1e15:g} fF, "
              f"{corner.name}")
     edge  = edges.Edge(arc.related, rising, 0.0, slew)
-    (edge,), end = placed([edge], limits)
+    (edge,), end = placed([edge], limits, setting.driver)
     trace = transient(job, title, values, {arc.related: [edge]}, load, end + SETTLE, steps, state, alone)
 
     if state is not None and start_state(trace, setting) != state:
@@ -220,7 +220,7 @@ def data_to_output(job, constraint, value, offset, slew, steps=STEPS):
     values.update({constraint.related: 1, constraint.pin: 1 - value})
     clock = edges.Edge(constraint.related, False, 0.0, slew)
     data  = edges.Edge(constraint.pin, bool(value), -offset, slew)
-    (clock, data), end = placed([clock, data], limits)
+    (clock, data), end = placed([clock, data], limits, setting.driver)
     title = (f"{setting.name} setup {constraint.pin} {'rise' if value else 'fall'} at {offset * 1e12:.3f} ps, "
              f"slew {slew * 1e12:g} ps, {corner.name}")
     trace = transient(job, title, values, {clock.pin: [clock], data.pin: [data]}, 0.0, end + SETTLE, steps)
@@ -255,8 +255,9 @@ def stored_run(job, constraint, value, offset, slew, steps=STEPS):
     values.update({constraint.related: 1, constraint.pin: value})
 
     # clock at a fixed time, so that every run of a search shares one time base
-    length = edges.ramp_time(slew, limits)
-    clock  = edges.Edge(constraint.related, False, LEAD + length - SEARCH_LOW, slew)
+    lead   = setting.driver.lead(slew, limits)
+    length = setting.driver.length(slew, limits)
+    clock  = edges.Edge(constraint.related, False, LEAD + lead - SEARCH_LOW, slew)
     found  = {clock.pin: [clock]}
     if offset is not None:
         if not SEARCH_LOW <= offset <= SEARCH_HIGH:

@@ -12,9 +12,9 @@ OUTPUTS  = 4                            # of each cml_ibias_4
 IREF     = 50e-6                        # A, sunk from each cml_ibias_4
 SLEW     = 30e-12                       # s, the input edge
 RISE_AT  = 200e-12                      # s, crossing of the rising input pair
-FALL_AT  = 1200e-12                     # s, and of the falling one
-STOP     = 2200e-12
-STEP     = 0.25e-12
+FALL_AT  = 700e-12                      # s, and of the falling one
+STOP     = 1200e-12
+STEP     = 0.5e-12
 SETTLED  = 50e-12                       # before the next edge, where levels are read
 WAVES    = "chain.txt"
 
@@ -47,7 +47,7 @@ def deck(setting, corner, slew=SLEW, limits=None):
     true, _    = next(iter(setting.pairs.items()))
     low, high  = setting.level(true, corner.vdd)
     found      = [edges.Edge(true, True, RISE_AT, slew), edges.Edge(true, False, FALL_AT, slew)]
-    a, a_n     = edges.waveforms(found, 0, low, high, limits)
+    a, a_n     = edges.waveforms(found, 0, low, high, limits, edges.STRAIGHT)
     lines     += [f"va {nets(0)[0]} 0 {edges.pwl(a)}", f"van {nets(0)[1]} 0 {edges.pwl(a_n)}"]
 
     for stage in range(1, count + 1):
@@ -102,14 +102,14 @@ def edge_at(trace, net, rising, share, start, stop):
 def arrivals(trace, limits, rising):
     """Arrival at Y of x1 to x10 from the input's threshold, and each Y's slew, in s."""
     start, stop = (RISE_AT, FALL_AT) if rising else (FALL_AT, STOP + SETTLED)
-    reference   = edge_at(trace, nets(0)[0], rising, limits.delay, start, stop)
+    reference   = edge_at(trace, nets(0)[0], rising, limits.input, start, stop)
     found = []
     for stage in range(1, STAGES + 1):
         net    = nets(stage)[0]
         first, second = (limits.lower, limits.upper) if rising else (limits.upper, limits.lower)
         begin  = edge_at(trace, net, rising, first, start, stop)
         end    = edge_at(trace, net, rising, second, start, stop)
-        found.append((edge_at(trace, net, rising, limits.delay, start, stop) - reference, end - begin))
+        found.append((edge_at(trace, net, rising, limits.output, start, stop) - reference, end - begin))
     return found
 
 

@@ -118,7 +118,8 @@ def characterise(cells, corner_names, workers, runs=RUNS):
         tables[name] = {
             "generator":  GENERATOR,
             "corner":     {"name": name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
-            "thresholds": {"delay": limits.delay, "lower": limits.lower, "upper": limits.upper},
+            "thresholds": {"input": limits.input, "output": limits.output, "lower": limits.lower,
+                           "upper": limits.upper},
             "slews":      list(plan.SLEWS),
             "loads":      list(plan.LOADS),
             "constraint_slew": plan.middle(plan.SLEWS),

@@ -89,6 +89,7 @@ class Setting:
     outputs:  tuple = ()                # (true, complement)
     levels:   dict = field(default_factory=dict, hash=False)   # pin -> (low, high) texts
     fixture:  tuple = ()
+    driver:   edges.Driver = edges.STRAIGHT
 
     def complement(self, pin):
         if pin not in self.pairs:
@@ -133,8 +134,10 @@ def setting(cell, config=None, catalog=None):
     config  = read_config() if config is None else config
     catalog = catalog_module.load() if catalog is None else catalog
     models  = config.get("models", {})
-    if "waveform" in models:
-        raise PlanError("[models] waveform is set; the characterisation drives only the straight ramp")
+    try:
+        driver = edges.Driver(models["waveform"]) if "waveform" in models else edges.STRAIGHT
+    except edges.EdgeError as error:
+        raise PlanError(f"configuration: [models] {error}") from None
 
     entries = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
     if len(entries) != 1:
@@ -157,4 +160,5 @@ def setting(cell, config=None, catalog=None):
             raise PlanError(f"configuration: [[cell]] {cell} gives no two levels for {pin}")
     return Setting(name=cell, ports=catalogued.ports, pairs=inputs, outputs=outputs[0],
                    levels={pin: tuple(value) for pin, value in levels.items()},
-                   fixture=tuple(line.strip() for line in fixture.splitlines() if line.strip()))
+                   fixture=tuple(line.strip() for line in fixture.splitlines() if line.strip()),
+                   driver=driver)

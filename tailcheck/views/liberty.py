@@ -56,7 +56,7 @@ def shares(tables):
     """The thresholds of the tables, as shares of each pin's own swing."""
     found = tables.get("thresholds", {})
     try:
-        return edges.Thresholds(**{key: found[key] for key in ("delay", "lower", "upper")})
+        return edges.Thresholds(**{key: found[key] for key in ("input", "output", "lower", "upper")})
     except KeyError as error:
         raise LibertyError(f"tables: no {error.args[0]} threshold") from None
     except edges.EdgeError as error:
@@ -90,9 +90,9 @@ def header(tables, name):
               "  }",
               f"  default_operating_conditions : {corner['name']};"]
     for edge in ("rise", "fall"):
-        lines.append(f"  input_threshold_pct_{edge} : {100 * limits.delay:.6g};")
+        lines.append(f"  input_threshold_pct_{edge} : {100 * limits.input:.6g};")
     for edge in ("rise", "fall"):
-        lines.append(f"  output_threshold_pct_{edge} : {100 * limits.delay:.6g};")
+        lines.append(f"  output_threshold_pct_{edge} : {100 * limits.output:.6g};")
     for edge in ("rise", "fall"):
         lines.append(f"  slew_lower_threshold_pct_{edge} : {100 * limits.lower:.6g};")
     for edge in ("rise", "fall"):

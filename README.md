@@ -15,6 +15,7 @@ and the review record doc/design_review.rst. Everything not built yet, and every
     make          # install into .venv, draw every built cell, write views under build/
     make test     # everything CI runs, each step timed, ending with signoff run
     make char     # characterise the logic cells, build/lib/cml_tt.lib and cml_ss.lib (WORKERS=N)
+    make driver   # the characterisation's input edge, signoff/driver.toml, from a chain of cml_buf_1
     make views    # copy build/lef, build/lib and build/verilog into lef/, lib/ and verilog/
     make block    # place and route the block, build/block/cml_block/cml_block.{odb,def,gds,spef}, and its pairs
     make block NETLIST=FILE DESIGN=NAME ROWS=N   # any netlist of the library's cells, into build/block/NAME
