@@ -7,6 +7,7 @@ import pytest
 
 from tailcheck import ROOT
 from tailcheck.char import arcs, edges, hand, library, plan, runner
+from tailcheck.views import liberty
 
 TABLES  = ROOT / "build" / "tables"
 CELL    = "cml_dlat_1"
@@ -16,6 +17,10 @@ CUTS    = 9                             # 0.04 ps at the end
 TOL     = 1.0e-12                       # s
 MARGIN  = 2e-12                         # works this far inside the table's value
 SHORT   = 0.3                           # disturbed this share short of it
+LIBS    = ROOT / "lib"
+LOADED  = plan.middle(plan.LOADS)       # F on each of Q and Q_N
+SHARE   = 0.05                          # of the loaded setup, by which the Liberty's may fall short
+FLOOR   = 2e-12                         # s
 
 
 def job(corner, folder):
@@ -124,3 +129,73 @@ def test_hold_by_disturbance_at_every_moment(tmp_path, corner):
               f"{arcs.SEARCH_HIGH * 1e12:g} ps")
         return
     print(f"{CELL} hold of D rise at {corner}, outputs judged at every moment: {found * 1e12:.2f} ps")
+
+
+# ------------------------------------------------------------------------------
+# Setup with the tables' middle load on Q and Q_N, against the Liberty
+# ------------------------------------------------------------------------------
+def liberty_constraint(lib, kind, value):
+    """A constraint of D at the closing CK edge in a Liberty file, in s."""
+    found = [t for t in liberty.read(lib).child("cell", CELL).child("pin", constraint().pin).children("timing")
+             if t.attributes.get("related_pin") == constraint().related
+             and t.attributes.get("timing_type") == f"{kind}_falling"]
+    if len(found) != 1:
+        raise ValueError(f"{lib}: {len(found)} {kind}_falling groups of {constraint().pin}")
+    group = found[0].children(f"{'rise' if value else 'fall'}_constraint")
+    if len(group) != 1:
+        raise ValueError(f"{lib}: no single {'rise' if value else 'fall'}_constraint in {kind}_falling")
+    rows = liberty.numbers(group[0].attributes.get("values", []))
+    try:
+        return float(rows[0][0]) * 1e-9
+    except (IndexError, ValueError):
+        raise ValueError(f"{lib}: {kind}_falling values {rows} are not a number") from None
+
+
+def setup_fault(listed, loaded):
+    """What is wrong with a Liberty setup against the loaded search, or None; only a shorter one fails."""
+    allowed = max(SHARE * abs(loaded), FLOOR)
+    if listed >= loaded - allowed:
+        return None
+    return (f"Liberty setup {listed * 1e12:.2f} ps against {loaded * 1e12:.2f} ps with "
+            f"{LOADED * 1e15:g} fF on Q and Q_N, {(listed - loaded) * 1e12:+.2f} ps, allowed {allowed * 1e12:.2f} ps")
+
+
+@pytest.mark.parametrize("value", [1, 0], ids=["rise", "fall"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_loaded_setup_against_liberty(tmp_path, corner, value):
+    listed = liberty_constraint(LIBS / f"cml_{corner}.lib", "setup", value)
+    loaded = arcs.setup_search(job(corner, tmp_path), constraint(), value, slew(), load=LOADED)
+    print(f"{CELL} setup of D {'rise' if value else 'fall'} at {corner}: Liberty {listed * 1e12:.2f} ps, "
+          f"{LOADED * 1e15:g} fF on Q and Q_N {loaded * 1e12:.2f} ps")
+    assert setup_fault(listed, loaded) is None, setup_fault(listed, loaded)
+
+
+@pytest.mark.parametrize("listed, loaded", [(52.24e-12, 55e-12), (37.9e-12, 40e-12)],
+                         ids=["past_share", "past_floor"])
+def test_setup_just_short_of_limit_fails(listed, loaded):
+    assert setup_fault(listed, loaded)
+
+
+@pytest.mark.parametrize("listed, loaded", [(52.26e-12, 55e-12), (38.1e-12, 40e-12), (80e-12, 55e-12)],
+                         ids=["inside_share", "inside_floor", "longer"])
+def test_setup_inside_limit_or_longer_passes(listed, loaded):
+    assert setup_fault(listed, loaded) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ("values (\"0.040625\");", None), ("values (\"early\");", "not a number"),
+    ("", "not a number")], ids=["intact", "garbled", "missing"])
+def test_liberty_setup_read(tmp_path, text, message):
+    source = (LIBS / "cml_tt.lib").read_text()
+    head, tail = source.split("timing_type : setup_falling;", 1)
+    rise, rest = tail.split("rise_constraint (constraint_1x1) {", 1)
+    entry, rest = rest.split("}", 1)
+    path = tmp_path / "cml_tt.lib"
+    path.write_text(head + "timing_type : setup_falling;" + rise + "rise_constraint (constraint_1x1) {\n"
+                    + "          " + text + "\n        }" + rest)
+    if message is None:
+        assert liberty_constraint(path, "setup", 1) == pytest.approx(liberty_constraint(LIBS / "cml_tt.lib",
+                                                                                       "setup", 1))
+    else:
+        with pytest.raises(ValueError, match=message):
+            liberty_constraint(path, "setup", 1)

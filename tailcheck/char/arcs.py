@@ -212,9 +212,9 @@ def output_cross(trace, outputs, rising, after=0.0, what="outputs"):
     return waves.crossing(trace["time"], [a - b for a, b in zip(true, comp)], 0.0, rising, after, what)
 
 
-def data_to_output(job, constraint, value, offset, slew, steps=STEPS):
+def data_to_output(job, constraint, value, offset, slew, steps=STEPS, load=0.0):
     """Delay from a data edge to value, offset before the closing clock edge, to the outputs' crossing,
-    in s; None when the latch does not store value."""
+    in s, load on each output; None when the latch does not store value."""
     setting, corner, limits = job.setting, job.corner, job.limits
     values = {pin: 0 for pin in setting.pairs}
     values.update({constraint.related: 1, constraint.pin: 1 - value})
@@ -222,8 +222,8 @@ def data_to_output(job, constraint, value, offset, slew, steps=STEPS):
     data  = edges.Edge(constraint.pin, bool(value), -offset, slew)
     (clock, data), end = placed([clock, data], limits, setting.driver)
     title = (f"{setting.name} setup {constraint.pin} {'rise' if value else 'fall'} at {offset * 1e12:.3f} ps, "
-             f"slew {slew * 1e12:g} ps, {corner.name}")
-    trace = transient(job, title, values, {clock.pin: [clock], data.pin: [data]}, 0.0, end + SETTLE, steps)
+             f"slew {slew * 1e12:g} ps, load {load * 1e15:g} fF, {corner.name}")
+    trace = transient(job, title, values, {clock.pin: [clock], data.pin: [data]}, load, end + SETTLE, steps)
 
     if start_state(trace, setting) != 1 - value:
         raise CharError(f"{title}: the outputs do not start in state {1 - value}")
@@ -233,23 +233,23 @@ def data_to_output(job, constraint, value, offset, slew, steps=STEPS):
 
 
 def setup_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS,
-                 steps=STEPS):
+                 steps=STEPS, load=0.0):
     """Least offset of a data edge before the closing clock edge at which value is stored and the
     data-to-output delay has grown at most PUSH_OUT over its value with the edge SEARCH_HIGH early, in s."""
     what = f"{job.setting.name} setup of {constraint.pin} {'rise' if value else 'fall'} at {job.corner.name}"
-    far  = data_to_output(job, constraint, value, SEARCH_HIGH, slew, steps)
+    far  = data_to_output(job, constraint, value, SEARCH_HIGH, slew, steps, load)
     if far is None:
         raise CharError(f"{what}: {value} is not stored with the data edge {SEARCH_HIGH * 1e12:g} ps early")
 
     def works(offset):
-        delay = data_to_output(job, constraint, value, offset, slew, steps)
+        delay = data_to_output(job, constraint, value, offset, slew, steps, load)
         return delay is not None and delay <= (1 + PUSH_OUT) * far
     return bisect(works, low, high, cuts, what)
 
 
-def stored_run(job, constraint, value, offset, slew, steps=STEPS):
+def stored_run(job, constraint, value, offset, slew, steps=STEPS, load=0.0):
     """Waveforms of the outputs storing value through the closing clock edge, the data leaving value offset
-    after that edge (offset None: no data change)."""
+    after that edge (offset None: no data change), load on each output."""
     setting, corner, limits = job.setting, job.corner, job.limits
     values = {pin: 0 for pin in setting.pairs}
     values.update({constraint.related: 1, constraint.pin: value})
@@ -265,8 +265,9 @@ def stored_run(job, constraint, value, offset, slew, steps=STEPS):
         found[constraint.pin] = [edges.Edge(constraint.pin, not value, clock.cross + offset, slew)]
     stop  = clock.cross + SEARCH_HIGH + length + SETTLE
     title = (f"{setting.name} hold {constraint.pin} {'fall' if value else 'rise'} at "
-             f"{'none' if offset is None else f'{offset * 1e12:.3f} ps'}, slew {slew * 1e12:g} ps, {corner.name}")
-    trace = transient(job, title, values, found, 0.0, stop, steps)
+             f"{'none' if offset is None else f'{offset * 1e12:.3f} ps'}, slew {slew * 1e12:g} ps, "
+             f"load {load * 1e15:g} fF, {corner.name}")
+    trace = transient(job, title, values, found, load, stop, steps)
     if start_state(trace, setting) != value:
         raise CharError(f"{title}: the outputs do not start in state {value}")
     return trace
@@ -297,14 +298,14 @@ def swing_of(trace, outputs):
 
 
 def hold_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, steps=STEPS,
-                measure=shift):
+                measure=shift, load=0.0):
     """Least offset of a data change after the closing clock edge that leaves both stored outputs within
     DISTURB of their swing of a run with no data change, in s; value is the stored value. The outputs are
     judged where they settle (shift), or at every moment of the run (disturbance)."""
     what      = f"{job.setting.name} hold of {constraint.pin} {'fall' if value else 'rise'} at {job.corner.name}"
-    reference = stored_run(job, constraint, value, None, slew, steps)
+    reference = stored_run(job, constraint, value, None, slew, steps, load)
     allowed   = DISTURB * swing_of(reference, job.setting.outputs)
-    return bisect(lambda offset: measure(stored_run(job, constraint, value, offset, slew, steps), reference,
+    return bisect(lambda offset: measure(stored_run(job, constraint, value, offset, slew, steps, load), reference,
                                          job.setting.outputs) <= allowed, low, high, cuts, what)
 
 
@@ -323,12 +324,12 @@ def bisect(works, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, what="cons
     return high
 
 
-def constraint_search(job, constraint, kind, value, slew):
-    """Setup or hold of a data edge to value at the closing clock edge, in s."""
+def constraint_search(job, constraint, kind, value, slew, load=0.0):
+    """Setup or hold of a data edge to value at the closing clock edge, load on each output, in s."""
     if kind == "setup":
-        return setup_search(job, constraint, value, slew)
+        return setup_search(job, constraint, value, slew, load=load)
     if kind == "hold":
-        return hold_search(job, constraint, 1 - value, slew)
+        return hold_search(job, constraint, 1 - value, slew, load=load)
     raise PlanError(f"{job.setting.name}: constraint kind {kind}")
 
 
