@@ -961,8 +961,10 @@ core by default). The other figures are defined as follows.
 ------------------
 
 Setup and hold of cml_dlat_1 are single values at the middle slew of 30 ps, for data and clock, and are
-found by bisection from -400 ps to 400 ps in 12 steps (0.2 ps). Both are measured from the crossing of
-the closing (falling) clock pair to the crossing of the data pair.
+found by bisection from -400 ps to 400 ps in 12 steps (0.2 ps). Setup is taken with the tables' middle
+load of 8 fF on each of Q and Q_N, and hold with their least load of 2 fF, because the push-out that sets
+the setup grows with the load and the hold that the latch needs shrinks with it. Both are measured from
+the crossing of the closing (falling) clock pair to the crossing of the data pair.
 
 - Setup is the least offset of the data edge before the closing clock edge at which the new value is
   stored and the delay from the data edge to the crossing of Q and Q_N has grown by at most 10 % over its
@@ -976,10 +978,15 @@ vdd - 0.28 V the clock device that should be off still passes current into the t
 tt and 8 uA at ss, from the shift of the held levels over R_load), so a change of D moves both held
 outputs by 15.6 and 17.2 mV at tt and 27.6 and 30.5 mV at ss (DC operating points with CK low; with CK at
 vdd - 0.6 V the outputs do not move). Judged at every moment of the run, the 10 % band (37.4 mV at ss) is
-met only by a data change 142.6 ps or more after the closing edge at tt and by none up to 400 ps at ss
-(``tests/test_constraints.py``), since the held outputs move with D by most of that band. The settled
+met only by a data change 130.7 ps or more after the closing edge at tt and 327.0 ps or more at ss, with
+2 fF on each output (``tests/test_constraints.py``), since the held outputs move with D by most of that
+band. The settled
 outputs at ss stay 8.2 % of their swing away from the run with no data change, so the hold criterion has
 1.8 % of the swing to spare there.
+
+The hold searches of ``tailcheck.char.arcs`` on the netlists of this characterisation give -24.0 ps at tt
+and -19.7 ps at ss with 8 fF on each output, and -5.7 ps and -0.4 ps with none. A latch whose outputs
+carry less than 2 fF therefore needs more hold than the Liberty gives, and one with more needs less.
 
 7.4 cml_buf_1
 -------------
@@ -1138,16 +1145,16 @@ is higher with CK low than with CK high.
    * - Internal energy in Liberty, from CK, each of Q and Q_N, rise or fall
      - -7.22 fJ
      - -5.67 fJ
-   * - Setup of D, rising and falling
-     - 40.6 ps, 40.8 ps
-     - 44.3 ps, 44.3 ps
-   * - Hold of D, rising and falling
-     - -5.7 ps, -5.7 ps
-     - -0.4 ps, -0.4 ps
+   * - Setup of D, rising and falling, 8 fF on Q and Q_N
+     - 58.0 ps, 58.0 ps
+     - 64.1 ps, 64.3 ps
+   * - Hold of D, rising and falling, 2 fF on Q and Q_N
+     - -10.4 ps, -10.4 ps
+     - -5.5 ps, -5.5 ps
 
-A data edge must therefore reach the latch about 40.6 ps before the clock pair crosses at tt, and may
-change again from 5.7 ps before it, since the hold is negative. Setup and hold together leave an
-aperture of 35.0 ps at tt and 44.0 ps at ss. The clock-to-output delay of a preceding latch (110.2 ps at
+A data edge must therefore reach a latch that drives 8 fF about 58.0 ps before the clock pair crosses at
+tt (64.1 ps at ss), and may change again from 10.4 ps before it, since the hold is negative. Setup and
+hold together leave an aperture of 47.7 ps at tt and 58.6 ps at ss. The clock-to-output delay of a preceding latch (110.2 ps at
 tt) is far longer than the hold, so a chain of latches on opposite clock phases meets hold.
 
 7.6 Cross-checks
@@ -1210,13 +1217,13 @@ is shown to fail on a wrong input in the tests named in section 7. The compariso
      - -1.75 uW (-64.97 plus 63.22 uW)
      - -1.88 uW
      - 35 % of the switching power, 22.1 uW
-   * - Setup of a rising D at tt
-     - 40.63 ps
-     - 40.63 ps, a search with 4x the steps and 0.04 ps bisection
+   * - Setup of a rising D at tt, 8 fF on Q and Q_N
+     - 58.01 ps
+     - 57.97 ps, a search with 4x the steps and 0.04 ps bisection
      - 1 ps
-   * - Hold of a rising D at tt
-     - -5.66 ps
-     - -5.70 ps, a search with 4x the steps and 0.04 ps bisection
+   * - Hold of a rising D at tt, 2 fF on Q and Q_N
+     - -10.35 ps
+     - -10.47 ps, a search with 4x the steps and 0.04 ps bisection
      - 1 ps
 
 The latch also works with its data 2 ps inside each value, and fails the same criterion 30 % short of

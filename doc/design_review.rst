@@ -289,6 +289,12 @@ The table below gives what the build of the central cells found beyond the two r
      - major
      - Driver edge from the chain; outputs timed at 53.8 %.
      - ``tests/test_sta_path.py``.
+   * - B7
+     - cml_dlat_1's setup was searched with nothing on Q and Q_N, 17 ps short at 8 fF. A hold taken at
+       8 fF failed the sign-off's check.
+     - major
+     - Setup at 8 fF, hold at 2 fF.
+     - ``tests/test_constraints.py``.
 
 5 Findings of the review of the first cells
 ===========================================

@@ -18,7 +18,7 @@ TOL     = 1.0e-12                       # s
 MARGIN  = 2e-12                         # works this far inside the table's value
 SHORT   = 0.3                           # disturbed this share short of it
 LIBS    = ROOT / "lib"
-LOADED  = plan.middle(plan.LOADS)       # F on each of Q and Q_N
+LOADED  = plan.SETUP_LOAD               # F on each of Q and Q_N
 SHARE   = 0.05                          # of the loaded setup, by which the Liberty's may fall short
 FLOOR   = 2e-12                         # s
 
@@ -58,9 +58,9 @@ def searches(tmp_path_factory):
         found = {
             "setup": setup, "hold": hold,
             "setup_finer": pool.submit(arcs.setup_search, job("tt", base / "setup"), constraint(), 1, slew(),
-                                       setup - BRACKET, setup + BRACKET, CUTS, steps),
+                                       setup - BRACKET, setup + BRACKET, CUTS, steps, load=LOADED),
             "hold_finer":  pool.submit(arcs.hold_search, job("tt", base / "hold"), constraint(), 0, slew(),
-                                       hold - BRACKET, hold + BRACKET, CUTS, steps),
+                                       hold - BRACKET, hold + BRACKET, CUTS, steps, load=plan.HOLD_LOAD),
         }
         yield found
 
@@ -68,16 +68,16 @@ def searches(tmp_path_factory):
 def setup_works(folder, offset):
     """Whether a rising D offset before the closing edge is stored within the push-out."""
     found = job("tt", folder)
-    far   = arcs.data_to_output(found, constraint(), 1, arcs.SEARCH_HIGH, slew())
-    delay = arcs.data_to_output(found, constraint(), 1, offset, slew())
+    far   = arcs.data_to_output(found, constraint(), 1, arcs.SEARCH_HIGH, slew(), load=LOADED)
+    delay = arcs.data_to_output(found, constraint(), 1, offset, slew(), load=LOADED)
     return delay is not None and delay <= (1 + arcs.PUSH_OUT) * far
 
 
 def hold_works(folder, offset):
     """Whether a stored 0 stays within the disturbance band with D rising offset after the closing edge."""
     found     = job("tt", folder)
-    reference = arcs.stored_run(found, constraint(), 0, None, slew())
-    moved     = arcs.stored_run(found, constraint(), 0, offset, slew())
+    reference = arcs.stored_run(found, constraint(), 0, None, slew(), load=plan.HOLD_LOAD)
+    moved     = arcs.stored_run(found, constraint(), 0, offset, slew(), load=plan.HOLD_LOAD)
     return arcs.shift(moved, reference, found.setting.outputs) <= \
         arcs.DISTURB * arcs.swing_of(reference, found.setting.outputs)
 
@@ -110,8 +110,8 @@ def test_latch_works_inside_and_is_disturbed_short(searches, tmp_path, kind, wor
 
 def test_setup_reference_is_far_from_the_edge(tmp_path):
     found  = job("tt", tmp_path)
-    far    = arcs.data_to_output(found, constraint(), 1, arcs.SEARCH_HIGH, slew())
-    farther = arcs.data_to_output(found, constraint(), 1, 2 * arcs.SEARCH_HIGH, slew())
+    far    = arcs.data_to_output(found, constraint(), 1, arcs.SEARCH_HIGH, slew(), load=LOADED)
+    farther = arcs.data_to_output(found, constraint(), 1, 2 * arcs.SEARCH_HIGH, slew(), load=LOADED)
     assert farther == pytest.approx(far, rel=0.01)
 
 
@@ -121,7 +121,8 @@ def test_setup_reference_is_far_from_the_edge(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_hold_by_disturbance_at_every_moment(tmp_path, corner):
     try:
-        found = arcs.hold_search(job(corner, tmp_path), constraint(), 0, slew(), measure=arcs.disturbance)
+        found = arcs.hold_search(job(corner, tmp_path), constraint(), 0, slew(), measure=arcs.disturbance,
+                                 load=plan.HOLD_LOAD)
     except arcs.CharError as error:
         # the held outputs move with D by most of the band
         assert f"fails even at {arcs.SEARCH_HIGH * 1e12:g} ps" in str(error), str(error)
@@ -183,7 +184,7 @@ def test_setup_inside_limit_or_longer_passes(listed, loaded):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("values (\"0.040625\");", None), ("values (\"early\");", "not a number"),
+    (None, None), ("values (\"early\");", "not a number"),
     ("", "not a number")], ids=["intact", "garbled", "missing"])
 def test_liberty_setup_read(tmp_path, text, message):
     source = (LIBS / "cml_tt.lib").read_text()
@@ -191,6 +192,7 @@ def test_liberty_setup_read(tmp_path, text, message):
     rise, rest = tail.split("rise_constraint (constraint_1x1) {", 1)
     entry, rest = rest.split("}", 1)
     path = tmp_path / "cml_tt.lib"
+    text  = entry.strip() if text is None else text
     path.write_text(head + "timing_type : setup_falling;" + rise + "rise_constraint (constraint_1x1) {\n"
                     + "          " + text + "\n        }" + rest)
     if message is None:

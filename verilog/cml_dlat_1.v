@@ -21,8 +21,8 @@ module cml_dlat_1 (D, D_N, CK, CK_N, Q, Q_N, IREF, VDD, VSS);
         (CK => Q) = (0.11023, 0.12576);
         (D => Q_N) = (0.08562, 0.072427);
         (CK => Q_N) = (0.11041, 0.12601);
-        $setuphold(negedge CK, posedge D, 0.040625, -0.0056641);
-        $setuphold(negedge CK, negedge D, 0.04082, -0.0056641);
+        $setuphold(negedge CK, posedge D, 0.058008, -0.010352);
+        $setuphold(negedge CK, negedge D, 0.058008, -0.010352);
     endspecify
 endmodule
 `endcelldefine

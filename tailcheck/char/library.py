@@ -72,7 +72,8 @@ def perform(task, setting, corner, limits, run_dir):
     if task.kind == "search":
         pin, kind, value = task.args
         constraint = next(c for c in cell_plan.constraints if c.pin == pin)
-        return task, arcs.constraint_search(job, constraint, kind, value, plan.middle(plan.SLEWS))
+        load = plan.SETUP_LOAD if kind == "setup" else plan.HOLD_LOAD
+        return task, arcs.constraint_search(job, constraint, kind, value, plan.middle(plan.SLEWS), load)
     if task.kind == "static":
         return task, arcs.static_power(job, task.args[0])
     raise plan.PlanError(f"task kind {task.kind}")
@@ -123,6 +124,8 @@ def characterise(cells, corner_names, workers, runs=RUNS):
             "slews":      list(plan.SLEWS),
             "loads":      list(plan.LOADS),
             "constraint_slew": plan.middle(plan.SLEWS),
+            "setup_load": plan.SETUP_LOAD,
+            "hold_load":  plan.HOLD_LOAD,
             "workers":    workers,
             "wall_s":     wall,
             "cells":      {cell: assemble(cell, settings[cell], corner,

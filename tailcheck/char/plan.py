@@ -16,6 +16,10 @@ RISING_EDGE   = "rising_edge"
 SLEWS = (10e-12, 30e-12, 100e-12)
 LOADS = (2e-15, 8e-15, 24e-15)
 
+# constraint loads on each output; setup grows with the load and hold shrinks
+SETUP_LOAD = LOADS[1]
+HOLD_LOAD  = LOADS[0]
+
 
 class PlanError(Exception):
     """A cell or configuration the characterisation cannot plan."""
