@@ -119,9 +119,10 @@ qa_netlist: install
 kitlvs: gds
 	$(BIN)/python -m tailcheck.kitlvs --pending signoff/pending $(CELLS)
 
-# after make block and make signoff: the divider test reads the sign-off's bisection
+# after make block and make signoff: the divider test reads the sign-off's bisection;
+# the chain tests share one worker
 pytest: all extract
-	$(BIN)/pytest -q -n $(WORKERS)
+	$(BIN)/pytest -q -n $(WORKERS) --dist loadgroup
 
 # after make block, whose GDS the routed check reads
 signoff: all extract

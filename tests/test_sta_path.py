@@ -3,6 +3,7 @@
 # ==============================================================================
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -15,6 +16,9 @@ LIBS     = ROOT / "lib"
 SHARE    = 0.05                         # of the ngspice arrival
 FLOOR    = 2e-12                        # s
 SENSES   = {True: "^", False: "v"}
+
+# one worker runs the chains for every test here
+pytestmark = pytest.mark.xdist_group("chain")
 
 
 # ------------------------------------------------------------------------------
@@ -57,7 +61,10 @@ def path_fault(timed, simulated):
 @pytest.fixture(scope="module")
 def traces(tmp_path_factory):
     corners = runner.corners()
-    return {name: chain.run(corners[name], tmp_path_factory.mktemp(f"chain_{name}")) for name in ("tt", "ss")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(chain.run, corners[name], tmp_path_factory.mktemp(f"chain_{name}"))
+                for name in ("tt", "ss")}
+        return {name: run.result() for name, run in runs.items()}
 
 
 @pytest.fixture(params=["tt", "ss"])
