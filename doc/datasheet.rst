@@ -1245,11 +1245,11 @@ the whole internal energy, fail the second comparison.
 7.7 Run time
 ------------
 
-The characterisation of both cells at both corners took 82.5 s on 2 workers in the run of section 8
-(85.7 s for the CI step ``make char``). It makes 244 ngspice runs: 108 arc transients, 16 operating
+The characterisation of both cells at both corners took 176.3 s for the CI step ``make char`` on 2
+workers in the run of section 8. It makes 244 ngspice runs: 108 arc transients, 16 operating
 points and 120 transients of the setup and hold searches (15 for each of eight searches). The
 specification gives the whole library's characterisation 14 minutes on 2 cores, so these two cells take
-9.8 % of it. The sign-off's checks of the views in the same run are timed below; they ran side by side
+21 % of it. The sign-off's checks of the views in the same run are timed below; they ran side by side
 within the signoff step.
 
 .. list-table::
@@ -1260,20 +1260,20 @@ within the signoff step.
      - Wall time
      - Items
    * - signoff logic
-     - 27 s
+     - 82 s
      - 18 items
    * - signoff liberty
-     - 1 s
+     - 2 s
      - 42 items
    * - signoff arcs
-     - 69 s
-     - 150 items
+     - 149 s
+     - 138 items
 
 8 Run time
 ==========
 
 The wall time of each CI step in one run of ``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit 7869c94 on 2026-12-23, with an empty HOME, on two cores while other runs shared the machine, is
+commit dc153df on 2026-12-23, with an empty HOME, on two cores, is
 given below against the budget of the specification. The characterisation and pytest ran with two
 workers, one a core, and the router with two threads.
 
@@ -1285,43 +1285,43 @@ workers, one a core, and the router with two threads.
      - Wall time
      - Budget
    * - install (venv, pip)
-     - 12.7 s
+     - 25.7 s
      - 2 min
    * - draw and LEF
-     - 0.9 s
+     - 1.8 s
      - 5 min with extraction and the QA decks
    * - extract
-     - 1.7 s
+     - 3.4 s
      - (as above)
    * - QA rules R1 and R2, library
-     - 1.3 s
+     - 2.2 s
      - (as above)
    * - QA rules R1 and R2, sg13g2_stdcell
-     - 2.8 s
+     - 5.5 s
      - (as above)
    * - kit LVS, four cells
-     - 17.5 s
+     - 22.4 s
      - (as above)
    * - block, netlist judged, place and route, merge, check and pair figures
-     - 29.5 s
+     - 70.6 s
      - 10 min
    * - QA rules on the block and its netlist
-     - 1.6 s
+     - 3.0 s
      - (with the QA decks above)
    * - characterisation, two cells at two corners
-     - 81.8 s
+     - 176.3 s
      - 14 min
    * - Verilog models
-     - 0.5 s
+     - 1.1 s
      - (with the characterisation)
    * - signoff run, four faults included
-     - 157.9 s
+     - 315.5 s
      - 17 min
-   * - pytest, 1002 tests and two listed misses, two workers
-     - 234.5 s
+   * - pytest, 1067 tests and two listed misses, two workers
+     - 629.6 s
      - 10 min
    * - make test in all
-     - 543 s
+     - 1257 s
      - 60 min
 
 The wall time of each check of ``signoff run`` in the same run is given below, as the sign-off prints
@@ -1335,40 +1335,44 @@ it to the second. Checks not listed took under 0.5 s.
      - Wall time
      - Items
    * - spec
-     - 149 s
+     - 300 s
      - 28 rows, twelve testbench runs and four wiring reads
    * - arcs
-     - 59 s
-     - 150 items at tt and ss
+     - 149 s
+     - 138 items at tt and ss
    * - logic
-     - 40 s
+     - 82 s
      - 18 items at tt and ss
    * - abutment
-     - 39 s
+     - 76 s
      - side-by-side junctions in 7 rows
    * - routed
-     - 32 s
+     - 60 s
      - DRC and LVS of the block
    * - drc
-     - 28 s
+     - 42 s
      - four cells
    * - faults
-     - 7 s
+     - 10 s
      - four faults: three remake cml_buf_1 in a copy, one reads the block netlist
    * - lvs
-     - 2 s
+     - 3 s
      - four cells
    * - pex
-     - 2 s
+     - 3 s
      - four cells
    * - liberty
-     - 1 s
+     - 2 s
      - 42 items
 
 The checks add up to more than the step, because the sign-off runs some of them side by side. The run
 ended with SIGNOFF PASS; the lock check has nothing to compare in a clone that has no locked copy beside
-it. pytest takes 3.9 min of its 10 min budget on two cores; it no longer routes a block for each cell,
-since the router-access test reads the block run of ``make block``. The two routed divider runs of
+it. pytest takes 10.5 min against its 10 min budget on two cores, a listed miss in ``signoff/pending``
+(578.8 s in the CI run of commit 3763f84). Every step took longer than in the run of commit 7869c94 (the
+install 25.7 s against 12.7 s, the block 70.6 s against 29.5 s), so part of the growth lies in the
+machine. Since then the characterisation, the sign-off's arcs check and the tests that repeat its runs
+drive the 33-point edge of section 7.1, and pytest adds the chain of ``tests/test_sta_path.py`` and four
+loaded setup searches. The two routed divider runs of
 ``tests/test_routed_landing.py`` took 68.5 s of wall time together in a run of that file alone with two
 workers, on the working tree that became commit 7869c94. The OpenSTA chain and its ngspice power run
 (``tests/test_sta_chain.py``) and the setup and hold searches (``tests/test_constraints.py``) took 98.7 s
