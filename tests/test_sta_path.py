@@ -157,7 +157,6 @@ def test_garbled_chain_waveforms_fail(tmp_path):
 # ------------------------------------------------------------------------------
 def synthetic(width=5e-12):
     """A chain trace whose ninth pair has a tanh edge at RISE_AT and a flat tenth stage."""
-    import math
     time  = [k * 0.1e-12 for k in range(int(chain.STOP / 0.1e-12) + 1)]
     trace = {"time": time, **{name: [1.0] * len(time) for name in chain.vectors()}}
     true, comp = chain.nets(driver.SHAPE_STAGE)

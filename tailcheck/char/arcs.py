@@ -11,8 +11,8 @@ from tailcheck.char.plan import COMBINATIONAL, RISING_EDGE, PlanError
 NETLISTS = ROOT / "build" / "extracted"
 WAVES    = "waves.txt"
 STEPS    = 500                          # time steps of every transient
-LEAD     = 20e-12                       # before the first ramp
-SETTLE   = 1.2e-9                       # after the last ramp
+LEAD     = 20e-12                       # before the first edge
+SETTLE   = 1.2e-9                       # after the last edge
 OPTIONS  = ".option method=gear reltol=1e-4"
 
 # constraint search
@@ -58,7 +58,7 @@ def circuit(setting, load, alone=False):
 
 
 def drive(setting, corner, limits, values, edges_by_pin):
-    """Sources of every input pair: a level, or ramps from a start value."""
+    """Sources of every input pair: a level, or edges from a start value."""
     lines = []
     for pin, comp in setting.pairs.items():
         if pin not in values:
@@ -212,7 +212,7 @@ def output_cross(trace, outputs, rising, after=0.0, what="outputs"):
     return waves.crossing(trace["time"], [a - b for a, b in zip(true, comp)], 0.0, rising, after, what)
 
 
-def data_to_output(job, constraint, value, offset, slew, steps=STEPS, load=0.0):
+def data_to_output(job, constraint, value, offset, slew, steps=STEPS, *, load):
     """Delay from a data edge to value, offset before the closing clock edge, to the outputs' crossing,
     in s, load on each output; None when the latch does not store value."""
     setting, corner, limits = job.setting, job.corner, job.limits
@@ -233,21 +233,21 @@ def data_to_output(job, constraint, value, offset, slew, steps=STEPS, load=0.0):
 
 
 def setup_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS,
-                 steps=STEPS, load=0.0):
+                 steps=STEPS, *, load):
     """Least offset of a data edge before the closing clock edge at which value is stored and the
     data-to-output delay has grown at most PUSH_OUT over its value with the edge SEARCH_HIGH early, in s."""
     what = f"{job.setting.name} setup of {constraint.pin} {'rise' if value else 'fall'} at {job.corner.name}"
-    far  = data_to_output(job, constraint, value, SEARCH_HIGH, slew, steps, load)
+    far  = data_to_output(job, constraint, value, SEARCH_HIGH, slew, steps, load=load)
     if far is None:
         raise CharError(f"{what}: {value} is not stored with the data edge {SEARCH_HIGH * 1e12:g} ps early")
 
     def works(offset):
-        delay = data_to_output(job, constraint, value, offset, slew, steps, load)
+        delay = data_to_output(job, constraint, value, offset, slew, steps, load=load)
         return delay is not None and delay <= (1 + PUSH_OUT) * far
     return bisect(works, low, high, cuts, what)
 
 
-def stored_run(job, constraint, value, offset, slew, steps=STEPS, load=0.0):
+def stored_run(job, constraint, value, offset, slew, steps=STEPS, *, load):
     """Waveforms of the outputs storing value through the closing clock edge, the data leaving value offset
     after that edge (offset None: no data change), load on each output."""
     setting, corner, limits = job.setting, job.corner, job.limits
@@ -298,14 +298,14 @@ def swing_of(trace, outputs):
 
 
 def hold_search(job, constraint, value, slew, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, steps=STEPS,
-                measure=shift, load=0.0):
+                measure=shift, *, load):
     """Least offset of a data change after the closing clock edge that leaves both stored outputs within
     DISTURB of their swing of a run with no data change, in s; value is the stored value. The outputs are
     judged where they settle (shift), or at every moment of the run (disturbance)."""
     what      = f"{job.setting.name} hold of {constraint.pin} {'fall' if value else 'rise'} at {job.corner.name}"
-    reference = stored_run(job, constraint, value, None, slew, steps, load)
+    reference = stored_run(job, constraint, value, None, slew, steps, load=load)
     allowed   = DISTURB * swing_of(reference, job.setting.outputs)
-    return bisect(lambda offset: measure(stored_run(job, constraint, value, offset, slew, steps, load), reference,
+    return bisect(lambda offset: measure(stored_run(job, constraint, value, offset, slew, steps, load=load), reference,
                                          job.setting.outputs) <= allowed, low, high, cuts, what)
 
 
@@ -324,7 +324,7 @@ def bisect(works, low=SEARCH_LOW, high=SEARCH_HIGH, cuts=SEARCH_CUTS, what="cons
     return high
 
 
-def constraint_search(job, constraint, kind, value, slew, load=0.0):
+def constraint_search(job, constraint, kind, value, slew, load):
     """Setup or hold of a data edge to value at the closing clock edge, load on each output, in s."""
     if kind == "setup":
         return setup_search(job, constraint, value, slew, load=load)
